@@ -1,0 +1,59 @@
+# Havlic build
+
+PDK_ROOT ?= $(error set PDK_ROOT to the folder that holds ihp-sg13g2)
+STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+PRESCALER = build/prescaler
+PRESCALER_RTL = rtl/prescaler.sv
+PRESCALER_PORTS = fire clk rst pump residue0 residue1 residue2
+
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all prescaler test unit signoff demo clean
+
+# everything built from source
+all: prescaler
+
+# prescaler views
+prescaler: $(PRESCALER)/prescaler.so $(PRESCALER)/prescaler_gl.sp
+
+# Build the Verilator library in a fresh folder, because vlnggen stops on headers left from an earlier run.
+# vlnggen names the library after a .v source, so with .sv sources it writes .so and the rule renames it.
+$(PRESCALER)/prescaler.so: rtl/prescaler_cosim.sv $(PRESCALER_RTL)
+	rm -rf $(PRESCALER)/verilator
+	mkdir -p $(PRESCALER)/verilator
+	cd $(PRESCALER)/verilator && ngspice -b vlnggen -- --top-module prescaler_cosim \
+		../../../rtl/prescaler_cosim.sv ../../../$(PRESCALER_RTL) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	test -f $(PRESCALER)/verilator/.so || { cat $(PRESCALER)/verilator/vlnggen.log; exit 1; }
+	mv $(PRESCALER)/verilator/.so $@
+
+$(PRESCALER)/prescaler.json: $(PRESCALER_RTL) scripts/prescaler_synth.tcl
+	mkdir -p $(PRESCALER)
+	yosys -q -l $(PRESCALER)/synth.log -c scripts/prescaler_synth.tcl -- $@
+
+$(PRESCALER)/prescaler_gl.sp: $(PRESCALER)/prescaler.json scripts/gate_spice.py
+	python3 scripts/gate_spice.py $< $@ --top prescaler --ports "$(PRESCALER_PORTS)" \
+		--kit-spice $(STDCELL)/spice/sg13g2_stdcell.spice \
+		--title "Prescaler gate-level view" --source rtl/prescaler.sv
+
+# unit tests of the measurement code
+unit:
+	python3 -m pytest -v tests
+
+# sign-off of every configuration, which must end in SIGNOFF PASS or SIGNOFF OPEN
+signoff: all
+	@for config in $(CONFIGS); do \
+		echo "make: signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# the project's test command
+test: unit signoff
+
+# 80 photons through the whole circuit at tt, with the staircase printed and plotted
+demo: all
+	signoff sim signoff/havlic.toml burst --corner tt
+	python3 scripts/plot_staircase.py build/signoff/havlic.sim.burst/spec/burst/tt/count.txt doc/burst_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+Havlic full scale of 800 photons
+.include $ROOT/circuits/havlic.sp
+.include $ROOT/benches/lib/spad.sp
+.include $ROOT/benches/lib/prescaler_cosim.sp
+.include $ROOT/benches/lib/rig.sp
+
+* burst and trim
+* Code 8 sits mid-range. The count rounds each rise to whole steps, so any code of the range serves.
+.param first = 400n
+.param spacing = 25n
+.param photons = 800
+.param code = 8
+
+* photons, one every 25 ns
+vphoton photon 0 pulse(0 1 {first} 20p 20p 50p {spacing} {photons})
+
+* gate open through the burst
+vgate gate_source 0 pwl(0 0 300n 0 300.1n {vddl})
+
+* pins
+.param read = 1
+.include $ROOT/benches/lib/pins.sp
+
+.tran 50p 20.7u
+
+.control
+set num_threads=1
+save out residue0 residue1 residue2 v.xrig.viref#branch
+run
+
+* write the staircase for the count
+let out = v(out)
+let residue0 = v(residue0)
+let residue1 = v(residue1)
+let residue2 = v(residue2)
+set wr_singlescale
+set wr_vecnames
+wrdata count.txt out residue0 residue1 residue2
+
+* report the iref pin current
+meas tran iref_average avg v.xrig.viref#branch from=300n to=20.7u
+let iref_ua = iref_average * 1e6
+echo "iref_ua = $&iref_ua"
+.endc
+.end

@@ -1,0 +1,98 @@
+Havlic gate edges
+.include $ROOT/circuits/havlic.sp
+.include $ROOT/benches/lib/spad.sp
+.include $ROOT/benches/lib/prescaler_cosim.sp
+.include $ROOT/benches/lib/rig.sp
+
+* schedule
+* Each test photon follows seven counted ones, so it alone decides whether a step appears.
+* Long gates hold the fillers. Test gates are 3.9 ns long, with one photon 0.5 ns from an edge.
+* Times are at the macro's gate pin and at the start of the avalanche. The first pass measures
+* the driver's delays, and the second moves the sources by them.
+.param margin = 0.5n
+.param width = 3.9n
+.param code = 8
+.param driver_rise = 0
+.param driver_fall = 0
+.param photon_lag = 0
+
+* gate at the pin
+* Each source edge takes 100 ps, so it crosses half the swing 50 ps after it starts.
+vgate gate_source 0 pwl(0 0
++ {400n - driver_rise - 50p} 0 {400n - driver_rise + 50p} {vddl}
++ {600n - driver_fall - 50p} {vddl} {600n - driver_fall + 50p} 0
++ {800n - driver_rise - 50p} 0 {800n - driver_rise + 50p} {vddl}
++ {800n + width - driver_fall - 50p} {vddl} {800n + width - driver_fall + 50p} 0
++ {1000n - driver_rise - 50p} 0 {1000n - driver_rise + 50p} {vddl}
++ {1000n + width - driver_fall - 50p} {vddl} {1000n + width - driver_fall + 50p} 0
++ {1200n - driver_rise - 50p} 0 {1200n - driver_rise + 50p} {vddl}
++ {1400n - driver_fall - 50p} {vddl} {1400n - driver_fall + 50p} 0
++ {1600n - driver_rise - 50p} 0 {1600n - driver_rise + 50p} {vddl}
++ {1600n + width - driver_fall - 50p} {vddl} {1600n + width - driver_fall + 50p} 0
++ {1800n - driver_rise - 50p} 0 {1800n - driver_rise + 50p} {vddl}
++ {1800n + width - driver_fall - 50p} {vddl} {1800n + width - driver_fall + 50p} 0)
+
+* photons
+* Two filler bursts of seven and four test photons, in series sources.
+vfill_first photon fill_a pulse(0 1 {425n - photon_lag} 20p 20p 50p 25n 7)
+vfill_second fill_a fill_b pulse(0 1 {1225n - photon_lag} 20p 20p 50p 25n 7)
+vtest fill_b 0 pwl(0 0
++ {800n - margin - photon_lag} 0 {800n - margin - photon_lag + 20p} 1
++ {800n - margin - photon_lag + 70p} 1 {800n - margin - photon_lag + 90p} 0
++ {1000n + margin - photon_lag} 0 {1000n + margin - photon_lag + 20p} 1
++ {1000n + margin - photon_lag + 70p} 1 {1000n + margin - photon_lag + 90p} 0
++ {1600n + width + margin - photon_lag} 0 {1600n + width + margin - photon_lag + 20p} 1
++ {1600n + width + margin - photon_lag + 70p} 1 {1600n + width + margin - photon_lag + 90p} 0
++ {1800n + width - margin - photon_lag} 0 {1800n + width - margin - photon_lag + 20p} 1
++ {1800n + width - margin - photon_lag + 70p} 1 {1800n + width - margin - photon_lag + 90p} 0)
+
+* pins
+.param read = 1
+.include $ROOT/benches/lib/pins.sp
+
+.control
+set num_threads=1
+save vddl gate photon out residue0 residue1 residue2 xrig.xspad.avalanche v.xrig.viref#branch
+
+* measure the driver and photon delays
+tran 20p 650n
+let supply = -1
+let pin_rise = -1
+let pin_fall = -1
+let avalanche_start = -1
+meas tran supply find v(vddl) at=100n
+let half = supply / 2
+meas tran pin_rise when v(gate)=$&half rise=1
+meas tran pin_fall when v(gate)=$&half fall=1
+meas tran avalanche_start when v(xrig.xspad.avalanche)=0.5 rise=1
+if supply < 0 | pin_rise < 0 | pin_fall < 0 | avalanche_start < 0
+  echo "Error: the first pass found no gate edge or photon"
+  quit 1
+end
+* Parameters can't be read here, so the schedule's first edges are written out.
+let rise_delay = pin_rise - 400n
+let fall_delay = pin_fall - 600n
+let lag = avalanche_start - 425n
+alterparam driver_rise = $&rise_delay
+alterparam driver_fall = $&fall_delay
+alterparam photon_lag = $&lag
+reset
+
+* run the schedule
+tran 20p 2050n
+let out = v(out)
+let residue0 = v(residue0)
+let residue1 = v(residue1)
+let residue2 = v(residue2)
+let gate = v(gate)
+let avalanche = v(xrig.xspad.avalanche)
+set wr_singlescale
+set wr_vecnames
+wrdata gating.txt out residue0 residue1 residue2 gate avalanche
+
+* report the iref pin current
+meas tran iref_average avg v.xrig.viref#branch from=300n to=2050n
+let iref_ua = iref_average * 1e6
+echo "iref_ua = $&iref_ua"
+.endc
+.end

@@ -1,0 +1,24 @@
+* Havlic pin sources
+* The deck sets the parameters code (trim code) and read (1 for read select high), and drives
+* photon and gate_source itself.
+
+* supplies
+* Pin drivers, residue readers and the SPAD's cathode run from sources of their own.
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vdrive vdrive 0 {vddl}
+
+* clock, reset and read select
+vclk clk_source 0 pulse(0 {vddl} 0 100p 100p 4.9n 10n)
+vrst rst_source 0 pwl(0 {vddl} 200n {vddl} 200.1n 0)
+vrdsel rdsel_source 0 {vddl * read}
+
+* trim code on pins
+vtrim0 trim0_source 0 {vddl * (code - 2 * floor(code / 2))}
+vtrim1 trim1_source 0 {vddl * (floor(code / 2) - 2 * floor(code / 4))}
+vtrim2 trim2_source 0 {vddl * (floor(code / 4) - 2 * floor(code / 8))}
+vtrim3 trim3_source 0 {vddl * floor(code / 8)}
+
+* macro in its rig
+xrig photon gate_source clk_source rst_source rdsel_source trim0_source trim1_source trim2_source
++ trim3_source anode gate out residue0 residue1 residue2 vdd vddl vdrive 0 rig

@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and got only the
+specification and the plan. Each row below is a failing case they showed, with its fix and the
+run that covers it. The rows from R1 to R15 come from the first review, the rows C1 and C2 from a
+second one. Bench names are those of ``signoff/havlic.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A photon 0.5 ns before the gate opens keeps the anode high through the dead time, and a
+       one-shot merely enabled by the gate fires when the gate rises.
+     - serious
+     - The sensed anode edge clocks a flip-flop on vdd that samples gate_h. The flip-flop starts
+       the one-shot and the one-shot's delayed node clears it.
+     - gating (gate_edges), gate_profile
+   * - R2
+     - A 1 µA iref source with 10 MΩ in parallel, at a pin near vdd − 0.9 V, moves every bias by
+       24 % and empties the trim range at ff.
+     - serious
+     - iref is the total pin current, 1.0 µA at nominal supply, from a cascoded sink of at least
+       1 GΩ, which the benches model and the datasheet requires.
+     - trim at ss_cold and ff_hot, iref_ua printed by every bench that holds the core
+   * - R3
+     - A pump switch between the cascode and int dumps a charge that depends on int, up to 1.9
+       steps of INL.
+     - serious
+     - The switch acts above the cascode, so int sees only a saturated cascode drain.
+     - staircase (inl, first_mean_mv against last_mean_mv)
+   * - R4
+     - A deselected follower with only its bias off pulls a shared column line down.
+     - serious
+     - An NMOS switch in the follower's drain, driven by rdsel_h, opens its current path.
+     - column
+   * - R5
+     - A 2 µs reset from full scale through about 200 kΩ leaves int up to 3 steps high at
+       ss_cold, worse with a decoupling capacitor on vrst.
+     - serious
+     - No decoupling capacitor on vrst, at most 200 kΩ in rppd, and a minimum reset of 5 µs.
+     - reset
+   * - R6
+     - A photon at the end of the dead time leaves a runt trigger, and a runt clock can update
+       some counter bits and not others.
+     - serious
+     - The pulse comes from the bistable element of R1, so a short trigger gives a whole pulse
+       or none.
+     - retrigger
+   * - R7
+     - 80, 800 and 64 are multiples of eight, so added counts stay hidden, and "steps" was
+       undefined.
+     - serious
+     - steps is the sum of the staircase's rises, each rounded to whole 15 mV steps, plus
+       residue / 8. Each gating test photon follows seven counted ones and the residue is read.
+     - burst, fullscale, gating, tests of the staircase code
+   * - R8
+     - One level shifter output cannot hold the gate edges at ss_cold, since its rising edge lags
+       its falling edge by up to 2.2 ns.
+     - serious
+     - gate_h is set by the falling edge of the shifter's complement output and cleared by the
+       falling edge of its true output, so both gate edges pass one NMOS pull-down.
+     - gating, gate_profile, frontend
+   * - R9
+     - The power budget left out the sense inverter's crowbar current and the gate's switching.
+     - serious
+     - The sense stage is current-limited, the bias is budgeted branch by branch, and the power
+       run uses 3.9 ns gates at 10 MHz with one photon in each.
+     - power
+   * - R10
+     - A step completes up to 45 ns after its photon, and a clock that stops with pump high
+       leaves the pump on.
+     - minor
+     - The datasheet gives 45 ns and requires clk to run whenever rst is low.
+     - datasheet
+   * - R11
+     - The mismatch row checked only the code search, since tt trims and checks at the same
+       conditions.
+     - minor
+     - step_trimmed_mismatch runs 10 samples at all three corners, each trimmed at 27 C and
+       nominal supply.
+     - trim with samples
+   * - R12
+     - The buffer's bias PMOS keeps only 0.13 V at ss_cold with full scale on int.
+     - minor
+     - vrst in rppd, the follower at no more than 0.08 V overdrive, headroom booked at the
+       highest int the rows allow.
+     - staircase at ss_cold
+   * - R13
+     - Trim quantisation is 2.2 % at the low codes.
+     - minor
+     - The step budget books half an LSB at code 0.
+     - trim
+   * - R14
+     - The droop allowance is 135 pA at ff_hot, where the MIM is 1.8 pF.
+     - minor
+     - The budget quotes the allowance there.
+     - droop
+   * - R15
+     - The CPU table did not add up and left out the planted faults and the core's own
+       configuration.
+     - minor
+     - The table was redone, about 150 CPU minutes.
+     - CI run time
+   * - C1
+     - Every corner keeps vdd/vddl near 2.75, yet a slow die at 0 C with vdd 3.6 V and vddl
+       1.08 V meets PMOS loads a third stronger, so a shifter sized at ss_cold may not flip.
+     - serious
+     - havlic_ls_up is sized at ss, 0 C, 3.6 V with 1.08 V, and counting and gating run at both
+       skewed supply pairs.
+     - burst_skew_slow, gating_skew_slow, burst_skew_fast, gating_skew_fast
+   * - C2
+     - The droop row had only a maximum, so a droop that raises int passes, and opposite
+       leakages cancel at full scale while near the reset level the pump's leakage alone lifts
+       int.
+     - serious
+     - droop_mv is the largest absolute change of int over the 100 µs hold from two starting
+       levels, just above reset and at full scale.
+     - droop

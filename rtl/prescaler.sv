@@ -1,0 +1,40 @@
+// Havlic prescaler
+
+module prescaler (
+    input  logic       fire,
+    input  logic       clk,
+    input  logic       rst,
+    output logic       pump,
+    output logic [2:0] residue
+);
+
+    logic [2:0] count;
+    logic       sync_first;
+    logic       sync_second;
+    logic       previous;
+
+    // Count photons on the rising edge of fire
+    always_ff @(posedge fire or posedge rst) begin
+        if (rst) count <= 3'd0;
+        else     count <= count + 3'd1;
+    end
+
+    // Synchronise the top bit into the clk domain
+    // Reset clears these flip-flops too, so a wrap that reset causes gives no pump.
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            sync_first  <= 1'b0;
+            sync_second <= 1'b0;
+            previous    <= 1'b0;
+        end else begin
+            sync_first  <= count[2];
+            sync_second <= sync_first;
+            previous    <= sync_second;
+        end
+    end
+
+    // Pump for one clk period on the falling edge of the top bit
+    assign pump    = previous & ~sync_second;
+    assign residue = count;
+
+endmodule
