@@ -21,7 +21,7 @@ vgate gate_source 0 pwl(0 0 300n 0 300.1n {vddl})
 .param read = 1
 .include $ROOT/benches/lib/pins.sp
 
-.tran 50p 2.8u
+.tran 0.2n 2.8u
 
 .control
 set num_threads=1

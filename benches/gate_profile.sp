@@ -40,7 +40,7 @@ set num_threads=1
 save vddl gate out residue0 residue1 residue2 xrig.xspad.avalanche v.xrig.viref#branch
 
 * measure the driver and photon delays
-tran 20p 405n
+tran 0.2n 405n
 let supply = -1
 let pin_rise = -1
 let pin_fall = -1
@@ -64,7 +64,7 @@ alterparam photon_lag = $&lag
 reset
 
 * run the sweep
-tran 20p 4.7u
+tran 0.2n 4.7u
 let out = v(out)
 let residue0 = v(residue0)
 let residue1 = v(residue1)

@@ -55,7 +55,7 @@ set num_threads=1
 save vddl gate photon out residue0 residue1 residue2 xrig.xspad.avalanche v.xrig.viref#branch
 
 * measure the driver and photon delays
-tran 20p 650n
+tran 0.2n 650n
 let supply = -1
 let pin_rise = -1
 let pin_fall = -1
@@ -79,7 +79,7 @@ alterparam photon_lag = $&lag
 reset
 
 * run the schedule
-tran 20p 2050n
+tran 0.2n 2050n
 let out = v(out)
 let residue0 = v(residue0)
 let residue1 = v(residue1)

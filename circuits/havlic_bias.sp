@@ -1,0 +1,28 @@
+* Havlic bias
+.subckt havlic_bias vbp iq isense vcas vrst vdd vss
+
+* Every copy is made of the reference's 0.3u x 1u unit, which carries 0.1 uA,
+* because a wider device has another threshold. Two units in series carry
+* about half a unit.
+
+* quench current
+xquench iq vbp vdd vdd sg13_hv_pmos w=0.3u l=1u m=5 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; five units give 0.5 uA
+
+* sense current
+xsense_top sense_mid vbp vdd vdd sg13_hv_pmos w=0.3u l=1u m=5 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; five stacked pairs give 0.25 uA
+xsense_bottom isense vbp sense_mid vdd sg13_hv_pmos w=0.3u l=1u m=5 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* cascode bias
+xcascode_top cascode_mid vbp vdd vdd sg13_hv_pmos w=0.3u l=1u m=5 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; five stacked pairs give 0.25 uA
+xcascode_bottom vcas vbp cascode_mid vdd sg13_hv_pmos w=0.3u l=1u m=5 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xstack_top vcas vcas stack vss sg13_hv_nmos w=0.6u l=1.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u    ; two diodes put vcas between 1.35 V (ff, 70 C) and 1.7 V (ss, 0 C)
+xstack_bottom stack stack vss vss sg13_hv_nmos w=0.6u l=1.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* reset level
+xreset vrst vbp vdd vdd sg13_hv_pmos w=0.3u l=1u m=10 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; ten units give 1.0 uA
+xload vrst vss vss rppd w=0.5u l=38u b=9    ; 765 squares of 260 Ohm give 0.2 V at 1.0 uA
+
+* wire loads
+xwire_vcas vcas vss cparasitic c=3f
+xwire_vrst vrst vss cparasitic c=3f
+.ends havlic_bias

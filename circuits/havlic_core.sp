@@ -1,0 +1,121 @@
+* Havlic counter core
+.subckt havlic_core int iref vbp vcas vrst pump_h pump_hb rst_h trim_h0 trim_h1 trim_h2 trim_h3 trim_hb0 trim_hb1 trim_hb2 trim_hb3 vdd vss
+
+* Every unit is 0.3u x 1u and carries 0.1 uA at vbp.
+
+* reference diode, ten units
+xr0 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; ten units set 1.0 uA against the 0.1 uA unit
+xr1 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr2 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr3 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr4 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr5 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr6 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr7 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr8 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr9 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Tie the diode's gate to its drain with a short poly strap, so the pin and
+* the gate net keep their own names.
+xstrap iref vbp vss rppd w=2u l=2u b=0    ; about 260 Ohm, no current flows
+
+* pump switch on the source node
+xswitch source pump_hb vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 3.3 V of drive keeps its drop near 10 mV at 4.5 uA
+
+* Pull the source node to ground between pulses. A floating source node
+* drains its charge into int for microseconds after each pulse.
+xpulldown source pump_hb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; empties 40 fF in under 1 ns
+
+* Swing a dummy array against the source node. The units' gate charge moves
+* at each edge, and without the dummies it kicks vbp by 60 mV.
+xanti_up anti pump_h vdd vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; the same one gate delay as the source node
+xanti_down anti pump_h vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdummy anti vbp anti vdd sg13_hv_pmos w=0.3u l=1u m=30 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 30 units cancel most of the kick, their mismatch is harmless
+
+* main branch, 27.5 units
+xm0 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 27.5 units give 22.5 and the charge that the cascode's source takes at each pulse
+xm1 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm2 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm3 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm4 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm5 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm6 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm7 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm8 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm9 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm10 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm11 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm12 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm13 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm14 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm15 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm16 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm17 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm18 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm19 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm20 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm21 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm22 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm23 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm24 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm25 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm26 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Stack two units for the half unit.
+xh0 half vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; two units in series carry about half a unit
+xh1 drain vbp half vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* trim bit 0, 1 unit
+xt0u0 group0 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.1 uA
+
+* trim bit 1, 2 units
+xt1u0 group1 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.2 uA
+xt1u1 group1 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* trim bit 2, 4 units
+xt2u0 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.4 uA
+xt2u1 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt2u2 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt2u3 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* trim bit 3, 8 units
+xt3u0 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.8 uA
+xt3u1 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt3u2 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt3u3 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt3u4 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt3u5 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt3u6 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt3u7 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* trim selects, static
+xs0 drain trim_hb0 group0 vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; static, smallest switch
+xs1 drain trim_hb1 group1 vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs2 drain trim_hb2 group2 vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs3 drain trim_hb3 group3 vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Park an unselected group's drain on its source, so it carries no current.
+xp0 group0 trim_h0 source vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; static, smallest switch
+xp1 group1 trim_h1 source vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp2 group2 trim_h2 source vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp3 group3 trim_h3 source vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Hold the cascode's source near its turn-on level while idle. Without
+* this, leakage pulls it down over seconds and the next step comes out short.
+xkeeper drain vdd vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; off, leaks 0.1 pA at 27 C and 3 pA at 70 C
+
+* cascode
+xcascode int vcas drain vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; wide, so 4.5 uA needs little more than its threshold
+
+* integrator
+xcap int vss cap_cmim w=36.45u l=36.45u    ; 1329 um2 at 1.5 fF/um2 is 2.0 pF
+
+* reset switch to vrst
+xreset int rst_h vrst vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; narrow and long for low leakage, still 20 kOhm on
+
+* wire loads
+xwire_source source vss cparasitic c=3f
+xwire_drain drain vss cparasitic c=3f
+xwire_int int vss cparasitic c=5f
+xwire_vbp vbp vss cparasitic c=5f
+.ends havlic_core
