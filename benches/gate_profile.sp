@@ -40,7 +40,8 @@ set num_threads=1
 save vddl gate out residue0 residue1 residue2 xrig.xspad.avalanche v.xrig.viref#branch
 
 * measure the driver and photon delays
-tran 0.2n 405n
+* Cap the step at 0.1 ns, because longer steps stopped the run at a photon with 'timestep too small'.
+tran 0.1n 405n
 let supply = -1
 let pin_rise = -1
 let pin_fall = -1
@@ -64,7 +65,7 @@ alterparam photon_lag = $&lag
 reset
 
 * run the sweep
-tran 0.2n 4.7u
+tran 0.1n 4.7u
 let out = v(out)
 let residue0 = v(residue0)
 let residue1 = v(residue1)

@@ -1,7 +1,5 @@
 Havlic prescaler check
-.include lib/prescaler_cosim.sp
-.include ../circuits/havlic_ls_up.sp
-.param vdd=3.3 vddl=1.2
+.include $ROOT/benches/lib/prescaler_cosim.sp
 
 * supplies
 vvdd vdd 0 {vdd}

@@ -58,6 +58,9 @@ xsense_diode isense isense 0 0 sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.6
 * column line
 cline out 0 2p
 
+* Tighten the tolerance, because a step is 1 % of the integrator's swing.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save v(out) v(int) i(vsupply) v(iref)

@@ -30,10 +30,10 @@ xpulldown source pump_hb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p p
 * at each edge, and without the dummies it kicks vbp by 60 mV.
 xanti_up anti pump_h vdd vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; the same one gate delay as the source node
 xanti_down anti pump_h vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdummy anti vbp anti vdd sg13_hv_pmos w=0.3u l=1u m=30 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 30 units cancel most of the kick, their mismatch is harmless
+xdummy anti vbp anti vdd sg13_hv_pmos w=0.3u l=1u m=46 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 46 units cancel most of the kick of the 67 switched ones, their mismatch is harmless
 
-* main branch, 27.5 units
-xm0 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 27.5 units give 22.5 and the charge that the cascode's source takes at each pulse
+* main branch, 31.5 units
+xm0 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 31.5 units give 22.5 and the charge that the cascode's source takes from its park level at each pulse
 xm1 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm2 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm3 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -60,26 +60,40 @@ xm23 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u 
 xm24 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm25 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm26 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm27 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm28 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm29 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm30 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Stack two units for the half unit.
 xh0 half vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; two units in series carry about half a unit
 xh1 drain vbp half vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* trim bit 0, 1 unit
-xt0u0 group0 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.1 uA
+* trim bit 0, 3 units
+xt0u0 group0 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.3 uA, twice the binary weight because each unit also charges its drain from the park level, and one unit for the group's switches
+xt0u1 group0 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt0u2 group0 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* trim bit 1, 2 units
-xt1u0 group1 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.2 uA
+* trim bit 1, 5 units
+xt1u0 group1 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.5 uA, twice the binary weight because each unit also charges its drain from the park level, and one unit for the group's switches
 xt1u1 group1 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt1u2 group1 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt1u3 group1 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt1u4 group1 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* trim bit 2, 4 units
-xt2u0 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.4 uA
+* trim bit 2, 9 units
+xt2u0 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.9 uA, twice the binary weight because each unit also charges its drain from the park level, and one unit for the group's switches
 xt2u1 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt2u2 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt2u3 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt2u4 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt2u5 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt2u6 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt2u7 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt2u8 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* trim bit 3, 8 units
-xt3u0 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.8 uA
+* trim bit 3, 17 units
+xt3u0 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 1.7 uA, twice the binary weight because each unit also charges its drain from the park level, and one unit for the group's switches
 xt3u1 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt3u2 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt3u3 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -87,6 +101,15 @@ xt3u4 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28
 xt3u5 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt3u6 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt3u7 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt3u8 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt3u9 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt3u10 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt3u11 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt3u12 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt3u13 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt3u14 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt3u15 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt3u16 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * trim selects, static
 xs0 drain trim_hb0 group0 vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; static, smallest switch
@@ -100,9 +123,18 @@ xp1 group1 trim_h1 source vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps
 xp2 group2 trim_h2 source vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xp3 group3 trim_h3 source vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Hold the cascode's source near its turn-on level while idle. Without
-* this, leakage pulls it down over seconds and the next step comes out short.
-xkeeper drain vdd vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; off, leaks 0.1 pA at 27 C and 3 pA at 70 C
+* Park the cascode's source between pulses. A floating source node decays
+* for as long as the pump idles, so the first pulse after a pause came out
+* short. The park level is a replica of the cascode, its bulk on its own
+* source in its own well, which sits 0.38 V (ss, 0 C) to 0.70 V (ff, 70 C)
+* below the running level, so the parked cascode passes at most 30 pA.
+xpark_feed park vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; one unit, 0.1 uA settles the park level within 10 ns of each pulse
+xpark_replica park vcas vss park sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; the cascode's own size, so the level tracks its threshold
+
+* Gate the park switch from the source node, so it opens exactly while the
+* units conduct. pump_h rises slowly, and a switch on it took a third of
+* each pulse into the park level.
+xpark_switch drain source park vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; smallest switch, settles the node in under 1 ns
 
 * cascode
 xcascode int vcas drain vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; wide, so 4.5 uA needs little more than its threshold
@@ -118,4 +150,5 @@ xwire_source source vss cparasitic c=3f
 xwire_drain drain vss cparasitic c=3f
 xwire_int int vss cparasitic c=5f
 xwire_vbp vbp vss cparasitic c=5f
+xwire_park park vss cparasitic c=2f
 .ends havlic_core

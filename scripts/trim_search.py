@@ -7,7 +7,13 @@ import sys
 from pathlib import Path
 
 TARGET_MV = 15.0
-STARTS_NS = [1500 + 200 * k for k in range(8)]
+CODES = 16
+PULSES = 8
+STARTS_NS = [800 + 100 * k for k in range(PULSES)]
+RESET_END_US = 0.3
+BEFORE_US = 0.78
+AFTER_US = 1.95
+STOP_US = 1.96
 
 
 def pump_pwl():
@@ -17,24 +23,119 @@ def pump_pwl():
     return "pwl(" + " ".join(points) + ")"
 
 
+def simulate(kind, indent):
+    """Control lines that run the code in $code and print its step."""
+    lines = f"""* Set the trim bits of $code and run {PULSES} pulses.
+let bits = $code
+let b0 = bits - 2 * floor(bits / 2)
+let b1 = floor(bits / 2) - 2 * floor(bits / 4)
+let b2 = floor(bits / 4) - 2 * floor(bits / 8)
+let b3 = floor(bits / 8)
+alterparam t0 = $&b0
+alterparam t1 = $&b1
+alterparam t2 = $&b2
+alterparam t3 = $&b3
+reset
+tran 1n {STOP_US}u
+let first = -1
+let last = -1
+meas tran first find v(out) at={BEFORE_US}u
+meas tran last find v(out) at={AFTER_US}u
+if first < 0 or last < 0
+  echo "error: measure failed at code $code"
+  quit
+end
+let step = (last - first) / {PULSES} * 1000
+echo "{kind} $code $&step"
+"""
+    return "\n".join(indent + line for line in lines.splitlines())
+
+
+def control(corner_temp, corner_vdd, corner_vddl):
+    check = f"""
+* Check the chosen code at the corner's own temperature and supply.
+alterparam vdd={corner_vdd}
+alterparam vddl={corner_vddl}
+option temp={corner_temp}
+set code = $chosen
+{simulate("corner", "")}"""
+
+    # Reuse the nominal run where the corner holds the trim conditions.
+    if (float(corner_temp), float(corner_vdd), float(corner_vddl)) == (27.0, 3.3, 1.2):
+        check = (
+            "\n* The corner holds the trim conditions, so its step is the nominal one.\n"
+            'echo "corner $chosen $chosen_step"'
+        )
+    return f"""
+.control
+set num_threads=1
+save v(out)
+
+* Bisect the monotonic code at 27 C and nominal supply.
+alterparam vdd=3.3
+alterparam vddl=1.2
+option temp=27
+set low = 0
+set high = {CODES - 1}
+set low_step = -1000
+set high_step = -1000
+repeat 4
+  if $high - $low > 1
+    let middle = floor(($low + $high) / 2)
+    set code = "$&middle"
+{simulate("nominal", "    ")}
+    if step < {TARGET_MV}
+      set low = $code
+      set low_step = "$&step"
+    else
+      set high = $code
+      set high_step = "$&step"
+    end
+  end
+end
+
+* Run an end of the last interval that the bisection never reached.
+if $low_step < -999
+  set code = $low
+{simulate("nominal", "  ")}
+  set low_step = "$&step"
+end
+if $high_step < -999
+  set code = $high
+{simulate("nominal", "  ")}
+  set high_step = "$&step"
+end
+
+* Keep the nearer of the two.
+set chosen = $high
+set chosen_step = $high_step
+if abs($low_step - {TARGET_MV}) <= abs($high_step - {TARGET_MV})
+  set chosen = $low
+  set chosen_step = $low_step
+end
+{check}
+.endc
+"""
+
+
 def deck(header, netlist, corner_temp, corner_vdd, corner_vddl):
     root = Path.cwd()
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     others = "\n".join(f".include {path}" for path in
                        [cells] + [root / "circuits" / f"{name}.sp" for name in ("havlic_bias", "havlic_buffer", "havlic_ls_up")])
-    codes = " ".join(str(code) for code in range(16))
     return f"""Havlic trim search
 .include {header}
 .include {netlist}
 {others}
 .param t0=0 t1=0 t2=0 t3=0
+.option reltol=1e-4
 
 vsupply vdd 0 {{vdd}}
 vlogic vddl 0 {{vddl}}
 isink iref 0 dc 1u
 rsink iref 0 1g
 vpump pump_in 0 {pump_pwl()}
-vrst rst_in 0 pwl(0 {{vddl}} 1u {{vddl}} 1.0001u 0)
+vrst rst_in 0 pwl(0 {{vddl}} {RESET_END_US}u {{vddl}} {RESET_END_US + 0.0001}u 0)
 vrdsel rdsel_in 0 dc {{vddl}}
 vtrim0 trim0_in 0 dc {{t0*vddl}}
 vtrim1 trim1_in 0 dc {{t1*vddl}}
@@ -60,72 +161,7 @@ xbuffer int out vbp rdsel_h rdsel_hb vdd 0 havlic_buffer
 xquench_diode iq iq 0 0 sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsense_diode isense isense 0 0 sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 cline out 0 2p
-
-.control
-set num_threads=1
-save v(out)
-
-* Sweep every code at 27 C and nominal supply, and keep the one nearest the target.
-set chosen = 0
-set chosen_error = 1000
-alterparam vdd=3.3
-alterparam vddl=1.2
-option temp=27
-foreach code {codes}
-  let bits = $code
-  let b0 = bits - 2 * floor(bits / 2)
-  let b1 = floor(bits / 2) - 2 * floor(bits / 4)
-  let b2 = floor(bits / 4) - 2 * floor(bits / 8)
-  let b3 = floor(bits / 8)
-  alterparam t0 = $&b0
-  alterparam t1 = $&b1
-  alterparam t2 = $&b2
-  alterparam t3 = $&b3
-  reset
-  tran 1n 3.4u
-  let first = -1
-  let last = -1
-  meas tran first find v(out) at=1.45u
-  meas tran last find v(out) at=3.35u
-  if first < 0 or last < 0
-    echo "error: measure failed at code $code"
-  else
-    let step = (last - first) / 8 * 1000
-    echo "nominal $code $&step"
-    let miss = abs(step - {TARGET_MV})
-    if miss < $chosen_error
-      set chosen = $code
-      set chosen_error = "$&miss"
-    end
-  end
-end
-
-* Check the chosen code at the corner's own temperature and supply.
-alterparam vdd={corner_vdd}
-alterparam vddl={corner_vddl}
-option temp={corner_temp}
-let bits = $chosen
-let b0 = bits - 2 * floor(bits / 2)
-let b1 = floor(bits / 2) - 2 * floor(bits / 4)
-let b2 = floor(bits / 4) - 2 * floor(bits / 8)
-let b3 = floor(bits / 8)
-alterparam t0 = $&b0
-alterparam t1 = $&b1
-alterparam t2 = $&b2
-alterparam t3 = $&b3
-reset
-tran 1n 3.4u
-let first = -1
-let last = -1
-meas tran first find v(out) at=1.45u
-meas tran last find v(out) at=3.35u
-if first < 0 or last < 0
-  echo "error: measure failed at the corner"
-else
-  let step = (last - first) / 8 * 1000
-  echo "corner $chosen $&step"
-end
-.endc
+{control(corner_temp, corner_vdd, corner_vddl)}
 .end
 """
 
@@ -138,23 +174,46 @@ def main():
     print(f"trim search at {os.environ.get('SIGNOFF_CORNER', '?')}, check at {temp} C, {vdd} V, {vddl} V", flush=True)
     text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temp, vdd, vddl)
     (work / "trim.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=work, capture_output=True, text=True)
-    (work / "trim.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stdout.lower():
+
+    # Run the session and echo each step as it comes.
+    lines = []
+    with subprocess.Popen(["ngspice", "-b", "trim.sp"], cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True) as process:
+        for line in process.stdout:
+            lines.append(line)
+            if re.match(r"^(nominal|corner) [0-9.eE+]+ ", line):
+                kind, code, value = line.split()
+                print(f"trim search: {kind} code {round(float(code))} gives {float(value):.3f} mV", flush=True)
+    output = "".join(lines)
+    (work / "trim.log").write_text(output)
+    if process.returncode != 0 or re.search(r"^error", output, re.M | re.I):
         print("trim search: ngspice failed, see trim.log", file=sys.stderr)
         return 1
 
     nominal, corner = {}, {}
-    for kind, code, value in re.findall(r"^(nominal|corner) (\d+) ([-0-9.eE+]+)", result.stdout, re.M):
-        (nominal if kind == "nominal" else corner)[int(code)] = float(value)
-    if sorted(nominal) != list(range(16)) or len(corner) != 1:
-        print("trim search: a code is missing from the sweep", file=sys.stderr)
+    for kind, code, value in re.findall(r"^(nominal|corner) ([0-9.eE+]+) ([-0-9.eE+]+)", output, re.M):
+        (nominal if kind == "nominal" else corner)[round(float(code))] = float(value)
+    if len(corner) != 1 or len(nominal) < 2:
+        print("trim search: the session printed too few steps", file=sys.stderr)
         return 1
 
-    code = min(range(16), key=lambda c: abs(nominal[c] - TARGET_MV))
-    if code not in corner:
-        print("trim search: the corner run checked another code", file=sys.stderr)
+    # Check that the simulated codes climb, as the bisection assumes.
+    ordered = [nominal[code] for code in sorted(nominal)]
+    if any(later <= earlier for earlier, later in zip(ordered, ordered[1:])):
+        print(f"trim search: the step does not climb with the code: {nominal}", file=sys.stderr)
         return 1
+
+    # Check that the session kept the nearer of the two codes that bracket the target.
+    code = next(iter(corner))
+    below = max((c for c in nominal if nominal[c] < TARGET_MV), default=None)
+    above = min((c for c in nominal if nominal[c] >= TARGET_MV), default=None)
+    expected = above if below is None else below
+    if below is not None and above is not None and abs(nominal[above] - TARGET_MV) < abs(nominal[below] - TARGET_MV):
+        expected = above
+    if code != expected:
+        print(f"trim search: the corner run checked code {code}, not the nearer code {expected}", file=sys.stderr)
+        return 1
+    print(f"trim search: {len(nominal) + (0 if corner[code] == nominal.get(code) else 1)} simulations")
     print(f"code = {code}")
     print(f"step_nominal_mv = {nominal[code]:.4f}")
     print(f"step_mv = {corner[code]:.4f}")

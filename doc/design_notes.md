@@ -17,3 +17,43 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 ## Measurement
 
 **A wrap's rise could be missed.** The staircase code reports a rise once out has climbed 6 mV, which can come less than 20 ns after the photon that wrapped the counter. The window in which a wrap's rise must start opens 5 ns after the photon.
+
+## Photon front end
+
+**The quench's own gate kicked its bias.** A large weak-inversion quench device (30u/10u) pulled iq up by 0.18 V at every photon and doubled its current, because its gate takes channel charge from the 0.5 µA diode node as the anode leaves triode. A small strong-inversion quench (4.2u/2u), a long diode and 0.5 pF on iq keep the kick under 20 mV.
+
+**The SPAD model chattered at turn-off.** The avalanche state compared a voltage instead of the current it drives, so it toggled near 100 µA. It now decides on the state times the excess bias.
+
+**The sense node rose too slowly.** With a 1 µA limit the sense node rose at 0.1 V/ns, the next inverter drew about 100 fC per photon, and the dead time grew to 15 to 20 ns. A weak-PMOS snap inverter with an anode-gated hold path and a 2.5 µA limit end the slow edge.
+
+**The sampler's floating node was lifted.** The set device's gate coupled 0.6 to 0.9 V onto the sampler's node, so the latch set slowly with a heavy crowbar current. The sampled device sits at the supply side of the set stack, and the latch's own output clears the sampler.
+
+**The gate edges decided 0.3 ns apart.** Clocking the sampler's pull-up from the snap node made the closing edge decide later than the opening edge. The pull-down closes on clock_b and the pull-up one inverter later, and a 0.6u/1.8u PMOS holds the anode path back to the gate path's delay.
+
+**The photon pulse was too short at ss.** A 4 µA starved discharge gave 1.23 ns at ss_cold. It was cut to 1.4 µA.
+
+## Analog counter
+
+**vrst came out at 0.125 V.** The bias copies were single wide devices whose threshold differs from the 0.3 µm reference units, so they gave 40 % less current. Every copy is built from the same unit.
+
+**The step depended on the pulse spacing.** When switched off, the pump's source node floated and drained about 30 % of a step into int over microseconds. An NMOS pulls it to ground between pulses.
+
+**The pump current was too low after that.** The 3.3 V swing of the source node kicked vbp up by about 60 mV through the units' gate capacitance. A 30-unit dummy array swinging the opposite way brings the kick down to 10 to 25 mV.
+
+**A vcas of 1.8 V starved the units at ss_cold.** Narrow NMOS diodes set vcas that high and left the source units 0.19 V. The diodes were widened to 0.6u/1.5u.
+
+**Every pulse fell 20 % short of the nominal charge.** The cascode's source node swings about 0.3 V at each pulse. Five extra main units make up for it at tt, and the trim absorbs the rest.
+
+**The lost first step at ss_cold.** After an idle, the first step was 0 mV at ss_cold and 15 % short at tt, and the staircase INL reached 1.13 step. The cascode's source node floated between pulses and leaked down to 0.19 V, so the first pulse spent its charge recharging it. A small switch now parks the node at a level from a replica of the cascode, and the first step is within 2 to 4 % of the rest.
+
+**The park switch was first driven from pump_h.** The step at code 8 fell from 14.9 to 10.8 mV, because pump_h's rising edge is several ns slower than its complement's falling edge, so the park switch stayed on while the units conducted. Its gate is the source node itself.
+
+**The trim gain halved with the park level.** Each selected unit charges its own drain up from the park level at every pulse, so a code gave 0.26 mV instead of about 0.5 mV. The trim groups were doubled and the main branch resized.
+
+**The trim steps were uneven.** Code 7 to 8 jumped 1.2 mV, two LSBs, because each selected group's switches cost about one unit of charge. One extra unit in each group (3, 5, 9 and 17 units) brings that step back to 0.5 mV.
+
+## Whole circuit
+
+**The first whole-circuit runs took 12 minutes for 2.8 µs.** The bench's 50 ps print step also capped the time step, and reltol=1e-4 doubled the cost. The whole-circuit decks use ngspice's default tolerances, and the counter's own decks keep reltol=1e-4.
+
+**A 20 µs run stopped with 'timestep too small'.** With a 0.2 ns maximum step, the full-scale run stopped 3.3 ns after photon 158, at the end of a photon pulse. The whole-circuit decks cap the step at 0.1 ns.
