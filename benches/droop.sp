@@ -55,14 +55,23 @@ save v(int) v(iref)
 tran 100n 101u
 let low_start = -10
 let low_end = -10
+let low_top = -10
+let low_bottom = -10
 meas tran low_start find v(int) at=1u
 meas tran low_end find v(int) at=101u
-if low_start < -1 or low_end < -1
+meas tran low_top max v(int) from=1u to=101u
+meas tran low_bottom min v(int) from=1u to=101u
+if low_start < -1 or low_end < -1 or low_top < -1 or low_bottom < -1
   echo "error: a measure of int from the low start failed"
   quit
 end
 let low_mv = (low_end - low_start) * 1000
+let low_worst = abs(low_top - low_start) * 1000
+if abs(low_bottom - low_start) * 1000 > low_worst
+  let low_worst = abs(low_bottom - low_start) * 1000
+end
 set droop_low = "$&low_mv"
+set worst_low = "$&low_worst"
 
 * Hold from full scale.
 alterparam start=1.7
@@ -70,19 +79,27 @@ reset
 tran 100n 101u
 let high_start = -10
 let high_end = -10
+let high_top = -10
+let high_bottom = -10
 meas tran high_start find v(int) at=1u
 meas tran high_end find v(int) at=101u
-if high_start < -1 or high_end < -1
+meas tran high_top max v(int) from=1u to=101u
+meas tran high_bottom min v(int) from=1u to=101u
+if high_start < -1 or high_end < -1 or high_top < -1 or high_bottom < -1
   echo "error: a measure of int from full scale failed"
   quit
 end
 
-* Count a rise the same as a fall.
+* Take the largest change either way over either hold.
 let droop_low_mv = $droop_low
 let droop_high_mv = (high_end - high_start) * 1000
-let droop_mv = abs(droop_high_mv)
-if abs(droop_low_mv) > droop_mv
-  let droop_mv = abs(droop_low_mv)
+let high_worst = abs(high_top - high_start) * 1000
+if abs(high_bottom - high_start) * 1000 > high_worst
+  let high_worst = abs(high_bottom - high_start) * 1000
+end
+let droop_mv = $worst_low
+if high_worst > droop_mv
+  let droop_mv = high_worst
 end
 echo "droop_low_mv = $&droop_low_mv"
 echo "droop_high_mv = $&droop_high_mv"

@@ -3,21 +3,26 @@
 
 * bias from isense
 xsensediode isense isense vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u           ; 0.25 uA in moderate inversion
-xbiascopy bias_p isense vss vss sg13_hv_nmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1.68u            ; a quarter, 62 nA, to keep the static share small
-xbiasdiode bias_p bias_p vdd vdd sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u          ; sets the limit of the sense stage
+xbiascopy bias_p isense vss vss sg13_hv_nmos w=0.5u l=32u as=0.17p ad=0.17p ps=1.68u pd=1.68u            ; an eighth, 31 nA, to keep the static share small
+xbiasdiode bias_p bias_p vdd vdd sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u          ; long, so 31 nA gives the gate voltage of the sense and ramp sources
+
+* hold bias_p still
+* The sense and ramp sources kick bias_p at every photon, and its 31 nA diode recovers from a rise
+* far slower than from a fall, so without the capacitor the dead time grows over a train of photons.
+xdecouple bias_p vdd cap_cmim w=18u l=18u                                                                ; 0.5 pF keeps each kick to a few mV
 
 * sense stage
-* The pull-up is a 2.5 uA source, so the slow anode fall costs little crowbar charge.
+* The pull-up is a 1.8 uA source, so the slow anode fall costs little crowbar charge.
 xsense sensed anode vss vss sg13_hv_nmos w=0.8u l=0.45u as=0.272p ad=0.272p ps=2.28u pd=2.28u            ; 2 fF on the anode, trips early in the anode rise
-xlimit sensed bias_p vdd vdd sg13_hv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u                  ; 40 times the bias diode's W/L, 2.5 uA
+xlimit sensed bias_p vdd vdd sg13_hv_pmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u              ; 59 times the bias diode's W/L, 1.8 uA
 
 * snap the slow edge
 * The snap inverter trips early on the slow rise of sensed, and the hold path then finishes the rise.
 * The anode device in the hold path opens it during an avalanche, so the sense device never fights it.
 * The snap node also starts the sampler clock, so no second inverter draws crowbar current on the slow rise.
 xsnapn snap sensed vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u             ; minimum
-xsnapp snap sensed vdd vdd sg13_hv_pmos w=0.3u l=1.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u                ; weak, low trip point, little crowbar, paces the anode path
-xholdp1 hold_x snap vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u               ; weak, the sense device overrides it early in the anode rise
+xsnapp snap sensed vdd vdd sg13_hv_pmos w=0.3u l=1.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u              ; weak and long, low trip point, little crowbar, paces the anode path
+xholdp1 hold_x snap vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u            ; minimum, snaps sensed high once snap trips
 xholdp2 sensed anode hold_x vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u        ; off with the anode at the top of its swing
 
 * clock the sampler
@@ -26,7 +31,7 @@ xholdp2 sensed anode hold_x vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p 
 xclockbn clock_b snap vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u          ; minimum
 xclockbp clock_b snap vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u          ; minimum, the rise ends the dead time and is not timed
 xclockn clock clock_b vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u          ; minimum
-xclockp clock clock_b vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u          ; twice the NMOS width for equal edges
+xclockp clock clock_b vdd vdd sg13_hv_pmos w=0.45u l=0.45u as=0.153p ad=0.153p ps=1.58u pd=1.58u         ; paces the anode path against the gate path
 xwireclock clock vss cparasitic c=2f                                                                      ; estimated wire to the sampler
 xwireclockb clock_b vss cparasitic c=2f                                                                  ; estimated wire to the sampler and the set devices
 
@@ -42,14 +47,14 @@ xforgetn1 remember_b gate_c vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.1
 xforgetn2 remember_b remember vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum
 
 * open on the falling edge of gate_c
-xopenp1 open_x remember_b vdd vdd sg13_hv_pmos w=1.2u l=0.45u as=0.408p ad=0.408p ps=3.08u pd=3.08u      ; double, two PMOS in series
-xopenp2 open gate_c open_x vdd sg13_hv_pmos w=1.2u l=0.45u as=0.408p ad=0.408p ps=3.08u pd=3.08u         ; double, two PMOS in series
+xopenp1 open_x remember_b vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; wider, two PMOS in series on the opening edge
+xopenp2 open gate_c open_x vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; wider, two PMOS in series on the opening edge
 xopenn1 open gate_c vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u            ; minimum, the fall is not timed
 xopenn2 open remember_b vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u        ; minimum
 
 * close on the falling edge of gate_t
-xclosep1 gate_x open vdd vdd sg13_hv_pmos w=0.45u l=0.45u as=0.153p ad=0.153p ps=1.58u pd=1.58u           ; minimum, paces the closing edge against the opening one
-xclosep2 gate_hb gate_t gate_x vdd sg13_hv_pmos w=0.45u l=0.45u as=0.153p ad=0.153p ps=1.58u pd=1.58u     ; minimum, paces the closing edge against the opening one
+xclosep1 gate_x open vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u           ; minimum, paces the closing edge against the opening one
+xclosep2 gate_hb gate_t gate_x vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u     ; minimum, paces the closing edge against the opening one
 xclosen1 gate_hb gate_t vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u        ; minimum, gate_t only holds gate_hb low
 xclosen2 gate_hb open vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; fast opening edge
 xgaten gate_h gate_hb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u          ; minimum
@@ -66,7 +71,7 @@ xsampleclear sample_b fire_hb vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0
 
 * set the pulse latch
 * Put the sampled device at the supply side, so the rising latch does not couple into the floating sampler.
-* The pulse node holds its high level as charge for the 2 to 3 ns of the pulse, so only its low level has a keeper.
+* The pulse node holds its high level as charge for the few ns of the pulse, so only its low level has a keeper.
 xsetp1 set_x sample_b vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u          ; overrides the weak keeper, small load on sample_b
 xsetp2 pulse clock_b set_x vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u         ; overrides the weak keeper, small load on clock_b
 xfiren fire_hb pulse vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u           ; drives ls_down and the one-shot
@@ -78,6 +83,6 @@ xclearpulse pulse clear vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p 
 * A starved pull-up ramps clear from the start of the pulse, and clear ends it once it passes the threshold of the clear device.
 * The switch sits at the supply side, so no charge waits on the ramp node between photons.
 xtimep timed_x fire_hb vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, starts the ramp
-xstarve clear bias_p timed_x vdd sg13_hv_pmos w=0.3u l=1.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 16 times the bias diode's W/L, 1 uA sets the pulse width
+xstarve clear bias_p timed_x vdd sg13_hv_pmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u          ; 21 times the bias diode's W/L, 0.66 uA sets the pulse width
 xtimen clear fire_hb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, empties the ramp after the pulse
 .ends havlic_oneshot

@@ -45,7 +45,8 @@ The count in photons is eight times the number of steps above the reset level pl
 
 ## Results
 
-RESULTS_TABLE
+<!-- results start -->
+<!-- results end -->
 
 ## Using it
 

@@ -57,3 +57,11 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 **The first whole-circuit runs took 12 minutes for 2.8 µs.** The bench's 50 ps print step also capped the time step, and reltol=1e-4 doubled the cost. The whole-circuit decks use ngspice's default tolerances, and the counter's own decks keep reltol=1e-4.
 
 **A 20 µs run stopped with 'timestep too small'.** With a 0.2 ns maximum step, the full-scale run stopped 3.3 ns after photon 158, at the end of a photon pulse. The whole-circuit decks cap the step at 0.1 ns.
+
+## Power
+
+**The power row was missed at 43.0 µW.** The photon path drew about 346 fC per photon and the gate path about 279 fC per gate, against a budget of 9 µW for both. A delay inverter on the slow sense node, a pulse timer built from starved inverters, and 6 µm shifter pull-downs cost most of it. The sense node drives the clock inverter directly, the pulse timer is a current source that ramps the clear node, devices off the timed paths are at minimum width, and the shifter pull-downs are 3.5 µm, which still sink 3.8 times their load at ss, 0 C, 3.6 V with 1.08 V. The power bench gives 35.9 µW at tt.
+
+**A slower sense edge cost more than it saved.** Cutting the sense limit while the delay inverter was still there raised the charge per photon, because the slow rise added crowbar current in both inverters on the sense node. Removing the delay inverter fixed it.
+
+**The dead time grew over a train of photons.** The sense and ramp devices kicked their 31 nA bias diode by up to 95 mV at each photon, and the diode recovers from a rise far slower than from a fall, so its level crept up by 22 mV over three pairs of photons and the retrigger sweep counted no second photon. A 0.5 pF capacitor to vdd holds the bias within 0.1 mV.
