@@ -24,7 +24,11 @@ The analog blocks are hand-written SPICE in `circuits/`, with sg13_hv devices on
 
 ## Operation
 
-A photon fires the SPAD and its anode rises by up to the 3 V excess bias. The quench device, biased from iref, recharges the SPAD within a dead time of about 11 ns. The anode's rising edge clocks a small flip-flop that samples the gate, so only photons whose avalanche starts inside the gate count, and a photon that arrives just before the gate opens gives no edge at all. The flip-flop starts a one-shot whose pulse of about 2.5 ns clocks the prescaler. Every eighth photon wraps the prescaler, which pumps the integrator for exactly one clk period (10 ns at 100 MHz). A step is complete within 45 ns of the photon that caused it.
+A photon fires the SPAD and its anode rises by up to the 3 V excess bias. The quench device, biased from iref, recharges the SPAD within a dead time of about 11 ns. The anode's rising edge clocks a small flip-flop that samples the gate, so only photons whose avalanche starts inside the gate count, and a photon that arrives just before the gate opens gives no edge at all. The flip-flop starts a one-shot whose pulse of about 3 ns clocks the prescaler. Every eighth photon wraps the prescaler, which pumps the integrator for exactly one clk period (10 ns at 100 MHz). A step is complete within 45 ns of the photon that caused it.
+
+![80 photons through the whole circuit at tt](doc/burst_tt.png)
+
+The plot shows the buffered staircase of 80 photons 25 ns apart through the whole circuit, schematic, at tt, from the burst bench of the sign-off run below. Each step is about 15 mV at trim code 8.
 
 The count in photons is eight times the number of steps above the reset level plus the residue that the prescaler still holds. Between exposures nothing is reset, so the integrator and the prescaler keep their charge and state. A reset (rst high for at least 5 µs) clears both and returns the integrator to about 0.2 V. clk must run whenever rst is low, because a clock that stops with pump high leaves the pump on.
 
@@ -38,7 +42,7 @@ The count in photons is eight times the number of steps above the reset level pl
 | iref | in | about vdd − 0.9 V | 1.0 µA drawn out of the pin by a cascoded sink of at least 1 GΩ |
 | rst | in | 1.2 V CMOS | high for at least 5 µs resets the integrator and the prescaler |
 | rdsel | in | 1.2 V CMOS | high enables the column buffer |
-| trim[3:0] | in | 1.2 V CMOS | static step trim, code 0 is −25 % and code 15 is +25 % |
+| trim[3:0] | in | 1.2 V CMOS | static step trim, monotonic, about 0.55 mV a code (±27 % around the middle) |
 | out | out | about 1.0 to 2.8 V | buffered staircase, high impedance when rdsel is low |
 | residue[2:0] | out | 1.2 V CMOS | photons not yet pumped |
 | vdd, vddl, vss | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, ground, 0 to 70 C |
