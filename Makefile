@@ -42,6 +42,8 @@ unit:
 
 # sign-off of every configuration, which must end in SIGNOFF PASS or SIGNOFF OPEN
 signoff: all
+	@echo "make: open items in signoff/pending"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -50,6 +50,39 @@ The count in photons is eight times the number of steps above the reset level pl
 ## Results
 
 <!-- results start -->
+The table below is copied by scripts/readme_results.py from the table that the sign-off run of CI on a clean clone of commit fa7f89d (`signoff run signoff/havlic.toml` through `make test`, ending SIGNOFF OPEN) wrote. Status says whether each figure comes from the schematic, an extracted layout or the model.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Step after trim, extracted core with schematic buffer; code picked at 27 C and nominal supply | at least 13.5, at most 16.5 | 14.836 | mV | ff_hot | 14.836 | 15.108 | met on the schematic |
+| Step after trim in each of 10 fixed-seed mismatch samples at each corner, each die trimmed on its own at 27 C and nominal supply | at least 13.5, at most 16.5 | 15.545 | mV | ss_cold sample 2 | 14.483 | 15.545 | met on the schematic |
+| Staircase INL at the buffer output over 100 pump pulses, extracted core | at most 0.5 | 0.08424 | step | ff_hot | 0.038629 | 0.08424 | met on the schematic |
+| Step sigma over mean before trim (code 8), over mismatch | at most 0.04 | 0.031491 | ratio | tt, sigma/mean of 30 samples | 0.031491 | 0.031491 | met on the schematic (stretch) |
+| 80 photons 25 ns apart give exactly 10 steps and an empty residue, whole circuit on transistors | at least 10, at most 10 | 10 | steps | tt | 10 | 10 | met on the schematic |
+| 800 photons 25 ns apart give exactly 100 steps and an empty residue, whole circuit on transistors | at least 100, at most 100 | 100 | steps | tt | 100 | 100 | met on the schematic |
+| 3.9 ns gate: each test photon, the eighth after seven counted ones, adds a step inside and none outside, 0.5 ns from either edge | at most 0 | 0 | photons | tt | 0 | 0 | met on the schematic |
+| Accumulated noise at 100 steps, reset kTC included, estimated from .noise | at most 2.5 | 0.76765 | mV | tt | 0.7037 | 0.76765 | met on the schematic |
+| Droop at 70 C over a 100 us hold at full scale, extracted core | at most 7.5 | 0.3908 | mV | ss_cold temp=70 | 0.0139 | 0.3908 | met on the schematic |
+| Power from the 3.3 V and 1.2 V rails at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, SPAD bias excluded | at most 40 | 35.865 | uW | tt | 35.865 | 35.865 | met on the schematic |
+| Model staircase height after 64 photons against the transistors, parameters from the same corner | at most 3 |  | % |  |  |  | not measured |
+| Self-checking logic bench failures | at most 0 |  | checks |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| Routing and DRC violations after the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| A 5 us reset from full scale and from past full scale ends within 0.1 step of a reset from empty | at most 0.1 | 0.0060733 | step | ss_cold | 0.00017333 | 0.0060733 | met on the schematic |
+| Two macros on one 2 pF column line at opposite ends of the swing read within 0.1 step of a lone macro | at most 0.1 | 0.00024667 | step | ff_hot | 1.3333e-05 | 0.00024667 | met on the schematic |
+| A second photon swept in 20 ps steps across the end of the dead time advances the counter by exactly 0 or 1 | at most 0 | 0 | pairs | tt | 0 | 0 | met on the schematic |
+| Where the opening edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | at least -0.35, at most 0.35 | -0.1746 | ns | ff_hot | -0.1746 | 0.077632 | met on the schematic |
+| Where the closing edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | at least -0.35, at most 0.35 | -0.17557 | ns | ff_hot | -0.17557 | 0.075371 | met on the schematic |
+| Every photon of the sweep lies on its side of its edge's decision point | at most 0 | 0 | photons | tt | 0 | 0 | met on the schematic |
+| 80 photons give exactly 10 steps at 3.6 V with 1.08 V on a slow die at 0 C | at least 10, at most 10 | 10 | steps | ss_cold vdd=3.6 vddl=1.08 | 10 | 10 | met on the schematic |
+| 80 photons give exactly 10 steps at 3.0 V with 1.32 V on a fast die at 70 C | at least 10, at most 10 | 10 | steps | ff_hot vdd=3.0 vddl=1.32 | 10 | 10 | met on the schematic |
+| Gate edges at 3.6 V with 1.08 V on a slow die at 0 C | at most 0 | 0 | photons | ss_cold vdd=3.6 vddl=1.08 | 0 | 0 | met on the schematic |
+| Gate edges at 3.0 V with 1.32 V on a fast die at 70 C | at most 0 | 0 | photons | ff_hot vdd=3.0 vddl=1.32 | 0 | 0 | met on the schematic |
+| From the avalanche start to the sense stage release, one photon, whole circuit | at least 7, at most 15 | 11.492 | ns | ss_cold | 10.839 | 11.492 | met on the schematic |
+| Width of the photon pulse at the prescaler input, at vddl/2, whole circuit | at least 1.5, at most 4 | 2.462 | ns | ff_hot | 2.462 | 2.7509 | met on the schematic |
+| 17 photons give exactly two pump pulses in the cosimulated prescaler | at least 2, at most 2 | 2 | pulses | tt | 2 | 2 | met on the schematic |
 <!-- results end -->
 
 ## Using it
@@ -64,7 +97,11 @@ To run the tests, the measurement code's unit tests and then `signoff run` on ev
 
     make test
 
-Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or ss_cold, ff_hot).
+Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or ss_cold, ff_hot). The whole sign-off takes about 40 minutes on 8 cores, most of it the 20.7 µs full-scale run on one core.
+
+## Open items
+
+The core is not drawn yet, so the rows that the specification asks of the extracted core are judged on the schematic core. The real-number model, the trim procedure on it, the logic bench and its reset test, the OpenROAD flow of the prescaler, the datasheet and the planted faults are not built yet. Each stands in `signoff/pending` with its reason, and `make test` prints that list.
 
 ## Files
 
