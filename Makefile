@@ -36,6 +36,21 @@ $(PRESCALER)/prescaler_gl.sp: $(PRESCALER)/prescaler.json scripts/gate_spice.py
 		--kit-spice $(STDCELL)/spice/sg13g2_stdcell.spice \
 		--title "Prescaler gate-level view" --source rtl/prescaler.sv
 
+# drawn counter core
+LAYOUT = build/layout
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+.PHONY: layout layout_picture
+all: layout
+layout: $(LAYOUT)/havlic_core.gds
+
+$(LAYOUT)/havlic_core.gds: layout/havlic_core.py
+	mkdir -p $(LAYOUT)
+	$(KLAYOUT) -r layout/havlic_core.py -rd output=$@
+
+# picture of the drawn core for the documents, committed as doc/havlic_core_layout.png
+layout_picture: $(LAYOUT)/havlic_core.gds
+	$(KLAYOUT) -r layout/havlic_core_png.py -rd gds=$< -rd output=doc/havlic_core_layout.png
+
 # unit tests of the measurement code
 unit:
 	python3 -m pytest -v tests
@@ -59,3 +74,8 @@ demo: all
 
 clean:
 	rm -rf build
+
+# crossed corners, run outside CI
+.PHONY: crossings
+crossings: prescaler
+	signoff run crossings/havlic_crossings.toml -j 3 --out build/crossings/run

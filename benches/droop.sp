@@ -8,10 +8,16 @@ vlogic vddl 0 {vddl}
 isink iref 0 dc 1u
 rsink iref 0 1g
 
-* Set the cascode gate and the reset level from the bench, at their tt values.
-vcascode vcas 0 1.5
-vreset_level reset_level 0 0.2
-rreset_level reset_level vrst 200k
+* Bias the cascode gate and the reset level from the bias block, so each corner
+* holds its own levels. The core's own configuration lists only the core, so
+* the deck brings the bias block and the level shifters as schematics.
+.include $ROOT/circuits/havlic_bias.sp
+.include $ROOT/circuits/havlic_ls_up.sp
+xbias vbp iq isense vcas vrst vdd 0 havlic_bias
+
+* Load iq and isense with the NMOS diodes that quench and one-shot hold.
+xquench_diode iq iq 0 0 sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsense_diode isense isense 0 0 sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * pump and reset held off, trim code 8
 vpump pump_in 0 dc 0

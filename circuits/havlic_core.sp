@@ -3,17 +3,8 @@
 
 * Every unit is 0.3u x 1u and carries 0.1 uA at vbp.
 
-* reference diode, ten units
-xr0 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; ten units set 1.0 uA against the 0.1 uA unit
-xr1 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr2 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr3 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr4 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr5 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr6 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr7 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr8 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr9 iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* reference diode
+xref iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u m=10 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; ten units set 1.0 uA against the 0.1 uA unit
 
 * Tie the diode's gate to its drain with a short poly strap, so the pin and
 * the gate net keep their own names.
@@ -33,83 +24,23 @@ xanti_down anti pump_h vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p p
 xdummy anti vbp anti vdd sg13_hv_pmos w=0.3u l=1u m=46 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 46 units cancel most of the kick of the 67 switched ones, their mismatch is harmless
 
 * main branch, 31.5 units
-xm0 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 31.5 units give 22.5 and the charge that the cascode's source takes from its park level at each pulse
-xm1 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm2 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm3 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm4 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm5 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm6 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm7 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm8 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm9 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm10 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm11 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm12 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm13 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm14 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm15 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm16 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm17 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm18 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm19 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm20 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm21 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm22 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm23 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm24 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm25 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm26 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm27 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm28 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm29 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm30 drain vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmain drain vbp source vdd sg13_hv_pmos w=0.3u l=1u m=31 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 31.5 units give 22.5 and the charge that the cascode's source takes from its park level at each pulse
 
 * Stack two units for the half unit.
 xh0 half vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; two units in series carry about half a unit
 xh1 drain vbp half vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * trim bit 0, 3 units
-xt0u0 group0 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.3 uA, twice the binary weight because each unit also charges its drain from the park level, and one unit for the group's switches
-xt0u1 group0 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt0u2 group0 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrim0 group0 vbp source vdd sg13_hv_pmos w=0.3u l=1u m=3 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.3 uA, twice the binary weight because each unit also charges its drain from the park level, and one unit for the group's switches
 
 * trim bit 1, 5 units
-xt1u0 group1 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.5 uA, twice the binary weight because each unit also charges its drain from the park level, and one unit for the group's switches
-xt1u1 group1 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt1u2 group1 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt1u3 group1 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt1u4 group1 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrim1 group1 vbp source vdd sg13_hv_pmos w=0.3u l=1u m=5 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.5 uA, twice the binary weight because each unit also charges its drain from the park level, and one unit for the group's switches
 
 * trim bit 2, 9 units
-xt2u0 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.9 uA, twice the binary weight because each unit also charges its drain from the park level, and one unit for the group's switches
-xt2u1 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt2u2 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt2u3 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt2u4 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt2u5 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt2u6 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt2u7 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt2u8 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrim2 group2 vbp source vdd sg13_hv_pmos w=0.3u l=1u m=9 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 0.9 uA, twice the binary weight because each unit also charges its drain from the park level, and one unit for the group's switches
 
 * trim bit 3, 17 units
-xt3u0 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 1.7 uA, twice the binary weight because each unit also charges its drain from the park level, and one unit for the group's switches
-xt3u1 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt3u2 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt3u3 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt3u4 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt3u5 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt3u6 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt3u7 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt3u8 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt3u9 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt3u10 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt3u11 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt3u12 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt3u13 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt3u14 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt3u15 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt3u16 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrim3 group3 vbp source vdd sg13_hv_pmos w=0.3u l=1u m=17 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 1.7 uA, twice the binary weight because each unit also charges its drain from the park level, and one unit for the group's switches
 
 * trim selects, static
 xs0 drain trim_hb0 group0 vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; static, smallest switch
@@ -144,11 +75,4 @@ xcap int vss cap_cmim w=36.45u l=36.45u    ; 1329 um2 at 1.5 fF/um2 is 2.0 pF
 
 * reset switch to vrst
 xreset int rst_h vrst vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; narrow and long for low leakage, still 20 kOhm on
-
-* wire loads
-xwire_source source vss cparasitic c=3f
-xwire_drain drain vss cparasitic c=3f
-xwire_int int vss cparasitic c=5f
-xwire_vbp vbp vss cparasitic c=5f
-xwire_park park vss cparasitic c=2f
 .ends havlic_core
