@@ -65,3 +65,21 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 **A slower sense edge cost more than it saved.** Cutting the sense limit while the delay inverter was still there raised the charge per photon, because the slow rise added crowbar current in both inverters on the sense node. Removing the delay inverter fixed it.
 
 **The dead time grew over a train of photons.** The sense and ramp devices kicked their 31 nA bias diode by up to 95 mV at each photon, and the diode recovers from a rise far slower than from a fall, so its level crept up by 22 mV over three pairs of photons and the retrigger sweep counted no second photon. A 0.5 pF capacitor to vdd holds the bias within 0.1 mV.
+
+## Layout
+
+**The kit's deck refused the ties of the switch row.** It grows a buried layer under every n-well wider than 3 µm, and with the well edge 0.24 µm past an ntap1 the grown layer and the tie's own buried layer left slivers under 1 µm (NBL.a), with too little well and thick oxide around the tie (NW.e1, TGO.a). The wells and the thick oxide reach 1.3 µm past each tie.
+
+**The cascode and its neighbours sat 25 µm from a well tie.** LU.a allows 20 µm. The switch row's well has a tie at each end.
+
+**Neighbouring tracks coupled the pump's switched nodes into its bias.** With every net on a 0.46 µm pitch, source coupled 45 fF into vbp, and adjacent trim groups 20 to 31 fF into each other, while an unselected group follows source over the full supply. A vdd shield now separates every line that swings the full supply from vbp, iref, park, vcas and int, and drain and the groups keep wide gaps. source and anti couple 11 fF and 14 fF into vbp, with opposite swings, and no two groups more than 6 fF.
+
+**The extracted pump delivered no charge.** The cascode's source node (drain) climbs from its park level to the running level at every pulse, so each femtofarad on it or on a selected group costs about 1.6 % of the step at tt (20 fF added to the schematic's drain take the step at code 8 from 15.0 to 10.1 mV). Full-width tracks to a trunk field beside the integrator, shielded on both sides, gave drain 115 fF and group3 86 fF, and a step of 0 mV. Spines over the array's centre, the switch row centred under them and wide unshielded gaps bring drain to 45 fF and group3 to 26 fF. The step at code 8 is then 10.2, 10.8 and 9.1 mV at tt, ss_cold and ff_hot, against 16.0, 13.7 and 18.3 mV on the schematic, which the trim range can't make up. This is still open, and it needs a pump whose drain node holds its level, or far less wiring on it than a common-centroid array can give.
+
+**The droop row on the core alone was judged on the schematic.** signoff takes a row as met only on the schematic while its bench holds a listed cell with no layout, and the bias block and the level shifters have none. The core's own configuration lists the core alone, and the droop deck brings the bias block and the shifters in as schematics, so the row is judged on the extracted core with its neighbours as part of the bench.
+
+## Crossed corners
+
+**The column bench found no operating point at ff, 0 C, 3.6 V with 1.32 V.** Gmin stepping, source stepping and the transient operating point all failed. The bench's core, there only to set vbp, holds its reset off, so its integrator floats with nothing but sub-picoampere leakage to define it, and at ff, 0 C ngspice cannot resolve that node. The same deck converges with the core's reset held on (0.00006 step), with 1 TΩ from that integrator to ground (0.00005 step) or with gmin at 1e-15, so the buffer works there. The fix is in the column bench, which should hold that core in reset. Until then column_shared has no figure at this crossing.
+
+**The trim search picked its code at the corner's temperature.** The session sets `option temp=27` before each `reset`, and `reset` restores the deck's own temperature, so every run of the session ran at the corner's temperature. At ss, 70 C the search chose code 12 instead of 11, and at ff, 70 C with 3.0 V and 1.08 V code 4 instead of 3. Setting the temperature after each reset fixes it. With that order the steps at those crossings are 14.61 and 14.52 mV, and at the locked ss_cold and ff_hot 15.41 and 14.33 mV, all inside the limit.
