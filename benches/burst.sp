@@ -21,7 +21,7 @@ vgate gate_source 0 pwl(0 0 300n 0 300.1n {vddl})
 .param read = 1
 .include $ROOT/benches/lib/pins.sp
 
-* Cap the step at 0.1 ns, because longer steps stopped the run at a photon with 'timestep too small'.
+* Cap the step at 0.1 ns, because longer steps stopped runs at the one-shot's latches with 'timestep too small'.
 .tran 0.1n 2.8u
 
 .control

@@ -20,8 +20,9 @@ xlsel_b sel_b rdsel_hb rdsel_hbb vdd vddl 0 havlic_ls_up
 xlsel_c sel_c rdsel_hc rdsel_hbc vdd vddl 0 havlic_ls_up
 
 * bias, and a core that sets vbp
+* Hold that core in reset, because its floating integrator defeated the operating point at ff, 0 C.
 vpump pump_in 0 dc 0
-vrst rst_in 0 dc 0
+vrst rst_in 0 dc {vddl}
 xbpump pump pump_in vddl 0 sg13g2_buf_1
 xbrst rst rst_in vddl 0 sg13g2_buf_1
 xlpump pump pump_h pump_hb vdd vddl 0 havlic_ls_up
@@ -41,13 +42,13 @@ vint_c int_c 0 1.7
 xbuffer_a int_a out vbp rdsel_ha rdsel_hba vdd 0 havlic_buffer
 xbuffer_b int_b out vbp rdsel_hb rdsel_hbb vdd 0 havlic_buffer
 xbuffer_c int_c alone vbp rdsel_hc rdsel_hbc vdd 0 havlic_buffer
-cline out 0 2p
-calone alone 0 2p
+xline out 0 cparasitic c=2p
+xalone alone 0 cparasitic c=2p
 
 * lone reference at the reset level
 vint_d int_d 0 0.2
 xbuffer_d int_d alone_low vbp rdsel_hc rdsel_hbc vdd 0 havlic_buffer
-calone_low alone_low 0 2p
+xalone_low alone_low 0 cparasitic c=2p
 
 .control
 set num_threads=1

@@ -1,53 +1,31 @@
 Havlic integrator droop
 
+.include $ROOT/benches/lib/counter.sp
+
+* blocks around the core
+* The core's own configuration lists the core alone, so the deck brings the bias block, the
+* shifters and the column buffer as schematics, and each corner holds its own bias levels.
+.include $ROOT/circuits/havlic_bias.sp
+.include $ROOT/circuits/havlic_ls_up.sp
+.include $ROOT/circuits/havlic_buffer.sp
+
 * supplies
 vsupply vdd 0 {vdd}
 vlogic vddl 0 {vddl}
 
-* Draw 1.0 uA out of the iref pin through a 1 GOhm sink.
-isink iref 0 dc 1u
-rsink iref 0 1g
+* pump, reset and read select held off, trim code 8
+vpump pump_source 0 dc 0
+vrst rst_source 0 dc 0
+vrdsel rdsel_source 0 dc 0
+vtrim0 trim0_source 0 dc 0
+vtrim1 trim1_source 0 dc 0
+vtrim2 trim2_source 0 dc 0
+vtrim3 trim3_source 0 dc {vddl}
 
-* Bias the cascode gate and the reset level from the bias block, so each corner
-* holds its own levels. The core's own configuration lists only the core, so
-* the deck brings the bias block and the level shifters as schematics.
-.include $ROOT/circuits/havlic_bias.sp
-.include $ROOT/circuits/havlic_ls_up.sp
-xbias vbp iq isense vcas vrst vdd 0 havlic_bias
-
-* Load iq and isense with the NMOS diodes that quench and one-shot hold.
-xquench_diode iq iq 0 0 sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsense_diode isense isense 0 0 sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* pump and reset held off, trim code 8
-vpump pump_in 0 dc 0
-vrst rst_in 0 dc 0
-vtrim0 trim0_in 0 dc 0
-vtrim1 trim1_in 0 dc 0
-vtrim2 trim2_in 0 dc 0
-vtrim3 trim3_in 0 dc {vddl}
-
-* kit buffers on vddl
-xbpump pump pump_in vddl 0 sg13g2_buf_1
-xbrst rst rst_in vddl 0 sg13g2_buf_1
-xbtrim0 trim0 trim0_in vddl 0 sg13g2_buf_1
-xbtrim1 trim1 trim1_in vddl 0 sg13g2_buf_1
-xbtrim2 trim2 trim2_in vddl 0 sg13g2_buf_1
-xbtrim3 trim3 trim3_in vddl 0 sg13g2_buf_1
-
-* level shifters
-xlpump pump pump_h pump_hb vdd vddl 0 havlic_ls_up
-xlrst rst rst_h rst_hb vdd vddl 0 havlic_ls_up
-xltrim0 trim0 trim_h0 trim_hb0 vdd vddl 0 havlic_ls_up
-xltrim1 trim1 trim_h1 trim_hb1 vdd vddl 0 havlic_ls_up
-xltrim2 trim2 trim_h2 trim_hb2 vdd vddl 0 havlic_ls_up
-xltrim3 trim3 trim_h3 trim_hb3 vdd vddl 0 havlic_ls_up
-
-* core
-xcore int iref vbp vcas vrst pump_h pump_hb rst_h trim_h0 trim_h1 trim_h2 trim_h3 trim_hb0 trim_hb1 trim_hb2 trim_hb3 vdd 0 havlic_core
-
-* Load int with the buffer's gate.
-xfollower 0 int vdd vdd sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* counter chain
+* The deselected column buffer loads int with its follower's gate.
+xcounter pump_source rst_source rdsel_source trim0_source trim1_source trim2_source trim3_source
++ int out iref vdd vddl 0 counter
 
 * starting level of int
 .param start=0.25

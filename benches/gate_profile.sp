@@ -1,21 +1,19 @@
 Havlic gate profile
-.include $ROOT/circuits/havlic.sp
 .include $ROOT/benches/lib/spad.sp
 .include $ROOT/benches/lib/prescaler_cosim.sp
-.include $ROOT/benches/lib/rig.sp
+.include $ROOT/benches/lib/frontend.sp
 
 * sweep
-* One photon in each 3.9 ns gate, gates 100 ns apart. Photons come every 100.05 ns, so each
+* One photon in each 3.9 ns gate, gates 30 ns apart. Photons come every 30.05 ns, so each
 * one sits 50 ps later against its gate's edge than the one before: 21 photons from 0.5 ns
 * before to 0.5 ns after the opening edge, then 21 across the closing edge. Times are at the
 * gate pin and at the start of the avalanche; a first pass measures the driver's delays.
 .param width = 3.9n
-.param period = 100n
-.param stride = 100.05n
+.param period = 30n
+.param stride = 30.05n
 .param sweep = 21
 .param open_first = 400n
-.param close_first = 2600n
-.param code = 8
+.param close_first = 1100n
 .param driver_rise = 0
 .param driver_fall = 0
 .param photon_lag = 0
@@ -32,15 +30,14 @@ vphoton_open photon photon_mid pulse(0 1 {open_first - 0.5n - photon_lag} 20p 20
 vphoton_close photon_mid 0 pulse(0 1 {close_first + width - 0.5n - photon_lag} 20p 20p 50p {stride} {sweep})
 
 * pins
-.param read = 1
-.include $ROOT/benches/lib/pins.sp
+.include $ROOT/benches/lib/frontend_pins.sp
 
 .control
 set num_threads=1
-save vddl gate out residue0 residue1 residue2 xrig.xspad.avalanche v.xrig.viref#branch
+save vddl gate residue0 residue1 residue2 xrig.xspad.avalanche v.xrig.viref#branch
 
 * measure the driver and photon delays
-* Cap the step at 0.1 ns, because longer steps stopped the run at a photon with 'timestep too small'.
+* Cap the step at 0.1 ns, because longer steps stopped runs at the one-shot's latches with 'timestep too small'.
 tran 0.1n 405n
 let supply = -1
 let pin_rise = -1
@@ -65,8 +62,7 @@ alterparam photon_lag = $&lag
 reset
 
 * run the sweep
-tran 0.1n 4.7u
-let out = v(out)
+tran 0.1n 1.8u
 let residue0 = v(residue0)
 let residue1 = v(residue1)
 let residue2 = v(residue2)
@@ -74,10 +70,10 @@ let gate = v(gate)
 let avalanche = v(xrig.xspad.avalanche)
 set wr_singlescale
 set wr_vecnames
-wrdata gate_profile.txt out residue0 residue1 residue2 gate avalanche
+wrdata gate_profile.txt residue0 residue1 residue2 gate avalanche
 
 * report the iref pin current
-meas tran iref_average avg v.xrig.viref#branch from=300n to=4.7u
+meas tran iref_average avg v.xrig.viref#branch from=300n to=1.8u
 let iref_ua = iref_average * 1e6
 echo "iref_ua = $&iref_ua"
 .endc

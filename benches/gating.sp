@@ -55,7 +55,7 @@ set num_threads=1
 save vddl gate photon out residue0 residue1 residue2 xrig.xspad.avalanche v.xrig.viref#branch
 
 * measure the driver and photon delays
-* Cap the step at 0.1 ns, because longer steps stopped the run at a photon with 'timestep too small'.
+* Cap the step at 0.1 ns, because longer steps stopped runs at the one-shot's latches with 'timestep too small'.
 tran 0.1n 650n
 let supply = -1
 let pin_rise = -1

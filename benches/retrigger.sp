@@ -1,8 +1,7 @@
 Havlic retrigger at the end of the dead time
-.include $ROOT/circuits/havlic.sp
 .include $ROOT/benches/lib/spad.sp
 .include $ROOT/benches/lib/prescaler_cosim.sp
-.include $ROOT/benches/lib/rig.sp
+.include $ROOT/benches/lib/frontend.sp
 
 * sweep
 * Pairs of photons 60 ns apart in an open gate. The second photon of each pair comes 20 ps later
@@ -13,7 +12,6 @@ Havlic retrigger at the end of the dead time
 .param period = 60n
 .param stride = 60.02n
 .param pairs = 51
-.param code = 8
 .param release = 100n
 .param photon_lag = 0
 
@@ -25,50 +23,35 @@ vphoton_second photon_mid 0 pulse(0 1 {first + release - 0.5n - photon_lag} 20p 
 vgate gate_source 0 pwl(0 0 300n 0 300.1n {vddl})
 
 * pins
-.param read = 1
-.include $ROOT/benches/lib/pins.sp
+.include $ROOT/benches/lib/frontend_pins.sp
 
 .control
 set num_threads=1
-save vdd vddl gate out residue0 residue1 residue2 xrig.xspad.avalanche xrig.xdut.xoneshot.sensed xrig.xdut.fire
-+ v.xrig.viref#branch
+save vdd gate residue0 residue1 residue2 xrig.xspad.avalanche xrig.xoneshot.sensed v.xrig.viref#branch
 
-* measure the dead time and pulse of one photon
-* Cap the step at 0.1 ns, because longer steps stopped the run at a photon with 'timestep too small'.
+* measure the dead time of one photon
+* Cap the step at 0.1 ns, because longer steps stopped runs at the one-shot's latches with 'timestep too small'.
 tran 0.1n 440n
 let supply = -1
-let supply_low = -1
 let avalanche_start = -1
 let sense_release = -1
-let fire_rise = -1
-let fire_fall = -1
 meas tran supply find v(vdd) at=100n
-meas tran supply_low find v(vddl) at=100n
 let half = supply / 2
-let half_low = supply_low / 2
 meas tran avalanche_start when v(xrig.xspad.avalanche)=0.5 rise=1
-meas tran sense_release when v(xrig.xdut.xoneshot.sensed)=$&half rise=1 from=401n
-meas tran fire_rise when v(xrig.xdut.fire)=$&half_low rise=1 from=400n
-meas tran fire_fall when v(xrig.xdut.fire)=$&half_low fall=1 from=400n
-if supply < 0 | supply_low < 0 | avalanche_start < 0 | sense_release < 0 | fire_rise < 0 | fire_fall < 0
-  echo "Error: the first pass found no photon, no release or no pulse"
+meas tran sense_release when v(xrig.xoneshot.sensed)=$&half rise=1 from=401n
+if supply < 0 | avalanche_start < 0 | sense_release < 0
+  echo "Error: the first pass found no photon or no release"
   quit 1
 end
-let pulse_ns = (fire_fall - fire_rise) * 1e9
-echo "pulse_ns = $&pulse_ns"
-
 * Parameters can't be read here, so the first photon's time is written out.
 let lag = avalanche_start - 400n
 let dead = sense_release - avalanche_start
-let dead_ns = dead * 1e9
-echo "dead_ns = $&dead_ns"
 alterparam photon_lag = $&lag
 alterparam release = $&dead
 reset
 
 * run the sweep
 tran 0.1n 3.5u
-let out = v(out)
 let residue0 = v(residue0)
 let residue1 = v(residue1)
 let residue2 = v(residue2)
@@ -76,7 +59,7 @@ let gate = v(gate)
 let avalanche = v(xrig.xspad.avalanche)
 set wr_singlescale
 set wr_vecnames
-wrdata retrigger.txt out residue0 residue1 residue2 gate avalanche
+wrdata retrigger.txt residue0 residue1 residue2 gate avalanche
 
 * report the iref pin current
 meas tran iref_average avg v.xrig.viref#branch from=300n to=3.5u

@@ -38,6 +38,8 @@ WRAP_RISE_EARLIEST = 5e-9
 WRAP_RISE_LATEST = 150e-9
 PAIR_SPACING = 40e-9
 EVENT_COLUMNS = ["out", "residue0", "residue1", "residue2", "gate", "avalanche"]
+# The sweeps judge each photon by the residue alone, so their records may come from the front end without out.
+SWEEP_COLUMNS = ["residue0", "residue1", "residue2", "gate", "avalanche"]
 
 
 class MeasureError(Exception):
@@ -476,26 +478,26 @@ def run_staircase(arguments):
         _show(name, value)
 
 
-def _run_events(arguments, figures):
+def _run_events(arguments, figures, columns):
     path = _signoff_file(f"{arguments.command}.txt", arguments.file)
     supply = _logic_supply()
     print(f"measure: reading {path}")
-    wave = read_waveform(path, EVENT_COLUMNS)
+    wave = read_waveform(path, columns)
     print(f"measure: {len(wave['time'])} samples over {wave['time'][-1] * 1e6:.3f} us, logic supply {supply:g} V")
     for name, value in figures(wave, supply).items():
         _show(name, value)
 
 
 def run_gating(arguments):
-    _run_events(arguments, gating_figures)
+    _run_events(arguments, gating_figures, EVENT_COLUMNS)
 
 
 def run_gate_profile(arguments):
-    _run_events(arguments, gate_profile_figures)
+    _run_events(arguments, gate_profile_figures, SWEEP_COLUMNS)
 
 
 def run_retrigger(arguments):
-    _run_events(arguments, retrigger_figures)
+    _run_events(arguments, retrigger_figures, SWEEP_COLUMNS)
 
 
 def main(argv=None):

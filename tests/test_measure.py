@@ -655,6 +655,24 @@ def test_cli_gate_profile(tmp_path):
                                                   "profile_wrong": 0, "photons": 22}, abs=1e-4)
 
 
+def test_cli_sweeps_read_a_record_without_out(tmp_path):
+    wave = profile_record(SWEEP, SWEEP, 0.25 * NS, -0.35 * NS)
+    columns = {"time": wave["time"], **{f"v({name})": wave[name] for name in measure.SWEEP_COLUMNS}}
+    write_wrdata(tmp_path / "gate_profile.txt", columns)
+    done = run_cli(tmp_path, "gate_profile")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["open_offset_ns"] == pytest.approx(0.25, abs=1e-4)
+
+
+def test_cli_gating_needs_out(tmp_path):
+    wave = profile_record(SWEEP, SWEEP, 0.25 * NS, -0.35 * NS)
+    columns = {"time": wave["time"], **{f"v({name})": wave[name] for name in measure.SWEEP_COLUMNS}}
+    write_wrdata(tmp_path / "gating.txt", columns)
+    done = run_cli(tmp_path, "gating")
+    assert done.returncode != 0
+    assert "no column out" in done.stderr
+
+
 def test_cli_gate_profile_outside_the_sweep_fails(tmp_path):
     write_record(tmp_path / "gate_profile.txt", profile_record(SWEEP, SWEEP, 0.7 * NS, 0))
     done = run_cli(tmp_path, "gate_profile")

@@ -3,7 +3,7 @@
 * photon and gate_source itself.
 
 * supplies
-* Pin drivers, residue readers and the SPAD's cathode run from sources of their own.
+* The gate driver and the SPAD's cathode run from sources of their own.
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 vdrive vdrive 0 {vddl}
