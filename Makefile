@@ -70,7 +70,7 @@ test: unit signoff
 # 80 photons through the whole circuit at tt, with the staircase printed and plotted
 demo: all
 	signoff sim signoff/havlic.toml burst --corner tt
-	python3 scripts/plot_staircase.py build/signoff/havlic.sim.burst/spec/burst/tt/count.txt doc/burst_tt.png
+	python3 scripts/plot_staircase.py build/signoff/havlic.sim.burst/spec/burst/tt/count.txt build/burst_tt.png
 
 clean:
 	rm -rf build
@@ -79,3 +79,10 @@ clean:
 .PHONY: crossings
 crossings: prescaler
 	signoff run crossings/havlic_crossings.toml -j 3 --out build/crossings/run
+
+# trim characteristic of every code at each locked corner, on the extracted core, run outside CI
+.PHONY: trim_sweep
+trim_sweep: prescaler layout
+	signoff sim sweeps/trim_sweep.toml trim_sweep
+	python3 scripts/plot_trim.py --png doc/trim.png \
+		$(foreach corner,tt ss_cold ff_hot,$(corner)=build/signoff/trim_sweep.sim.trim_sweep/spec/trim_sweep/$(corner)/trim_sweep.csv)

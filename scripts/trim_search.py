@@ -9,11 +9,11 @@ from pathlib import Path
 TARGET_MV = 15.0
 CODES = 16
 PULSES = 8
-STARTS_NS = [800 + 100 * k for k in range(PULSES)]
+STARTS_NS = [500 + 100 * k for k in range(PULSES)]
 RESET_END_US = 0.3
-BEFORE_US = 0.78
-AFTER_US = 1.95
-STOP_US = 1.96
+BEFORE_US = 0.48
+AFTER_US = 1.42
+STOP_US = 1.43
 
 
 def pump_pwl():
@@ -36,6 +36,7 @@ alterparam t1 = $&b1
 alterparam t2 = $&b2
 alterparam t3 = $&b3
 reset
+option temp=$temperature
 tran 1n {STOP_US}u
 let first = -1
 let last = -1
@@ -56,7 +57,7 @@ def control(corner_temp, corner_vdd, corner_vddl):
 * Check the chosen code at the corner's own temperature and supply.
 alterparam vdd={corner_vdd}
 alterparam vddl={corner_vddl}
-option temp={corner_temp}
+set temperature = {corner_temp}
 set code = $chosen
 {simulate("corner", "")}"""
 
@@ -74,7 +75,7 @@ save v(out)
 * Bisect the monotonic code at 27 C and nominal supply.
 alterparam vdd=3.3
 alterparam vddl=1.2
-option temp=27
+set temperature = 27
 set low = 0
 set high = {CODES - 1}
 set low_step = -1000
@@ -118,11 +119,11 @@ end
 """
 
 
-def deck(header, netlist, corner_temp, corner_vdd, corner_vddl):
+def deck(header, netlist, control_lines):
     root = Path.cwd()
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    others = "\n".join(f".include {path}" for path in
-                       [cells] + [root / "circuits" / f"{name}.sp" for name in ("havlic_bias", "havlic_buffer", "havlic_ls_up")])
+    blocks = [root / "circuits" / f"{name}.sp" for name in ("havlic_bias", "havlic_buffer", "havlic_ls_up")]
+    others = "\n".join(f".include {path}" for path in [cells, *blocks, root / "benches/lib/counter.sp"])
     return f"""Havlic trim search
 .include {header}
 .include {netlist}
@@ -132,38 +133,37 @@ def deck(header, netlist, corner_temp, corner_vdd, corner_vddl):
 
 vsupply vdd 0 {{vdd}}
 vlogic vddl 0 {{vddl}}
-isink iref 0 dc 1u
-rsink iref 0 1g
-vpump pump_in 0 {pump_pwl()}
-vrst rst_in 0 pwl(0 {{vddl}} {RESET_END_US}u {{vddl}} {RESET_END_US + 0.0001}u 0)
-vrdsel rdsel_in 0 dc {{vddl}}
-vtrim0 trim0_in 0 dc {{t0*vddl}}
-vtrim1 trim1_in 0 dc {{t1*vddl}}
-vtrim2 trim2_in 0 dc {{t2*vddl}}
-vtrim3 trim3_in 0 dc {{t3*vddl}}
-xbpump pump pump_in vddl 0 sg13g2_buf_1
-xbrst rst rst_in vddl 0 sg13g2_buf_1
-xbrdsel rdsel rdsel_in vddl 0 sg13g2_buf_1
-xbtrim0 trim0 trim0_in vddl 0 sg13g2_buf_1
-xbtrim1 trim1 trim1_in vddl 0 sg13g2_buf_1
-xbtrim2 trim2 trim2_in vddl 0 sg13g2_buf_1
-xbtrim3 trim3 trim3_in vddl 0 sg13g2_buf_1
-xlpump pump pump_h pump_hb vdd vddl 0 havlic_ls_up
-xlrst rst rst_h rst_hb vdd vddl 0 havlic_ls_up
-xlrdsel rdsel rdsel_h rdsel_hb vdd vddl 0 havlic_ls_up
-xltrim0 trim0 trim_h0 trim_hb0 vdd vddl 0 havlic_ls_up
-xltrim1 trim1 trim_h1 trim_hb1 vdd vddl 0 havlic_ls_up
-xltrim2 trim2 trim_h2 trim_hb2 vdd vddl 0 havlic_ls_up
-xltrim3 trim3 trim_h3 trim_hb3 vdd vddl 0 havlic_ls_up
-xbias vbp iq isense vcas vrst vdd 0 havlic_bias
-xcore int iref vbp vcas vrst pump_h pump_hb rst_h trim_h0 trim_h1 trim_h2 trim_h3 trim_hb0 trim_hb1 trim_hb2 trim_hb3 vdd 0 havlic_core
-xbuffer int out vbp rdsel_h rdsel_hb vdd 0 havlic_buffer
-xquench_diode iq iq 0 0 sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsense_diode isense isense 0 0 sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-cline out 0 2p
-{control(corner_temp, corner_vdd, corner_vddl)}
+vpump pump_source 0 {pump_pwl()}
+vrst rst_source 0 pwl(0 {{vddl}} {RESET_END_US}u {{vddl}} {RESET_END_US + 0.0001}u 0)
+vrdsel rdsel_source 0 dc {{vddl}}
+vtrim0 trim0_source 0 dc {{t0*vddl}}
+vtrim1 trim1_source 0 dc {{t1*vddl}}
+vtrim2 trim2_source 0 dc {{t2*vddl}}
+vtrim3 trim3_source 0 dc {{t3*vddl}}
+xcounter pump_source rst_source rdsel_source trim0_source trim1_source trim2_source trim3_source
++ int out iref vdd vddl 0 counter
+{control_lines}
 .end
 """
+
+
+def run_session(work, name, text):
+    """Run one ngspice session in work, echo each step as it comes, and return its output or None."""
+    (work / f"{name}.sp").write_text(text)
+    lines = []
+    with subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            lines.append(line)
+            if re.match(r"^[a-z]+ [0-9.eE+]+ [-0-9.eE+]+$", line.strip()):
+                kind, code, value = line.split()
+                print(f"{name}: {kind} code {round(float(code))} gives {float(value):.3f} mV", flush=True)
+    output = "".join(lines)
+    (work / f"{name}.log").write_text(output)
+    if process.returncode != 0 or re.search(r"^error", output, re.M | re.I):
+        print(f"{name}: ngspice failed, see {name}.log", file=sys.stderr)
+        return None
+    return output
 
 
 def main():
@@ -172,22 +172,9 @@ def main():
     vdd = os.environ["SIGNOFF_VDD"]
     vddl = os.environ.get("SIGNOFF_VDDL", "1.2")
     print(f"trim search at {os.environ.get('SIGNOFF_CORNER', '?')}, check at {temp} C, {vdd} V, {vddl} V", flush=True)
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temp, vdd, vddl)
-    (work / "trim.sp").write_text(text)
-
-    # Run the session and echo each step as it comes.
-    lines = []
-    with subprocess.Popen(["ngspice", "-b", "trim.sp"], cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True) as process:
-        for line in process.stdout:
-            lines.append(line)
-            if re.match(r"^(nominal|corner) [0-9.eE+]+ ", line):
-                kind, code, value = line.split()
-                print(f"trim search: {kind} code {round(float(code))} gives {float(value):.3f} mV", flush=True)
-    output = "".join(lines)
-    (work / "trim.log").write_text(output)
-    if process.returncode != 0 or re.search(r"^error", output, re.M | re.I):
-        print("trim search: ngspice failed, see trim.log", file=sys.stderr)
+    output = run_session(work, "trim", deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                            control(temp, vdd, vddl)))
+    if output is None:
         return 1
 
     nominal, corner = {}, {}
