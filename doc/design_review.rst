@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and got only the
 specification and the plan. Each row below is a failing case they showed, with its fix and the
 run that covers it. The rows from R1 to R15 come from the first review, the rows C1 and C2 from a
-second one. Bench names are those of ``signoff/havlic.toml``.
+second one, and the rows from C3 on from the crossed corners and a review of the benches. Bench names are those of ``signoff/havlic.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +123,43 @@ second one. Bench names are those of ``signoff/havlic.toml``.
      - droop_mv is the largest absolute change of int over the 100 µs hold from two starting
        levels, just above reset and at full scale.
      - droop
+   * - C3
+     - The column bench's second core, there only to set vbp, held its reset off, so its
+       integrator floated and no operating point was found on a fast die at 0 C with 3.6 V and
+       1.32 V.
+     - minor
+     - The bench holds that core in reset.
+     - column_shared_fast_cold
+   * - C4
+     - The trim search set its temperature before each reset, which restores the deck's own, so
+       every code was picked at the corner's temperature and the step after trim hid the
+       temperature drift between 27 C and the corner.
+     - serious
+     - The search sets the temperature after each reset.
+     - trim (step_trimmed, step_trimmed_mismatch)
+   * - C5
+     - The droop bench set vcas and vrst from ideal sources at their tt values, so no corner held
+       its own bias levels.
+     - minor
+     - The bench takes both from havlic_bias.
+     - droop, in both configurations
+   * - C6
+     - The counter decks each wrote out their own rig and loaded the column line with an ideal
+       capacitor, while the whole-circuit rig used the kit's.
+     - minor
+     - One counter rig in the bench library serves step_raw, staircase, reset, droop and the
+       trim search, with the kit's capacitor on the column line.
+     - step_raw, staircase, reset, droop, trim
+   * - C7
+     - The gate decision, the dead time and the photon pulse depend on matched paths, and no
+       mismatch run judged them.
+     - serious
+     - Fixed-seed mismatch rows of 10 samples: dead time and pulse at every corner, both gate
+       edges at tt.
+     - dead_time_mismatch, photon_pulse_mismatch, gate_open_edge_mismatch,
+       gate_close_edge_mismatch
+   * - C8
+     - ``make demo`` wrote its plot over the committed staircase picture.
+     - minor
+     - The demo writes under build/.
+     - make demo

@@ -87,21 +87,40 @@ The table below is copied by scripts/readme_results.py from the table that the s
 
 ## Using it
 
-You need the tools that the project runs on: ngspice 45 with OSDI and d_cosim, Verilator, Yosys with read_slang, Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+You need the tools that the project runs on: ngspice 45 with OSDI and d_cosim, Verilator, Yosys with read_slang, KLayout with its Python module, Magic and Netgen, Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
-To run the main job, 80 photons through the whole circuit at the typical corner, with the staircase count printed and its plot written to `doc/burst_tt.png`:
+To build everything from source (the prescaler's views and the drawn core in `build/`):
+
+    make all
+
+To run the main job, 80 photons through the whole circuit at the typical corner, with the staircase count printed and its plot written to `build/burst_tt.png`:
 
     make demo
 
-To run the tests, the measurement code's unit tests and then `signoff run` on every configuration in `signoff/`:
+To run the tests, the unit tests of the project's scripts and then `signoff run` on every configuration in `signoff/`:
 
     make test
 
-Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or ss_cold, ff_hot). The whole sign-off takes about 40 minutes on 8 cores, most of it the 20.7 µs full-scale run on one core.
+Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or ss_cold, ff_hot). The crossed corners, which CI does not run, are recorded in `doc/corners.md` and run with `make crossings`.
+
+## Configurations
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/havlic.toml` | models | every row of the specification and the project's own rows, on the whole circuit, the front end, the counter chain and the prescaler |
+| `signoff/havlic_core.toml` | analog | the drawn counter core: DRC, LVS, extraction, and the droop row on the extracted core |
+
+## Benches
+
+The whole-circuit benches hold the macro (`circuits/havlic.sp`) in `benches/lib/rig.sp`, with the SPAD model, a kit buffer on the gate pin, the other pins through a buffer's 1.5 kOhm output resistance, the iref sink and the 2 pF column line. The front-end benches (pulse, retrigger, gate_profile) hold the photon path, its bias and the prescaler in `benches/lib/frontend.sp`, because their rows read only the residue. The counter benches (step_raw, staircase, reset, droop and the trim search) hold the control shifters, the bias, the core and the column buffer in `benches/lib/counter.sp`. The prescaler runs as a Verilator library through ngspice's d_cosim in every bench but the power bench, which simulates its gate-level netlist on the kit's cells.
 
 ## Open items
 
-The core is not drawn yet, so the rows that the specification asks of the extracted core are judged on the schematic core. The real-number model, the trim procedure on it, the logic bench and its reset test, the OpenROAD flow of the prescaler, the datasheet and the planted faults are not built yet. Each stands in `signoff/pending` with its reason, and `make test` prints that list.
+The counter core is drawn (`layout/havlic_core.py`, picture below) and its own configuration passes DRC, LVS and the droop row on the extracted core. On the extracted core, however, the pump loses about a third of its step to the wiring on the cascode's source node, and the trim range can't make that up (see the Layout section of `doc/design_notes.md` and `make trim_sweep`). Until the pump is mended, `signoff/havlic.toml` judges step_trimmed, step_trimmed_mismatch, inl and droop on the schematic core, and `signoff/pending` says so. The real-number model, the trim procedure on it, the logic bench and its reset test, the OpenROAD flow of the prescaler, the datasheet and two of the four planted faults are not built yet. Each stands in `signoff/pending` with its reason, and `make test` prints that list.
+
+The gate-edge mismatch rows run at tt only, and not at the two skewed supply pairs, because ten more sweeps at each would break the CI budget.
+
+![The drawn counter core](doc/havlic_core_layout.png)
 
 ## Files
 
@@ -109,8 +128,10 @@ The core is not drawn yet, so the rows that the specification asks of the extrac
 |---|---|
 | circuits | one block a file, and the top level `havlic.sp` |
 | rtl | the prescaler and its cosimulation wrapper |
-| benches | ngspice decks, one for each bench in `signoff/havlic.toml`, and `lib/` with the SPAD model, the rig and the prescaler's cosimulation view |
-| scripts | measurement code (`measure.py`, `noise_estimate.py`), the trim search, the gate-level netlist writer |
+| benches | ngspice decks, one for each bench in `signoff/havlic.toml`, and `lib/` with the SPAD model, the three rigs and the prescaler's cosimulation view |
+| layout | the klayout.db script that draws the counter core, and the script that draws its picture |
+| crossings | the configuration of the crossed corners, run outside CI |
+| scripts | measurement code (`measure.py`, `noise_estimate.py`), the trim search, the gate-level netlist writer, the README's results block |
 | signoff | the locked limits, the project's configuration and the pending list |
-| doc | design review table, design notes |
-| tests | unit tests of the measurement code, with their cases |
+| doc | design review table, design notes, crossed corners, plots |
+| tests | unit tests of the scripts with their cases, and the planted faults in `faults/` |

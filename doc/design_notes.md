@@ -56,7 +56,17 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 
 **The first whole-circuit runs took 12 minutes for 2.8 µs.** The bench's 50 ps print step also capped the time step, and reltol=1e-4 doubled the cost. The whole-circuit decks use ngspice's default tolerances, and the counter's own decks keep reltol=1e-4.
 
-**A 20 µs run stopped with 'timestep too small'.** With a 0.2 ns maximum step, the full-scale run stopped 3.3 ns after photon 158, at the end of a photon pulse. The whole-circuit decks cap the step at 0.1 ns.
+**A 20 µs run stopped with 'timestep too small'.** With a 0.2 ns maximum step, the full-scale run stopped 3.3 ns after photon 158, at the end of a photon pulse. The whole-circuit decks capped the step at 0.1 ns until the rigs were made leaner (see Bench speed).
+
+## Bench speed
+
+**CI took 340 CPU minutes and missed its hour.** A whole-circuit microsecond cost 3.5 to 4 CPU minutes, 86 % of it device evaluation, and the full-scale run alone did not finish in 60 minutes. Three things set that cost. The core's 77 units were separate instances, every static pin had a kit buffer, and the prescaler view buffered every bridge, so about 210 PSP instances were evaluated at every Newton iteration. The step was capped at 0.1 ns, which put ten points in every idle nanosecond. And each clock edge through two kit buffers took about 25 points. Each group of units is now one instance with m = N (the kit scales a draw's sigma by 1/sqrt(m), so a group's current keeps its statistics), the rigs drive static pins and the clock through a buffer's 1.5 kOhm output resistance and load the logic's inputs with a buffer's 2.3 fF, and the front-end rows run without the counter core.
+
+**A bridge that switched 1 ps after its input's crossing stopped runs.** With the view's input buffers gone, a larger step let the clock and photon edges cross the bridge thresholds inside a step, and ngspice stopped with 'timestep too small' within a microsecond. The bridges switch 50 ps after the crossing, which is the kit buffer's own delay, and those runs finished.
+
+**Runs stopped with 'timestep too small' at the one-shot's latches.** With the step capped at 0.5 ns, and at 0.2 ns, runs of the whole circuit and of the front end stopped 4 ns or 11 ns after a photon, where the pulse latch or the snap stage regenerates, with no trouble node named. A small change anywhere in the netlist moved the point where they stopped, and neither a 1 TOhm shunt on every node, a larger gmin nor more Newton iterations removed it. The decks cap the step at 0.1 ns, where no run has stopped. The cause is still open, and each whole-circuit microsecond costs about a third more for it.
+
+**The photon pulse hangs on the ramp node's own capacitance.** The pulse timer ramps clear from a 0.66 µA source, and clear carries only the junctions of three devices. An estimated 1 fF of wire on each of the one-shot's inner nodes took the pulse from 2.7 to 4.9 ns at tt and to 5.6 ns at ss_cold, past the 4 ns limit. The schematic has no such wire loads yet, so the rows are met, but the drawn one-shot needs a timing capacitor on clear that swamps its wiring.
 
 ## Power
 
@@ -75,6 +85,15 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 **Neighbouring tracks coupled the pump's switched nodes into its bias.** With every net on a 0.46 µm pitch, source coupled 45 fF into vbp, and adjacent trim groups 20 to 31 fF into each other, while an unselected group follows source over the full supply. A vdd shield now separates every line that swings the full supply from vbp, iref, park, vcas and int, and drain and the groups keep wide gaps. source and anti couple 11 fF and 14 fF into vbp, with opposite swings, and no two groups more than 6 fF.
 
 **The extracted pump delivered no charge.** The cascode's source node (drain) climbs from its park level to the running level at every pulse, so each femtofarad on it or on a selected group costs about 1.6 % of the step at tt (20 fF added to the schematic's drain take the step at code 8 from 15.0 to 10.1 mV). Full-width tracks to a trunk field beside the integrator, shielded on both sides, gave drain 115 fF and group3 86 fF, and a step of 0 mV. Spines over the array's centre, the switch row centred under them and wide unshielded gaps bring drain to 45 fF and group3 to 26 fF. The step at code 8 is then 10.2, 10.8 and 9.1 mV at tt, ss_cold and ff_hot, against 16.0, 13.7 and 18.3 mV on the schematic, which the trim range can't make up. This is still open, and it needs a pump whose drain node holds its level, or far less wiring on it than a common-centroid array can give.
+
+**Turning the cascode off by its gate did not close the extracted trim either.** A second attempt parked drain close to its running level and turned the cascode off by its gate, through a small inverter from the source node, with MOS capacitors holding vcas and the park level, binary trim groups of 1, 2, 4 and 8 units, a main branch of 22 and the array shrunk to 15 by 5 units. That removed the drain-swing loss, but the source node couples 4.3 fF into drain, and an unselected group follows the source node and couples into drain and the selected groups. Each coupled charge lifts drain at the start of a pulse and the cascode passes it into int, which adds 4 to 5 mV to every step and code-dependent offsets of up to 2 mV, so the extracted trim was not monotonic. That design is not in the core that the project signs off. The next attempt should switch each trim group at its source side, so an unselected group no longer swings beside drain, and draw the switch row away from the source node's wiring.
+
+| Step at trim code (mV), second attempt | 0 | 4 | 8 | 12 | 15 |
+|---|---|---|---|---|---|
+| Schematic, tt | 10.7 | 12.9 | 15.2 | 17.5 | 19.3 |
+| Extracted, tt | 17.1 | 19.6 | 19.1 | 19.9 | 19.1 |
+| Extracted, ss_cold | 14.1 | 16.7 | 16.6 | 17.7 | 17.5 |
+| Extracted, ff_hot | 19.5 | 22.1 | 21.2 | 21.7 | 20.1 |
 
 **The droop row on the core alone was judged on the schematic.** signoff takes a row as met only on the schematic while its bench holds a listed cell with no layout, and the bias block and the level shifters have none. The core's own configuration lists the core alone, and the droop deck brings the bias block and the shifters in as schematics, so the row is judged on the extracted core with its neighbours as part of the bench.
 
