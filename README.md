@@ -129,7 +129,7 @@ To run the tests, the unit tests of the project's scripts and then `signoff run`
 
     make test
 
-Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or ss_cold, ff_hot). The crossed corners, which CI does not run, are recorded in `doc/corners.md` and run with `make crossings`.
+Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or ss_cold, ff_hot). The crossed corners, which CI does not run, are recorded in `doc/corners.md` and run with `make crossings`. `make trim_sweep` runs every trim code at each locked corner on the extracted core and draws `doc/trim.png`.
 
 ## Configurations
 
@@ -150,6 +150,10 @@ The gate-edge mismatch rows run at tt only, and not at the two skewed supply pai
 
 ![The drawn counter core](doc/havlic_core_layout.png)
 
+![Step against trim code on the extracted core](doc/trim.png)
+
+The second plot is the step of every trim code at 27 C and nominal supply on the extracted core, drawn by scripts/plot_trim.py from `make trim_sweep`. On the schematic the trim search picks code 6 at tt (14.8 mV), 11 at ss_cold (15.0 mV at 27 C and nominal supply, 15.4 mV at 0 C and 3.0 V) and 3 at ff_hot (14.8 mV, and 14.4 mV at 70 C and 3.6 V), in the CI run above.
+
 ## Files
 
 | Folder | Content |
@@ -159,6 +163,7 @@ The gate-edge mismatch rows run at tt only, and not at the two skewed supply pai
 | benches | ngspice decks, one for each bench in `signoff/havlic.toml`, and `lib/` with the SPAD model, the three rigs and the prescaler's cosimulation view |
 | layout | the klayout.db script that draws the counter core, and the script that draws its picture |
 | crossings | the configuration of the crossed corners, run outside CI |
+| sweeps | the configuration of the trim sweep on the extracted core, run outside CI |
 | scripts | measurement code (`measure.py`, `noise_estimate.py`), the trim search, the gate-level netlist writer, the README's results block |
 | signoff | the locked limits, the project's configuration and the pending list |
 | doc | design review table, design notes, crossed corners, plots |

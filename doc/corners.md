@@ -21,7 +21,7 @@ Run them from the project's root:
 
     make crossings
 
-The target runs `signoff run crossings/havlic_crossings.toml -j 3 --out build/crossings/run`, three ngspice runs at a time. The configuration holds the six crossings as its own corners and copies of the rows that judge each block, with the specification's limits. It names the decks by path, so it always runs the current benches. The run ends with SIGNOFF FAIL while any row is missed or cannot be simulated, and make then stops with an error. You find the table in build/crossings/run/spec/table.md and every figure in build/crossings/run/spec/values.csv. The whole run takes about 36 CPU minutes, or 12.5 minutes on three cores.
+The target runs `signoff run crossings/havlic_crossings.toml -j 3 --out build/crossings/run`, three ngspice runs at a time. The configuration holds the six crossings as its own corners and copies of the rows that judge each block, with the specification's limits. It names the decks by path, so it always runs the current benches. The run ends with SIGNOFF FAIL while any row is missed or cannot be simulated, and make then stops with an error. You find the table in build/crossings/run/spec/table.md and every figure in build/crossings/run/spec/values.csv. The whole run took 15 minutes on three cores, with another job running beside it.
 
 ## Benches
 
@@ -29,43 +29,43 @@ Each block is judged by the shortest bench that holds it with its real neighbour
 
 | Block | Bench | Rows |
 |---|---|---|
-| havlic_quench, havlic_oneshot, havlic_ls_down, gate havlic_ls_up | frontend (benches/frontend.sp) | dead_time, photon_pulse, gate_edges, gate_open_edge, gate_close_edge |
+| havlic_quench, havlic_oneshot, havlic_ls_down, havlic_bias copies for the quench and sense stage | pulse (benches/pulse.sp, the front end with its bias and the prescaler) | dead_time, photon_pulse |
+| havlic_oneshot, gate havlic_ls_up | frontend (benches/frontend.sp) | gate_edges, gate_open_edge, gate_close_edge |
 | havlic_core pump and trim, havlic_bias, control havlic_ls_up, havlic_buffer | trim (the trim search command) | step_trimmed |
 | havlic_core leakage | droop (benches/droop.sp) | droop |
 | havlic_bias reset level, havlic_core reset switch | reset (benches/reset.sp) | reset_full_scale |
 | havlic_buffer | column (benches/column.sp) | column_shared |
 | prescaler | prescaler (benches/prescaler.sp) | prescaler_pumps |
 
-The counter chain is judged by the trim search rather than by step_raw. The only row on step_raw is the untrimmed step's sigma over 30 mismatch samples, which one die at a crossing cannot judge, and the trim search runs the same chain and prints the binding step row.
-
-Note that the frontend bench feeds iq and isense from bench current sources, so the bias block's quench and sense copies are not part of its dead time and pulse. Only the whole-circuit benches hold them, and none of those was run at the crossings.
+The counter chain is judged by the trim search rather than by step_raw. The only row on step_raw is the untrimmed step's sigma over 30 mismatch samples, which one die at a crossing cannot judge, and the trim search runs the same chain and prints the binding step row. The frontend bench feeds iq and isense from bench current sources, so its gate rows leave the bias block out, while the pulse bench holds it.
 
 ## Results
 
-Every figure below is from the schematic, made by the `make crossings` run above unless a row says otherwise.
+Every figure below is from the schematic, made by one `make crossings` run on the project as it stands now.
 
 ### Photon path
 
 | Row | Limit | ss_cold_high | ss_hot | ff_hot_low | ff_cold_high | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|
-| Dead time (ns) | 7 to 15 | 11.87 | 11.10 | 10.83 | 11.31 | 11.38 | 11.15 |
-| Photon pulse at the prescaler input (ns) | 1.5 to 4 | 3.67 | 3.16 | 2.50 | 2.84 | 3.38 | 2.69 |
+| Dead time (ns) | 7 to 15 | 11.63 | 11.15 | 10.64 | 11.02 | 11.12 | 10.95 |
+| Photon pulse at the prescaler input (ns) | 1.5 to 4 | 3.33 | 2.72 | 2.30 | 2.75 | 3.03 | 2.50 |
 | Edge photons on the wrong side (photons) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Opening edge decision against the pin (ns) | −0.35 to 0.35 | −0.044 | −0.021 | −0.108 | −0.126 | −0.017 | −0.106 |
+| Opening edge decision against the pin (ns) | −0.35 to 0.35 | −0.044 | −0.021 | −0.109 | −0.126 | −0.017 | −0.106 |
 | Closing edge decision against the pin (ns) | −0.35 to 0.35 | −0.070 | −0.046 | −0.132 | −0.146 | −0.034 | −0.135 |
 
-The longest pulse, 3.67 ns at ss_cold_high, leaves 0.33 ns to the limit. Both gate edges keep at least 0.20 ns to their limits at every crossing.
+The longest pulse, 3.33 ns at ss_cold_high, leaves 0.67 ns to the limit. Both gate edges keep at least 0.20 ns to their limits at every crossing.
 
 ### Counter chain
 
+The trim search picks its code at 27 C and nominal supply on the crossing's die and checks it at the crossing's own temperature and supplies.
+
 | Figure | Limit | ss_cold_high | ss_hot | ff_hot_low | ff_cold_high | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|
-| Code chosen by the trim search | | 11 | 12 | 4 | 3 | 6 | 7 |
-| Step after trim (mV) | 13.5 to 16.5 | 15.01 | 15.10 | 15.18 | 14.92 | 15.14 | 14.77 |
-| Code chosen at 27 C, run by hand | | 11 | 11 | 3 | 3 | 6 | 7 |
-| Step with the 27 C code, run by hand (mV) | 13.5 to 16.5 | 15.01 | 14.61 | 14.52 | 14.92 | 15.14 | 14.77 |
+| Code chosen by the trim search | | 11 | 11 | 3 | 3 | 6 | 7 |
+| Step at 27 C and nominal supply (mV) | | 15.03 | 15.03 | 14.80 | 14.80 | 15.22 | 14.77 |
+| Step after trim at the crossing (mV) | 13.5 to 16.5 | 15.03 | 14.69 | 14.56 | 14.92 | 15.22 | 14.77 |
 
-The trim search picks its code at the crossing's own temperature instead of at 27 C, so at the four crossings away from 27 C its step leaves out the drift that the trim must hold. The hand-run rows come from the trim search's own decks of this run with the temperature set after each reset, run in ngspice one at a time. They show that ss_hot and ff_hot_low move to another code and lose up to 0.66 mV, and that every step stays inside the limit. The same fault applies at the locked corners, where the hand-run deck gives 15.41 mV at ss_cold with code 11 and 14.33 mV at ff_hot with code 3. The cause is in the design notes, under Crossed corners.
+The hottest crossings lose the most, 0.34 mV at ss_hot and 0.24 mV at ff_hot_low, and every step stays inside the limit.
 
 ### Integrator droop
 
@@ -73,35 +73,33 @@ The droop row holds at 70 C, as the locked row does, so each crossing's die and 
 
 | Figure | Limit | ss_cold_high | ss_hot | ff_hot_low | ff_cold_high | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|
-| Droop over 100 µs (mV) | at most 7.5 | 0.009 | 0.047 | 0.062 | 0.011 | 0.057 | 0.011 |
+| Droop over 100 µs (mV) | at most 7.5 | 0.009 | 0.046 | 0.061 | 0.009 | 0.056 | 0.011 |
 
 ### Reset
 
 | Figure | Limit | ss_cold_high | ss_hot | ff_hot_low | ff_cold_high | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|
-| Reset error from full scale (step) | at most 0.1 | 0.0054 | 0.0074 | 0.0002 | 0.0001 | 0.0002 | 0.0066 |
-| int before the reset from past full scale (V) | | 1.94 | 1.90 | 2.18 | 2.44 | 2.25 | 2.16 |
+| Reset error from full scale (step) | at most 0.1 | 0.0056 | 0.0077 | 0.0002 | 0.0001 | 0.0002 | 0.0069 |
 
 ### Column buffer
 
 | Figure | Limit | ss_cold_high | ss_hot | ff_hot_low | ff_cold_high | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|
-| Shared line error (step) | at most 0.1 | 0.00001 | 0.00018 | 0.00022 | no figure | 0.00007 | 0.00013 |
+| Shared line error (step) | at most 0.1 | 0.0001 | 0.0006 | 0.0002 | 0.0001 | 0.00003 | 0.0001 |
 
-The column bench found no operating point at ff_cold_high, so the row fails there. The bench's own core, which only sets vbp, holds its reset off and leaves its integrator floating, and at ff, 0 C that node has no DC path that ngspice can resolve. The buffer itself works at this crossing. The same deck with the core's reset held on gives 0.00006 step, and with 1 TΩ from the floating integrator to ground 0.00005 step (both run by hand in ngspice). The fix belongs in the column bench, which should hold that core in reset.
+The column bench once found no operating point at ff_cold_high, because its own core, which only sets vbp, held its reset off and left its integrator floating. The bench now holds that core in reset, and the case stands as the row column_shared_fast_cold of the sign-off.
 
 ### Prescaler
 
 | Figure | Limit | ss_cold_high | ss_hot | ff_hot_low | ff_cold_high | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|
 | Pump pulses from 17 photons | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
-| First pump pulse (ns) | | 10.01 | 10.01 | 10.01 | 10.01 | 10.01 | 10.01 |
 | Residue after the last photon | | 1 | 1 | 1 | 1 | 1 | 1 |
 
-## Open items
+## What the crossings found
 
-| Item | Crossing | Figure | State |
+| Case | Crossing | What happened | Where it stands |
 |---|---|---|---|
-| column_shared cannot be simulated | ff_cold_high | no operating point | open until the column bench holds its core in reset |
-| Trim code picked at the crossing's temperature | ss_cold_high, ss_hot, ff_hot_low, ff_cold_high | 14.52 mV worst with the 27 C code, by hand | open until the trim search sets the temperature after each reset |
-| Bias copies for the quench and the sense stage | all | not run | shown only by the whole-circuit benches |
+| column_shared could not be simulated | ff_cold_high | no operating point, the bench's extra integrator floated | mended in the column bench, kept as the row column_shared_fast_cold |
+| Trim code picked at the corner's temperature | every corner away from 27 C | the trim search set its temperature before each reset, which restores the deck's own | mended in the trim search, which now sets it after each reset |
+| Bias copies for the quench and the sense stage | all | the frontend bench feeds them from ideal sources | the pulse bench, which holds the bias block, now judges the dead time and the pulse |

@@ -86,6 +86,8 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 
 **The extracted pump delivered no charge.** The cascode's source node (drain) climbs from its park level to the running level at every pulse, so each femtofarad on it or on a selected group costs about 1.6 % of the step at tt (20 fF added to the schematic's drain take the step at code 8 from 15.0 to 10.1 mV). Full-width tracks to a trunk field beside the integrator, shielded on both sides, gave drain 115 fF and group3 86 fF, and a step of 0 mV. Spines over the array's centre, the switch row centred under them and wide unshielded gaps bring drain to 45 fF and group3 to 26 fF. The step at code 8 is then 10.2, 10.8 and 9.1 mV at tt, ss_cold and ff_hot, against 16.0, 13.7 and 18.3 mV on the schematic, which the trim range can't make up. This is still open, and it needs a pump whose drain node holds its level, or far less wiring on it than a common-centroid array can give.
 
+**The extracted trim is not monotonic.** `make trim_sweep` runs all 16 codes at 27 C and nominal supply on the extracted core of the drawn design. At tt the step climbs from 7.8 mV at code 0 to 11.4 mV at code 10 and falls to 2.5 mV at code 15, with ss_cold and ff_hot shifted by about 2 mV either way (doc/trim.png). Each selected group adds its drain's wiring to the charge that every pulse loses, so the heavier codes lose more than their units add. No code reaches 13.5 mV at any corner.
+
 **Turning the cascode off by its gate did not close the extracted trim either.** A second attempt parked drain close to its running level and turned the cascode off by its gate, through a small inverter from the source node, with MOS capacitors holding vcas and the park level, binary trim groups of 1, 2, 4 and 8 units, a main branch of 22 and the array shrunk to 15 by 5 units. That removed the drain-swing loss, but the source node couples 4.3 fF into drain, and an unselected group follows the source node and couples into drain and the selected groups. Each coupled charge lifts drain at the start of a pulse and the cascode passes it into int, which adds 4 to 5 mV to every step and code-dependent offsets of up to 2 mV, so the extracted trim was not monotonic. That design is not in the core that the project signs off. The next attempt should switch each trim group at its source side, so an unselected group no longer swings beside drain, and draw the switch row away from the source node's wiring.
 
 | Step at trim code (mV), second attempt | 0 | 4 | 8 | 12 | 15 |
