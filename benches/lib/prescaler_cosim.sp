@@ -3,8 +3,8 @@
 
 * input loads
 * Each input carries the input capacitance of a kit sg13g2_buf_1 (2.3 fF), and the bridge's
-* 50 ps delay stands for that buffer's delay. A bridge that switched 1 ps after its input's
-* crossing left too little room for the next step and stopped runs with 'timestep too small'.
+* 50 ps delay stands for that buffer's delay. With a 1 ps delay, runs with steps over 0.1 ns
+* stopped with 'timestep too small' at clock edges.
 xload_fire fire vss cparasitic c=2.3f
 xload_clk clk vss cparasitic c=2.3f
 xload_rst rst vss cparasitic c=2.3f
