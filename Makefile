@@ -47,6 +47,16 @@ $(LAYOUT)/havlic_core.gds: layout/havlic_core.py
 	mkdir -p $(LAYOUT)
 	$(KLAYOUT) -r layout/havlic_core.py -rd output=$@
 
+# Magic's extraction of the drawn core, with its parallel units merged for the benches
+EXTRACTED = build/extracted
+.PHONY: extracted
+all: extracted
+extracted: $(EXTRACTED)/havlic_core_merged.spice
+
+$(EXTRACTED)/havlic_core_merged.spice: $(LAYOUT)/havlic_core.gds circuits/havlic_core.sp scripts/merge_units.py
+	signoff extract signoff/havlic_core.toml havlic_core
+	python3 scripts/merge_units.py $(EXTRACTED)/havlic_core.spice $@
+
 # picture of the drawn core for the documents, committed as doc/havlic_core_layout.png
 layout_picture: $(LAYOUT)/havlic_core.gds
 	$(KLAYOUT) -r layout/havlic_core_png.py -rd gds=$< -rd output=doc/havlic_core_layout.png
@@ -77,7 +87,7 @@ clean:
 
 # crossed corners, run outside CI
 .PHONY: crossings
-crossings: prescaler
+crossings: prescaler extracted
 	signoff run crossings/havlic_crossings.toml -j 3 --out build/crossings/run
 
 # trim characteristic of every code at each locked corner, on the extracted core, run outside CI
@@ -86,3 +96,13 @@ trim_sweep: prescaler layout
 	signoff sim sweeps/trim_sweep.toml trim_sweep
 	python3 scripts/plot_trim.py --png doc/trim.png \
 		$(foreach corner,tt ss_cold ff_hot,$(corner)=build/signoff/trim_sweep.sim.trim_sweep/spec/trim_sweep/$(corner)/trim_sweep.csv)
+
+# logic bench and reset test of the prescaler around the model, in Icarus
+.PHONY: logic
+logic:
+	bash scripts/logic_bench.sh
+
+# the prescaler through the stock OpenROAD flow, with its violations and slack at the slow and fast corners
+.PHONY: flow
+flow:
+	bash scripts/prescaler_flow.sh

@@ -23,7 +23,7 @@ xtrim2 trim2 trim_h2 trim_hb2 vdd vddl vss havlic_ls_up
 xtrim3 trim3 trim_h3 trim_hb3 vdd vddl vss havlic_ls_up
 
 * counter core and column buffer
-xcore int iref vbp vcas vrst pump_h pump_hb rst_h trim_h0 trim_h1 trim_h2 trim_h3 trim_hb0 trim_hb1 trim_hb2 trim_hb3 vdd vss havlic_core
+xcore int iref vbp vcas vrst pump_h rst_h trim_h0 trim_h1 trim_h2 trim_h3 trim_hb0 trim_hb1 trim_hb2 trim_hb3 vdd vss havlic_core
 xbuffer int out vbp rdsel_h rdsel_hb vdd vss havlic_buffer
 
 * wire loads between blocks

@@ -135,7 +135,8 @@ second one, and the rows from C3 on from the crossed corners and a review of the
        every code was picked at the corner's temperature and the step after trim hid the
        temperature drift between 27 C and the corner.
      - serious
-     - The search sets the temperature after each reset.
+     - The search set the temperature after each reset, and the trim bench that replaced it does
+       the same in its block runs and its check.
      - trim (step_trimmed, step_trimmed_mismatch)
    * - C5
      - The droop bench set vcas and vrst from ideal sources at their tt values, so no corner held
@@ -148,7 +149,7 @@ second one, and the rows from C3 on from the crossed corners and a review of the
        capacitor, while the whole-circuit rig used the kit's.
      - minor
      - One counter rig in the bench library serves step_raw, staircase, reset, droop and the
-       trim search, with the kit's capacitor on the column line.
+       trim and model benches' block runs, with the kit's capacitor on the column line.
      - step_raw, staircase, reset, droop, trim
    * - C7
      - The gate decision, the dead time and the photon pulse depend on matched paths, and no

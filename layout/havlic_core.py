@@ -7,11 +7,12 @@
 # Floorplan: the 2 pF integrator at the left, a field of Metal3 trunks for the
 # static and switched lines beside it, and the unit array above a row of
 # switches. All 0.3u x 1u PMOS units sit in one array in one n-well, on a grid
-# of columns -13 to 13 and rows -3 to 3. Even rows keep the kit's orientation
+# of columns -8 to 8 and rows -3 to 3. Even rows keep the kit's orientation
 # (source side up) and odd rows are turned by 180 degrees, so two rows share
 # each band of Metal2 tracks. Metal1 stubs run vertically from each terminal to
 # its track. The pump's nodes drop on Metal3 spines over the array's centre to
-# the switches below, which keeps their wiring short.
+# the switches below, which keeps their wiring short. vbp's hold capacitor lies
+# over the array and vcas's over the channel, their bottom plates on vdd.
 
 import os
 
@@ -35,12 +36,13 @@ UNIT = {"w": "0.3u", "l": "1u", "ng": "1"}
 UNIT_WIDTH = 0.3
 UNIT_LENGTH = 1.68
 COLUMN_PITCH = 2.0
-HALF_COLUMNS = 13
+HALF_COLUMNS = 8
 HALF_ROWS = 3
 
 # wiring
 TRACK_PITCH = 0.46
 TRACK_WIDTH = 0.22
+TRACK_MINIMUM = 0.7
 STUB_WIDTH = 0.21
 STUB_END = 0.145
 TRUNK_PITCH = 0.5
@@ -54,37 +56,63 @@ BAND_MARGIN = 0.8
 CAP_SIDE = 36.45
 CAP_PLATE_MARGIN = 0.6
 
+# hold capacitors, width and height: vbp's over the array, vcas's over the
+# channel with its left edge this far left of the array
+VBP_HOLD = (32.4, 33.9)
+VCAS_HOLD = (40.0, 16.0)
+VCAS_HOLD_LEFT = 7.0
+
 # ports, in the schematic's order
-PORTS = ["int", "iref", "vbp", "vcas", "vrst", "pump_h", "pump_hb", "rst_h",
+PORTS = ["int", "iref", "vbp", "vcas", "vrst", "pump_h", "rst_h",
          "trim_h0", "trim_h1", "trim_h2", "trim_h3",
          "trim_hb0", "trim_hb1", "trim_hb2", "trim_hb3", "vdd", "vss"]
 
-# Order the tracks from the integrator upwards: static lines, switched lines,
-# then the pump's nodes. The first part drops on a field of trunks beside the
-# integrator, the rest on spines over the array's centre.
+# Order the tracks from the integrator upwards: static lines, the driver's
+# own nodes, then the pump's nodes. The first part drops on a field of trunks
+# beside the integrator, the last on spines over the array's centre, and the
+# driver's nodes stay in the switch row's channel.
 FIELD_NETS = ["int", "vss", "vcas", "vrst", "rst_h",
               "trim_h0", "trim_h1", "trim_h2", "trim_h3", "trim_hb0", "trim_hb1", "trim_hb2", "trim_hb3",
-              "pump_h", "pump_hb"]
-SPINE_NETS = ["anti", "source", "vbp", "iref", "park", "drain", "group0", "group1", "group2", "group3"]
-NETS = FIELD_NETS + SPINE_NETS
+              "pump_h"]
+LOCAL_NETS = ["pump_low", "pump_high", "switch_gate", "floor", "cgate", "park"]
+SPINE_NETS = ["source", "group0", "group1", "group2", "group3", "vbp", "iref", "drain"]
+# drain takes the channel's lowest track, so its stubs from the cascode and
+# the park switch are short and run beside no other stub.
+NETS = ["drain"] + FIELD_NETS + LOCAL_NETS + [net for net in SPINE_NETS if net != "drain"]
 
-# Put a vdd shield between a line that swings the full supply and a bias or int.
+# Put a vdd shield between a line that swings and a bias, drain or int. A
+# tenth of a femtofarad from a trim group into drain moves the step by a
+# code, because drain holds its level and passes every coupled charge to int.
 SHIELD = "vdd"
-AGGRESSORS = {"pump_h", "pump_hb", "anti", "source"}
-SENSITIVE = {"int", "vcas", "vbp", "iref", "park"}
+AGGRESSORS = {"pump_h", "pump_low", "pump_high", "switch_gate", "source", "cgate",
+              "group0", "group1", "group2", "group3"}
+SENSITIVE = {"int", "vcas", "vbp", "iref", "park", "drain", "cgate"}
 
-# Each femtofarad on drain or on a selected group costs the pulse about 1.6 %
-# of its charge, so their wires keep wide gaps and no shields.
-LOW_CAP = {"drain", "group0", "group1", "group2", "group3"}
+# Keep the driver's nodes apart from each other too, because each swings
+# against the next.
+DRIVER = {"pump_h", "pump_low", "pump_high", "switch_gate"}
+
+# A trim group's sources must follow the source node's edges, so their wires
+# keep wide gaps.
+LOW_CAP = {"group0", "group1", "group2", "group3"}
 WIDE_TRACK_PITCH = 0.9
 WIDE_TRUNK_PITCH = 1.0
 
 
+def needs_shield(low, high):
+    """Tell whether two neighbouring lines need a vdd shield between them."""
+    if low == high:
+        return False
+    if (low in AGGRESSORS and high in SENSITIVE) or (high in AGGRESSORS and low in SENSITIVE):
+        return True
+    return low in DRIVER and high in DRIVER
+
+
 def shielded(nets):
-    """Return the nets in order, with a vdd shield between an aggressor and a sensitive net."""
+    """Return the nets in order, with a vdd shield wherever needs_shield asks for one."""
     order = []
     for net in nets:
-        if order and {order[-1], net} & AGGRESSORS and {order[-1], net} & SENSITIVE:
+        if order and needs_shield(order[-1], net):
             order.append(SHIELD)
         order.append(net)
     return order
@@ -110,14 +138,10 @@ def trunk_row(nets, left):
 GROUPS = {
     "reference": ("vdd", "iref"),
     "main": ("source", "drain"),
-    "trim0": ("source", "group0"),
-    "trim1": ("source", "group1"),
-    "trim2": ("source", "group2"),
-    "trim3": ("source", "group3"),
-    "anti": ("anti", "anti"),
-    "half_low": ("source", "half"),
-    "half_high": ("half", "drain"),
-    "park_feed": ("vdd", "park"),
+    "trim0": ("group0", "drain"),
+    "trim1": ("group1", "drain"),
+    "trim2": ("group2", "drain"),
+    "trim3": ("group3", "drain"),
     "dummy": ("vdd", "vdd"),
 }
 
@@ -131,43 +155,40 @@ def common_centroid():
     """Return the group of every unit slot (column, row) of the array."""
     slots = {}
 
-    # Put the main branch's odd unit on the centre.
-    slots[(0, 0)] = "main"
+    # Leave the centre to a dummy, and give each trim group mirrored pairs
+    # nearest the centre, so each group's slots sum to zero.
+    slots[(0, 0)] = "dummy"
+    rings = {
+        "trim0": [(1, 0)],
+        "trim1": [(0, 1), (2, 0)],
+        "trim2": [(1, 1), (1, -1), (0, 2), (3, 0)],
+        "trim3": [(2, 1), (2, -1), (3, 1), (3, -1), (4, 0), (1, 2), (1, -2), (2, 2)],
+    }
+    for group, half in rings.items():
+        for c, r in half:
+            slots[(c, r)] = group
+            slots[(-c, -r)] = group
 
-    # Give each odd trim group a triple that sums to zero, and its partner the negated triple.
-    for c, r in [(1, 0), (0, 1), (-1, -1)]:
-        slots[(c, r)] = "trim0"
-        slots[(-c, -r)] = "trim1"
-    for c, r in [(2, 0), (-1, 2), (-1, -2)]:
-        slots[(c, r)] = "trim2"
-        slots[(-c, -r)] = "trim3"
+    inner = HALF_COLUMNS - 1
 
-    # Deal the rest of the inner 15 columns in mirrored pairs, each group by its quota.
-    pairs = {"reference": 5, "trim1": 1, "trim2": 3, "trim3": 7, "main": 15}
-    free = [(c, r) for c in range(0, 8) for r in range(-2, 3)
+    # Deal the rest of the inner slots in mirrored pairs, nearest the centre
+    # first, so the reference and the main branch share the centre's gradient.
+    pairs = {"reference": 5, "main": 14}
+    free = [(c, r) for c in range(0, inner + 1) for r in range(-(HALF_ROWS - 1), HALF_ROWS)
             if (c, r) not in slots and (c > 0 or r > 0)]
     free.sort(key=lambda slot: (slot[0] ** 2 + (2 * slot[1]) ** 2, slot))
     total = sum(pairs.values())
     dealt = {name: 0 for name in pairs}
-    for index, slot in enumerate(free):
+    for index, slot in enumerate(free[:total]):
         name = max(pairs, key=lambda g: (pairs[g] * (index + 1) / total - dealt[g], pairs[g]))
         dealt[name] += 1
         slots[slot] = name
         slots[(-slot[0], -slot[1])] = name
 
-    # Stack the half unit's two devices side by side, and the park feed opposite.
-    slots[(-9, 0)] = "half_high"
-    slots[(-8, 0)] = "half_low"
-    slots[(8, 0)] = "park_feed"
-    slots[(9, 0)] = "dummy"
-
-    # Fill the outer columns with the anti-kick units and close the ring of dummies.
+    # Fill the outer slots and the ring with dummies.
     for c in range(-HALF_COLUMNS, HALF_COLUMNS + 1):
         for r in range(-HALF_ROWS, HALF_ROWS + 1):
-            if abs(c) == HALF_COLUMNS or abs(r) == HALF_ROWS:
-                slots[(c, r)] = "dummy"
-            elif (c, r) not in slots:
-                slots[(c, r)] = "anti"
+            slots.setdefault((c, r), "dummy")
     return slots
 
 
@@ -294,6 +315,9 @@ class Router:
     def trunk_x(self, net):
         return next(x for name, x, _ in self.trunks if name == net)
 
+    def has_trunk(self, net):
+        return any(name == net for name, _, _ in self.trunks)
+
     def draw(self, builder):
         """Draw the stubs, the tracks, the trunks and the vias between them."""
         shield_x = [x for net, x, _ in self.trunks if net == SHIELD]
@@ -308,7 +332,7 @@ class Router:
                 builder.via(1, x, track[1])
                 track[2].append(x)
             for net, _, xs in band.tracks:
-                if net != SHIELD:
+                if net != SHIELD and self.has_trunk(net):
                     xs.append(self.trunk_x(net))
 
             # Run each shield along its neighbours, and at least to the nearest vdd trunk.
@@ -321,8 +345,13 @@ class Router:
                     if not any(min(xs) <= sx <= max(xs) for sx in shield_x):
                         xs.append(nearest)
             tracks.extend(band.tracks)
+        # Keep even a track of one pin above Metal2's smallest area.
         for net, y, xs in tracks:
-            builder.box("m2", min(xs) - 0.15, y - TRACK_WIDTH / 2, max(xs) + 0.15, y + TRACK_WIDTH / 2)
+            low, high = min(xs) - 0.15, max(xs) + 0.15
+            if high - low < TRACK_MINIMUM:
+                middle = (low + high) / 2
+                low, high = middle - TRACK_MINIMUM / 2, middle + TRACK_MINIMUM / 2
+            builder.box("m2", low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
 
         # Reach each net's trunk over its tracks, and over the integrator's drops on Metal4.
         for net, x, ys in self.trunks:
@@ -334,7 +363,7 @@ class Router:
                     ys.append(y)
             for n, x_drop, y in self.drops:
                 if n == net:
-                    builder.box("m4", x_drop - 0.2, y - 0.2, x + 0.2, y + 0.2)
+                    builder.box("m4", min(x_drop, x) - 0.2, y - 0.2, max(x_drop, x) + 0.2, y + 0.2)
                     builder.via(3, x, y)
                     ys.append(y)
 
@@ -356,23 +385,35 @@ class Router:
                 labelled.add(net)
 
 
+def mos_fingers(builder, cell, trans):
+    """Return the Metal1 strips left to right, the gates and the active area of a placed MOS."""
+    active = max(builder.shapes_of(cell, ACTIVE, trans), key=lambda b: b.area())
+    strips = sorted((b for b in builder.shapes_of(cell, LAYERS["m1"], trans) if b.overlaps(active)),
+                    key=lambda b: b.left)
+    gates = sorted(builder.shapes_of(cell, GATE_POLY, trans), key=lambda b: b.left)
+    return strips, gates, active
+
+
 class Periphery:
-    """The row of switches, cascode, reset switch, replica and strap below the array."""
+    """The row of switches, drivers, cascode, reset switch, replica and strap below the array."""
 
     def __init__(self, builder, left):
         self.builder = builder
         self.x = left
         self.band = Band()
 
-    def mos(self, kind, w, l, source, gate, drain, gap=0.9):
-        """Place a MOS with its gate pad up, and pin its three terminals to the channel."""
-        params = {"w": w, "l": l, "ng": "1"}
+    def mos(self, kind, w, l, source, gate, drain, fingers=1, gap=0.9):
+        """Place a MOS with its gate pads up, and pin every strip and gate to the channel."""
+        params = {"w": w, "l": l, "ng": str(fingers)}
         cell, trans = self.builder.place(kind, params, db.DTrans(self.x, 0.0))
-        left, right, gate_box, active = mos_terminals(self.builder, cell, trans)
-        pad = gate_pad(self.builder, gate_box, active, +1)
-        self.band.add(source, left.center().x, left.center().y)
-        self.band.add(drain, right.center().x, right.center().y)
-        self.band.add(gate, pad.center().x, pad.center().y)
+        strips, gates, active = mos_fingers(self.builder, cell, trans)
+        if len(strips) != fingers + 1 or len(gates) != fingers:
+            raise RuntimeError(f"layout: {kind} {params} has {len(strips)} strips and {len(gates)} gates")
+        for index, strip in enumerate(strips):
+            self.band.add(source if index % 2 == 0 else drain, strip.center().x, strip.center().y)
+        for poly in gates:
+            pad = gate_pad(self.builder, poly, active, +1)
+            self.band.add(gate, pad.center().x, pad.center().y)
         self.x = active.right + gap
 
     def tap(self, kind, net, length=1.0, gap=0.9):
@@ -399,54 +440,80 @@ def draw_periphery(builder):
     row.strap("vbp", "iref")
     row.x += 1.5
 
-    # NMOS pull-downs and reset switch, with their substrate tie
+    # reset switch, with a substrate tie
     nmos_left = row.x
-    row.mos("nmosHV", "0.5u", "0.45u", "vss", "pump_hb", "source")
-    row.mos("nmosHV", "0.3u", "0.45u", "vss", "pump_h", "anti")
+    row.mos("nmosHV", "0.3u", "1u", "vrst", "rst_h", "int")
     row.x += 0.3
     row.tap("ptap1", "vss", length=2.0, gap=1.2)
-    row.mos("nmosHV", "0.3u", "1u", "vrst", "rst_h", "int")
+
+    # Put the driver's NMOS half last, next to the well. Long tracks gave the
+    # shifter's slow edge 30 fF of Miller load, and every femtofarad on cgate
+    # takes 1.7 V worth of charge from vcas at each pulse.
+    row.mos("nmosHV", "2u", "0.45u", "vss", "switch_gate", "floor")
+    row.mos("nmosHV", "2u", "0.45u", "vss", "pump_high", "switch_gate")
+    row.mos("nmosHV", "0.75u", "0.45u", "vss", "pump_low", "pump_high")
+    row.mos("nmosHV", "0.3u", "0.45u", "vss", "pump_h", "pump_low")
     nmos_right = row.x - 0.9
 
-    # Put the cascode first in its well, next to the reset switch, to keep int short.
+    # cascode, its gate and drain's devices, then the driver and pump switch in the well
     row.x += 2.6
     well_left = row.x
     row.tap("ntap1", "vdd", gap=1.6)
-    pmos_left = row.x
-    row.mos("pmosHV", "2u", "0.5u", "drain", "vcas", "int")
-    row.mos("pmosHV", "1u", "0.45u", "vdd", "pump_hb", "source")
-    row.mos("pmosHV", "0.5u", "0.45u", "vdd", "pump_h", "anti")
-    for bit in range(4):
-        row.mos("pmosHV", "0.3u", "0.45u", f"group{bit}", f"trim_hb{bit}", "drain")
-        row.mos("pmosHV", "0.3u", "0.45u", "source", f"trim_h{bit}", f"group{bit}")
-    row.mos("pmosHV", "0.3u", "0.45u", "park", "source", "drain")
-    pmos_right = row.x - 0.9
+    implant = [row.x]
+    row.mos("pmosHV", "2u", "0.45u", "floor", "vss", "source")
+    row.mos("pmosHV", "0.3u", "0.45u", "vcas", "switch_gate", "cgate")
+    row.mos("pmosHV", "0.3u", "0.45u", "vdd", "source", "cgate")
+    row.mos("pmosHV", "2u", "0.5u", "int", "cgate", "drain")
+    row.mos("pmosHV", "0.3u", "0.45u", "drain", "pump_high", "park")
+    row.mos("pmosHV", "0.36u", "1u", "park", "vcas", "vss")
+    row.mos("pmosHV", "0.9u", "1u", "park", "vbp", "vdd")
+    implant.append(row.x - 0.9)
+    row.x += 0.7
+    row.tap("ntap1", "vdd", gap=1.6)
+    implant.append(row.x)
+    row.mos("pmosHV", "0.6u", "0.45u", "vdd", "pump_h", "pump_low")
+    row.mos("pmosHV", "1.5u", "0.45u", "vdd", "pump_low", "pump_high")
+    row.mos("pmosHV", "4u", "0.45u", "vdd", "pump_high", "switch_gate", fingers=2)
+    row.mos("pmosHV", "8u", "0.45u", "vdd", "switch_gate", "source", fingers=4)
+    implant.append(row.x - 0.9)
+    row.x += 0.7
+    row.tap("ntap1", "vdd", gap=1.6)
+    implant.append(row.x)
+
+    # group selects
+    for bit, (width, fingers) in enumerate([("1u", 1), ("2u", 1), ("4u", 2), ("8u", 4)]):
+        row.mos("pmosHV", width, "0.45u", "source", f"trim_hb{bit}", f"group{bit}", fingers=fingers)
+    implant.append(row.x - 0.9)
     row.x += 0.7
     row.tap("ntap1", "vdd")
     well_right = row.x - 0.9
 
-    # park replica in its own well, bulk on its source
-    row.x += 4.0
-    replica_left = row.x
-    row.mos("pmosHV", "2u", "0.5u", "vss", "vcas", "park")
-    row.x += 0.7
-    row.tap("ntap1", "park")
-    replica_right = row.x - 0.9
+    # Put the group holds and the NMOS halves of the selects beside the PMOS
+    # selects, so the source node's and the groups' tracks stay short. Across
+    # the whole row they cost the power row 3 uW.
+    row.x += 2.6
+    right_left = row.x
+    row.tap("ptap1", "vss", length=2.0, gap=1.2)
+    for bit, width in enumerate(["0.3u", "0.5u", "1u", "2u"]):
+        row.mos("nmosHV", width, "0.45u", "source", f"trim_h{bit}", f"group{bit}")
+        row.mos("nmosHV", "0.3u", "0.45u", "vss", f"trim_hb{bit}", f"group{bit}")
+    right_right = row.x - 0.9
 
-    # Cover each well 1.3 um past its ties. The deck grows a buried layer under a
+    # Cover the well 1.3 um past its ties. The deck grows a buried layer under a
     # wide well, and this margin lets it cover each tie's own buried layer whole.
     builder.box("nwell", well_left - 1.3, -1.3, well_right + 1.3, 2.62)
-    builder.box("nwell", replica_left - 0.62, -1.3, replica_right + 1.3, 2.62)
 
     # implant and thick oxide
-    builder.box("psd", pmos_left - 0.18, -0.4, pmos_right + 0.18, 2.4)
-    builder.box("tgo", well_left - 1.3, -1.3, replica_right + 1.3, 2.62)
+    for left, right in zip(implant[0::2], implant[1::2]):
+        builder.box("psd", left - 0.18, -0.4, right + 0.18, 2.4)
+    builder.box("tgo", well_left - 1.3, -1.3, well_right + 1.3, 2.62)
     builder.box("tgo", nmos_left - 0.27, -0.52, nmos_right + 0.27, 2.62)
+    builder.box("tgo", right_left - 0.27, -0.52, right_right + 0.27, 2.62)
     return row, (well_left + well_right) / 2
 
 
 def draw_array(builder, left, bottom, slots):
-    """Place the unit array with its tap strips; return the bands of tracks, bottom first."""
+    """Place the unit array with its tap strips; return the bands of tracks, bottom first, and its box."""
     rows = 2 * HALF_ROWS + 1
     bands = [Band() for _ in range(rows + 1)]
 
@@ -461,11 +528,9 @@ def draw_array(builder, left, bottom, slots):
         if group == "dummy":
             source_band.expect("vdd")
             continue
-        if group != "half_high":
-            source_band.expect(source)
-        if group != "half_low":
-            drain_band.expect(drain)
-        source_band.expect("vbp")
+        source_band.expect(source)
+        drain_band.expect(drain)
+        drain_band.expect("vbp")
     bands[0].expect("vdd")
     bands[rows].expect("vdd")
 
@@ -498,28 +563,24 @@ def draw_array(builder, left, bottom, slots):
         s_box, d_box, gate, active = mos_terminals(builder, cell, trans)
         if not up:
             s_box, d_box = d_box, s_box
-        pad = gate_pad(builder, gate, active, 1 if up else -1)
         middle = active.center().y
         source, drain = GROUPS[group]
 
         # Short a dummy's gate, source and drain on its source side, and tie them to vdd.
         if group == "dummy":
+            pad = gate_pad(builder, gate, active, 1 if up else -1)
             builder.box("m1", min(s_box.left, d_box.left) - 0.025, pad.bottom,
                         max(s_box.right, d_box.right) + 0.025, pad.top)
             builder.box("m1", d_box.left, middle, d_box.right, pad.center().y)
             source_band.add("vdd", s_box.center().x, middle)
             continue
 
-        # Join the half unit's two devices at their facing diffusions with Metal1.
-        if group == "half_high":
-            builder.box("m1", s_box.left, active.bottom, s_box.right + COLUMN_PITCH - 1.38, active.top)
-            drain_band.add(drain, d_box.center().x, middle)
-        elif group == "half_low":
-            source_band.add(source, s_box.center().x, middle)
-        else:
-            source_band.add(source, s_box.center().x, middle)
-            drain_band.add(drain, d_box.center().x, middle)
-        source_band.add("vbp", pad.center().x, pad.center().y)
+        # Contact the gate on the drain side, where no line swings. On the
+        # source side each unit's source stub coupled the pulse into vbp.
+        pad = gate_pad(builder, gate, active, -1 if up else 1)
+        source_band.add(source, s_box.center().x, middle)
+        drain_band.add(drain, d_box.center().x, middle)
+        drain_band.add("vbp", pad.center().x, pad.center().y)
 
     # tap strips above and below the array, on vdd
     right = left + 2 * HALF_COLUMNS * COLUMN_PITCH + UNIT_LENGTH
@@ -528,7 +589,7 @@ def draw_array(builder, left, bottom, slots):
         builder.place("ntap1", {"w": "1u", "l": f"{length:.2f}u"}, db.DTrans(db.DTrans.R90, right, strip))
 
         # Tie the strip to its track between the ring's source stubs.
-        for c in (1, 6, 13, 20, 25):
+        for c in (1, 4, 7, 10, 13):
             band.add("vdd", left + c * COLUMN_PITCH + 1.0, strip + 0.5)
 
     # one well and thick oxide over the array, implant along each row
@@ -536,7 +597,7 @@ def draw_array(builder, left, bottom, slots):
     builder.box("tgo", left - 0.62, strip_bottom - 0.62, right + 0.62, strip_top + 1.62)
     for y0 in row_bottom:
         builder.box("psd", left - 0.18, y0 - 0.4, right + 0.18, y0 + UNIT_WIDTH + 0.4)
-    return bands
+    return bands, db.DBox(left, strip_bottom, right, strip_top)
 
 
 def draw_integrator(builder, int_y, vss_y):
@@ -559,6 +620,43 @@ def draw_integrator(builder, int_y, vss_y):
     builder.via(4, plate_right + 0.4, vss_y)
     builder.box("m4", plate_right + 0.2, vss_y - 0.2, plate_right + 0.6, vss_y + 0.2)
     return [("int", x, int_y), ("vss", plate_right + 0.4, vss_y)]
+
+
+def draw_holds(builder, array, channel_top, vdd_track_y):
+    """Place vbp's hold capacitor over the array and vcas's over the channel; return their Metal4 drops."""
+    vbp_left = snap(array.center().x - VBP_HOLD[0] / 2)
+    vbp_bottom = snap(array.bottom + CAP_PLATE_MARGIN)
+    vcas_left = snap(array.left - VCAS_HOLD_LEFT)
+    vcas_bottom = snap(channel_top + 0.8 - VCAS_HOLD[1])
+    if vbp_bottom + VBP_HOLD[1] + CAP_PLATE_MARGIN < vdd_track_y + 0.5:
+        raise RuntimeError("layout: vbp's hold capacitor does not reach the top strip's vdd track")
+    builder.place("cmim", {"w": f"{VBP_HOLD[0]}u", "l": f"{VBP_HOLD[1]}u"}, db.DTrans(vbp_left, vbp_bottom))
+    builder.place("cmim", {"w": f"{VCAS_HOLD[0]}u", "l": f"{VCAS_HOLD[1]}u"}, db.DTrans(vcas_left, vcas_bottom))
+
+    # Bring vbp's top plate out to the right and vcas's to the left, each on
+    # TopMetal1 to a Metal5 island, then down to Metal4.
+    drops = []
+    for net, left, bottom, size, side in (("vbp", vbp_left, vbp_bottom, VBP_HOLD, +1),
+                                          ("vcas", vcas_left, vcas_bottom, VCAS_HOLD, -1)):
+        y = snap(bottom + size[1] / 2)
+        x = left + size[0] + 2.0 if side > 0 else left - 2.0
+        inner = left + size[0] - 1.0 if side > 0 else left + 1.0
+        builder.box("topmetal1", inner, y - 1.0, x + side * 0.71, y + 1.0)
+        builder.box("m5", x - 0.6, y - 0.6, x + 0.6, y + 0.6)
+        builder.box("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        builder.via(4, x, y)
+        builder.box("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        drops.append((net, x, y))
+
+    # Join the bottom plates, and drop them on the vdd track of the top tap strip.
+    builder.box("m5", vbp_left, vcas_bottom + VCAS_HOLD[1], vbp_left + 2.0, vbp_bottom)
+    x = vbp_left + 5.0
+    builder.via(4, x, vdd_track_y)
+    builder.box("m4", x - 0.2, vdd_track_y - 0.2, x + 0.2, vdd_track_y + 0.2)
+    builder.via(3, x, vdd_track_y)
+    builder.box("m3", x - 0.2, vdd_track_y - 0.2, x + 0.2, vdd_track_y + 0.2)
+    builder.via(2, x, vdd_track_y)
+    return drops
 
 
 def main():
@@ -588,7 +686,10 @@ def main():
     channel_top = periphery.band.stack(3.2)
 
     print("layout: placing the unit array in common centroid")
-    bands = draw_array(builder, array_left, channel_top + 2.0, common_centroid())
+    bands, array_box = draw_array(builder, array_left, channel_top + 2.0, common_centroid())
+
+    print("layout: placing the hold capacitors over the array and the channel")
+    holds = draw_holds(builder, array_box, channel_top, bands[-1].track_of("vdd", array_box.top)[1])
 
     # Bring the integrator's plates to the int and vss trunks.
     print("layout: placing the integrator")
@@ -596,7 +697,7 @@ def main():
     drops = draw_integrator(builder, int_y, int_y - 2.0)
 
     print("layout: routing the bands to the trunks and spines")
-    Router(field + spines, [periphery.band] + bands, drops).draw(builder)
+    Router(field + spines, [periphery.band] + bands, drops + holds).draw(builder)
 
     # Write the layout.
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)

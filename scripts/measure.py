@@ -353,8 +353,8 @@ def decision_point(offsets, counted, counts_late):
     return point, wrong
 
 
-def gate_profile_figures(wave, supply):
-    """open_offset_ns, close_offset_ns, profile_wrong and photons from photons swept across the gate edges."""
+def gate_profile_sweeps(wave, supply):
+    """Each photon's offset from its nearest gate edge and whether it counted, by edge, and the photon count."""
     photons = photon_times(wave)
     if not photons:
         raise MeasureError("the record holds no photon")
@@ -373,6 +373,12 @@ def gate_profile_figures(wave, supply):
         offsets, counted = sweeps[nearest[2]]
         offsets.append(photon - nearest[1])
         counted.append(increment == 1)
+    return sweeps, len(photons)
+
+
+def gate_profile_figures(wave, supply):
+    """open_offset_ns, close_offset_ns, profile_wrong and photons from photons swept across the gate edges."""
+    sweeps, photon_count = gate_profile_sweeps(wave, supply)
 
     # Find each edge's decision point
     figures = {}
@@ -387,7 +393,7 @@ def gate_profile_figures(wave, supply):
         figures[name] = point * 1e9
         profile_wrong += wrong
     figures["profile_wrong"] = profile_wrong
-    figures["photons"] = len(photons)
+    figures["photons"] = photon_count
     return figures
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""README results block."""
+"""Results block of the README or the datasheet."""
 import argparse
 import sys
 import tomllib
@@ -59,6 +59,7 @@ def main():
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--run", required=True, help="words that name the run, such as its command")
     parser.add_argument("--config", default="signoff/havlic.toml", help="the configuration that names the rows")
+    parser.add_argument("--rows-only", action="store_true", help="leave out the bench times, as the datasheet does")
     arguments = parser.parse_args()
     rows = read_table(arguments.table)
     times, total = bench_times(Path(arguments.table).parent, arguments.config)
@@ -70,11 +71,16 @@ def main():
         sys.exit(f"readme_results: {readme} has no results markers")
     head, rest = text.split(START, 1)
     _, tail = rest.split(END, 1)
-    block = (f"{START}\nThe tables below are copied by scripts/readme_results.py from the table that "
-             f"{arguments.run} wrote, and from the times of its run folders. Status says whether each "
-             f"figure comes from the schematic, an extracted layout or the model.\n\n{rows}\n\n"
-             f"Each bench's core-minutes add up the time of its runs, from the first file of a run's folder "
-             f"to its last, with every run on a core of its own.\n\n{times}\n{END}")
+    if arguments.rows_only:
+        block = (f"{START}\nThe table below is copied by scripts/readme_results.py from the table that "
+                 f"{arguments.run} wrote. Status says whether each figure comes from the schematic, an "
+                 f"extracted layout or the model.\n\n{rows}\n{END}")
+    else:
+        block = (f"{START}\nThe tables below are copied by scripts/readme_results.py from the table that "
+                 f"{arguments.run} wrote, and from the times of its run folders. Status says whether each "
+                 f"figure comes from the schematic, an extracted layout or the model.\n\n{rows}\n\n"
+                 f"Each bench's core-minutes add up the time of its runs, from the first file of a run's folder "
+                 f"to its last, with every run on a core of its own.\n\n{times}\n{END}")
     readme.write_text(head + block + tail)
     print(f"readme_results: {readme} now holds {rows.count(chr(10)) - 1} rows from {arguments.table}, "
           f"and {total:.1f} core-minutes of runs")

@@ -1,43 +1,41 @@
 #!/usr/bin/env python3
 """Step of every trim code at 27 C and nominal supply."""
+
 import os
-import re
 import sys
 from pathlib import Path
 
-import trim_search
+import model_parameters as blocks
 
 CODES = range(16)
+SWEEP_CELSIUS = 27.0
+SWEEP_VDD = 3.3
+SWEEP_VDDL = 1.2
 
 
-def control():
-    """Control lines that run every code at 27 C and nominal supply in one session."""
-    runs = "\n".join(f"set code = {code}\n{trim_search.simulate('sweep', '')}" for code in CODES)
-    return f"""
-.control
-set num_threads=1
-save v(out)
-alterparam vdd=3.3
-alterparam vddl=1.2
-set temperature = 27
-{runs}
-.endc
-"""
+def say(message):
+    print(f"trim sweep: {message}", flush=True)
 
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
-    print(f"trim sweep at {os.environ.get('SIGNOFF_CORNER', '?')}, 27 C, 3.3 V, 1.2 V", flush=True)
-    output = trim_search.run_session(work, "trim_sweep",
-                                     trim_search.deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                                      control()))
-    if output is None:
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    say(f"every code at {os.environ.get('SIGNOFF_CORNER', '?')}, {SWEEP_CELSIUS:g} C, {SWEEP_VDD:g} V, {SWEEP_VDDL:g} V")
+
+    # Run every code in one session, so a mismatch sample stays one die.
+    (work / "counter.sp").write_text(blocks.counter_deck(work, header, netlist))
+    session = blocks.Session(work, "counter.sp", "session.log")
+    steps = {}
+    try:
+        session.command(["save v(int) v(out)"], "saving the levels")
+        for code in CODES:
+            steps[code] = blocks.run_code(session, code, SWEEP_CELSIUS, SWEEP_VDD, SWEEP_VDDL)["step_mv"]
+            say(f"code {code} steps {steps[code]:.4f} mV")
+    except blocks.ModelError as problem:
+        print(f"trim sweep failed: {problem}", file=sys.stderr)
         return 1
-    steps = {round(float(code)): float(value)
-             for code, value in re.findall(r"^sweep ([0-9.eE+]+) ([-0-9.eE+]+)", output, re.M)}
-    if sorted(steps) != list(CODES):
-        print(f"trim sweep: the session printed {len(steps)} of {len(CODES)} codes", file=sys.stderr)
-        return 1
+    finally:
+        session.close()
 
     # Write the sweep and its code steps
     rows = ["code,step_mv"] + [f"{code},{steps[code]:.4f}" for code in CODES]

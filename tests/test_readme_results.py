@@ -62,3 +62,19 @@ def test_missing_or_empty_folders_fail(tmp_path):
     (tmp_path / "spec/burst/tt").mkdir()
     with pytest.raises(SystemExit):
         readme_results.bench_times(tmp_path / "spec", tmp_path / "havlic.toml")
+
+
+def test_rows_only_block_leaves_out_the_bench_times(tmp_path, monkeypatch):
+    make_run(tmp_path / "spec/burst/tt", 1000, 120)
+    (tmp_path / "spec/table.md").write_text("| Row | Limit |\n|---|---|\n| 80 photons | 10 |\n")
+    (tmp_path / "havlic.toml").write_text(CONFIG)
+    document = tmp_path / "datasheet.md"
+    document.write_text(f"before\n{readme_results.START}\nold\n{readme_results.END}\nafter\n")
+    monkeypatch.setattr(sys, "argv", ["readme_results.py", str(tmp_path / "spec/table.md"), "--readme", str(document),
+                                      "--run", "a test run", "--config", str(tmp_path / "havlic.toml"), "--rows-only"])
+    readme_results.main()
+    text = document.read_text()
+    assert "| 80 photons | 10 |" in text
+    assert "Core-minutes" not in text
+    assert "old" not in text
+    assert text.startswith("before\n") and text.endswith("after\n")

@@ -37,12 +37,11 @@ xquench_diode iq iq vss vss sg13_hv_nmos w=0.6u l=20u as=0.204p ad=0.204p ps=1.8
 xsense_diode isense isense vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * core and column buffer
-xcore int iref vbp vcas vrst pump_h pump_hb rst_h trim_h0 trim_h1 trim_h2 trim_h3 trim_hb0 trim_hb1 trim_hb2 trim_hb3 vdd vss havlic_core
+xcore int iref vbp vcas vrst pump_h rst_h trim_h0 trim_h1 trim_h2 trim_h3 trim_hb0 trim_hb1 trim_hb2 trim_hb3 vdd vss havlic_core
 xbuffer int out vbp rdsel_h rdsel_hb vdd vss havlic_buffer
 
 * wire loads of the top level
 xw_pump_h pump_h vss cparasitic c=4f
-xw_pump_hb pump_hb vss cparasitic c=4f
 xw_rst_h rst_h vss cparasitic c=6f
 xw_rdsel_h rdsel_h vss cparasitic c=6f
 xw_rdsel_hb rdsel_hb vss cparasitic c=6f

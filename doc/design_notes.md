@@ -84,7 +84,7 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 
 **Neighbouring tracks coupled the pump's switched nodes into its bias.** With every net on a 0.46 µm pitch, source coupled 45 fF into vbp, and adjacent trim groups 20 to 31 fF into each other, while an unselected group follows source over the full supply. A vdd shield now separates every line that swings the full supply from vbp, iref, park, vcas and int, and drain and the groups keep wide gaps. source and anti couple 11 fF and 14 fF into vbp, with opposite swings, and no two groups more than 6 fF.
 
-**The extracted pump delivered no charge.** The cascode's source node (drain) climbs from its park level to the running level at every pulse, so each femtofarad on it or on a selected group costs about 1.6 % of the step at tt (20 fF added to the schematic's drain take the step at code 8 from 15.0 to 10.1 mV). Full-width tracks to a trunk field beside the integrator, shielded on both sides, gave drain 115 fF and group3 86 fF, and a step of 0 mV. Spines over the array's centre, the switch row centred under them and wide unshielded gaps bring drain to 45 fF and group3 to 26 fF. The step at code 8 is then 10.2, 10.8 and 9.1 mV at tt, ss_cold and ff_hot, against 16.0, 13.7 and 18.3 mV on the schematic, which the trim range can't make up. This is still open, and it needs a pump whose drain node holds its level, or far less wiring on it than a common-centroid array can give.
+**The extracted pump delivered no charge.** The cascode's source node (drain) climbs from its park level to the running level at every pulse, so each femtofarad on it or on a selected group costs about 1.6 % of the step at tt (20 fF added to the schematic's drain take the step at code 8 from 15.0 to 10.1 mV). Full-width tracks to a trunk field beside the integrator, shielded on both sides, gave drain 115 fF and group3 86 fF, and a step of 0 mV. Spines over the array's centre, the switch row centred under them and wide unshielded gaps bring drain to 45 fF and group3 to 26 fF. The step at code 8 is then 10.2, 10.8 and 9.1 mV at tt, ss_cold and ff_hot, against 16.0, 13.7 and 18.3 mV on the schematic, which the trim range can't make up. It needed a pump whose drain node holds its level.
 
 **The extracted trim is not monotonic.** `make trim_sweep` runs all 16 codes at 27 C and nominal supply on the extracted core of the drawn design. At tt the step climbs from 7.8 mV at code 0 to 11.4 mV at code 10 and falls to 2.5 mV at code 15, with ss_cold and ff_hot shifted by about 2 mV either way (doc/trim.png). Each selected group adds its drain's wiring to the charge that every pulse loses, so the heavier codes lose more than their units add. No code reaches 13.5 mV at any corner.
 
@@ -96,6 +96,32 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 | Extracted, tt | 17.1 | 19.6 | 19.1 | 19.9 | 19.1 |
 | Extracted, ss_cold | 14.1 | 16.7 | 16.6 | 17.7 | 17.5 |
 | Extracted, ff_hot | 19.5 | 22.1 | 21.2 | 21.7 | 20.1 |
+
+**The third design switches each trim group at its sources, and its extracted trim holds.** drain holds its running level between pulses, parked there by a replica at the cascode's current density (0.6u/1u carrying a 1.5u/1u feed's 0.5 µA), and the cascode is turned off by its gate, which sits on vcas while the pump runs and on vdd between pulses. Each trim group's sources join the source node through a transmission gate when selected and sit at ground otherwise, so nothing that swings shares drain's wiring. The groups are 2, 4, 8 and 16 units over a main branch of 28. On the extracted core at 27 C and nominal supply the step climbs monotonically from 11.1 to 18.4 mV at tt, 9.8 to 15.6 mV at ss_cold and 12.6 to 21.2 mV at ff_hot, 0.29 to 0.69 mV a code (`make trim_sweep`, doc/trim.png). The notes below are the failures met on the way.
+
+**With a PMOS alone, a group's sources stayed near 1 V.** A PMOS can't pull its far side below its threshold, so a selected group's sources decayed slowly from about 1 V between pulses and the first pulse after a pause came out a millivolt short. An NMOS beside each select empties the group with the source node.
+
+**The source node's edges hung on the trim code.** The shifter's rising output is slow, and with the pump switch on it the source node rose over 1.5 ns, later as more groups loaded it, so code 15 gave less than code 12. Three inverters on the core's own rail now drive a 16 µm pump switch and a 2 µm pull-down.
+
+**A group lost its charge when its sources lagged the source node.** The units sit in weak inversion, so a group whose sources reach the source node's level 0.3 ns late loses much of that time's current. 15 fF on a group's sources took away code 1's whole step. The selects are 1, 2, 4 and 8 µm wide.
+
+**The vbp kick compressed the trim.** The units' gate charge kicks vbp at each edge, and the kick grows with the number of selected units, so the upper codes gave less. A 1.6 pF capacitor over the unit array holds vbp. The dummy array that swung against the source node went, because it cost the power row more than it saved.
+
+**vcas climbed 80 mV in each pulse.** The cascode's gate takes its charge from vcas when it falls to it, and the bias block's diodes restore vcas over about 200 ns, so the step fell by a fifth. A 1 pF capacitor over the switch row's channel holds vcas.
+
+**The extracted source node coupled 6.8 fF into vbp.** Each unit's gate contact sat beside its source stub, and vbp rose 34 mV during the pulse, which took away most of the upper groups' charge. The units' gates are contacted on their drain side, where nothing swings, and the coupling is 0.8 fF.
+
+**Long driver tracks delayed the extracted pulse by 4 ns.** The inverters' NMOS and PMOS halves sat 30 µm apart, and their parallel tracks put 15 fF of Miller load on the shifter's slow rising edge. The halves now sit on either side of the well's edge, and each driver node is shielded from the next.
+
+**The first pulse after a pause came out 1.5 mV larger on the extracted core.** At the pulse's end the falling driver node pulled the cascode's gate 0.2 V below vcas through the NMOS pass, the cascode drained drain 0.2 V into int, and a feed of one unit took 100 ns to restore drain. The pass is a PMOS alone, whose gate rises at the end and lifts the cascode's gate, and the park feed carries 0.3 µA. Three pulses 100 ns apart then give 11.05, 10.78 and 10.82 mV at code 0 on the drawn core at tt. A 0.5 µA feed left no difference at all but cost the power row 0.7 µW.
+
+**The drawn pump cost the power row 8.6 µW.** The power bench gave 43.9 µW at tt against 40 µW, and a pump pulse drew 2.1 pC from vdd on the extracted core against 0.55 pC on the schematic. Most of it charged wiring: the 16 µm pump switch's eight fingers and its gate track, the dummy units on that gate, and the source node and the selected groups swinging the full 3.3 V. The switch is 8 µm, the dummy units are gone, and a PMOS in the pull-down path stops the source node's fall at about 1.2 V, where the units are already off. Each pulse then draws 1.2 pC, and the power bench gives 39.8 µW at tt.
+
+**The park switch was too weak once the source node rested at 1.2 V.** Its gate was the source node, so between pulses it had only 1.4 V of drive, drain recovered slowly and the step fell by 1 mV. The switch's gate is the driver's middle node, which rests at ground.
+
+**The column buffer's reading crept 0.3 mV after a train of pulses.** vbp's hold capacitor recovers from the pulses' kick over a few hundred nanoseconds, and the buffer's bias comes from vbp. The trim and model benches read out 500 ns after the last pulse, where it moves less than 0.05 mV in 60 ns.
+
+**The extracted netlist was too slow for the whole-circuit benches.** Magic writes every unit as its own instance, 158 devices against the schematic's 45. `make extracted` merges the units that share all four nets into one instance with m = N and drops the ring's shorted dummies (scripts/merge_units.py), and signoff/havlic.toml simulates that netlist, which keeps all of Magic's capacitance.
 
 **The droop row on the core alone was judged on the schematic.** signoff takes a row as met only on the schematic while its bench holds a listed cell with no layout, and the bias block and the level shifters have none. The core's own configuration lists the core alone, and the droop deck brings the bias block and the shifters in as schematics, so the row is judged on the extracted core with its neighbours as part of the bench.
 
