@@ -106,3 +106,8 @@ logic:
 .PHONY: flow
 flow:
 	bash scripts/prescaler_flow.sh
+
+# counted rate against a Poisson photon rate on the model at tt, plotted as doc/count_rate.png
+.PHONY: count_rate
+count_rate:
+	python3 scripts/count_rate.py

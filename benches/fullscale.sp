@@ -21,9 +21,9 @@ vgate gate_source 0 pwl(0 0 300n 0 300.1n {vddl})
 .param read = 1
 .include $ROOT/benches/lib/pins.sp
 
-* Cap the step at 0.5 ns. Other decks stopped at the one-shot's latches with steps over 0.1 ns, but
-* this one runs through at 0.5 ns, which saves a fifth of the longest run of the sign-off.
-.tran 0.5n 20.7u
+* Cap the step at 0.1 ns, as the other whole-circuit decks do. At 0.5 ns this deck stopped with
+* 'timestep too small' 14.1 us in, once the drawn core replaced the schematic one.
+.tran 0.1n 20.7u
 
 .control
 set num_threads=1

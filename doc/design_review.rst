@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and got only the
 specification and the plan. Each row below is a failing case they showed, with its fix and the
 run that covers it. The rows from R1 to R15 come from the first review, the rows C1 and C2 from a
-second one, and the rows from C3 on from the crossed corners and a review of the benches. Bench names are those of ``signoff/havlic.toml``.
+second one, the rows from C3 to C8 from the crossed corners and a review of the benches, and
+the rows from C9 on from a review of the redrawn counter core. Bench names are those of ``signoff/havlic.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -164,3 +165,27 @@ second one, and the rows from C3 on from the crossed corners and a review of the
      - minor
      - The demo writes under build/.
      - make demo
+   * - C9
+     - int resets through vrst's 205 kΩ and the switch's 20 kΩ with a time constant of about
+       450 ns, so a 1 µs reset leaves a full frame about 11 steps high.
+     - minor
+     - No change. The datasheet and every bench reset for at least 5 µs, where a reset from full
+       scale ends within 0.01 step of one from empty.
+     - reset (reset_full_scale)
+   * - C10
+     - The park replica runs at a fixed current, so drain's running level sits up to 13 mV below
+       the park level at code 0 and up to 68 mV above it at code 15. The top codes lose about
+       1.9 mV, and a slow die at minus three sigma of mismatch would top out near 13.7 mV when hot
+       at low supply.
+     - minor
+     - One more main unit raises every code by about 0.3 mV. A replica feed switched with the
+       trim bits, which would track the code, is not built.
+     - trim (step_trimmed_mismatch), make trim_sweep
+   * - C11
+     - The design notes' power arithmetic, 2.1 pC down to 1.2 pC a pulse, gives 40.2 µW, not the
+       39.8 µW they report.
+     - minor
+     - The notes now count the park feed's cut from 0.5 to 0.3 µA too, and say that the pulse
+       charge and the feed alone would give 39.5 µW against the bench's 39.8 µW, a difference
+       not traced.
+     - power

@@ -155,9 +155,9 @@ def common_centroid():
     """Return the group of every unit slot (column, row) of the array."""
     slots = {}
 
-    # Leave the centre to a dummy, and give each trim group mirrored pairs
-    # nearest the centre, so each group's slots sum to zero.
-    slots[(0, 0)] = "dummy"
+    # Centre the main branch's odd unit, and give each trim group mirrored
+    # pairs nearest the centre, so each group's slots sum to zero.
+    slots[(0, 0)] = "main"
     rings = {
         "trim0": [(1, 0)],
         "trim1": [(0, 1), (2, 0)],

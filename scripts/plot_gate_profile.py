@@ -37,7 +37,7 @@ def main():
         side.plot([offset * 1e9 for offset in offsets], [int(count) for count in counted], "o", markersize=3,
                   color="tab:blue", label=arguments.label)
         side.axvline(0.0, color="grey", linewidth=0.8, linestyle="--")
-        side.set_xlabel(f"photon after the gate pin's {name} edge (ns)")
+        side.set_xlabel(f"photon after the {name} edge (ns)")
         side.set_yticks([0, 1], ["not counted", "counted"])
         side.grid(alpha=0.3)
     axes[0].legend(loc="center right", fontsize=7)

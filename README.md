@@ -14,13 +14,14 @@ Havlic is a time-gated photon-counting front end for one SPAD pixel column of a 
          | vcas, vrst, vbp      +-------+                                    | ls_up | x7
          v                      | ls_up |<-- gate     pump, rst, rdsel, ----->+-------+
       +------------------------------+  int  +------------------+ trim[3:0]    | pump_h, rst_h,
-      | core: pump switched above    |------>| buffer: PMOS SF, |--> out       | rdsel_h, trim_h
-      | its cascode, trim array,     |       | drain switch     |<-------------+
-      | 2 pF MIM, reset to vrst      |       +------------------+
+      | core: pump switched at its   |------>| buffer: PMOS SF, |--> out       | rdsel_h, trim_h
+      | units' sources, gated        |       | drain switch     |<-------------+
+      | cascode, trim array, 2 pF    |       +------------------+
+      | MIM, reset to vrst           |
       +------------------------------+
 ```
 
-The analog blocks are hand-written SPICE in `circuits/`, with sg13_hv devices on the 3.3 V rail and sg13_lv devices on the 1.2 V rail. The prescaler is SystemVerilog in `rtl/`. Its cosimulation view (Verilator through ngspice's d_cosim) serves the transistor benches, and its gate-level view on the kit's standard cells serves the power bench.
+The analog blocks are hand-written SPICE in `circuits/`, with sg13_hv devices on the 3.3 V rail and sg13_lv devices on the 1.2 V rail. The counter core is also drawn, by `layout/havlic_core.py`, and the benches simulate its extracted netlist. The prescaler is SystemVerilog in `rtl/`. Its cosimulation view (Verilator through ngspice's d_cosim) serves the transistor benches, its gate-level view on the kit's standard cells serves the power bench, and the RTL serves the logic bench and the OpenROAD flow. `rtl/havlic_model.sv` is a real-number model of the whole macro, whose parameters come from block runs on the transistors. The datasheet is `doc/datasheet.md`.
 
 ## Operation
 
@@ -39,10 +40,10 @@ The count in photons is eight times the number of steps above the reset level pl
 | anode | inout | 0 to 3.3 V | SPAD anode, the cathode held at breakdown plus 3 V off the macro |
 | gate | in | 1.2 V CMOS | high opens the time gate |
 | clk | in | 1.2 V CMOS | 100 MHz, sets the pump pulse width |
-| iref | in | about vdd − 0.9 V | 1.0 µA drawn out of the pin by a cascoded sink of at least 1 GΩ |
+| iref | in | vdd − 0.6 to vdd − 0.8 V | 1.0 µA drawn out of the pin by a cascoded sink of at least 1 GΩ |
 | rst | in | 1.2 V CMOS | high for at least 5 µs resets the integrator and the prescaler |
 | rdsel | in | 1.2 V CMOS | high enables the column buffer |
-| trim[3:0] | in | 1.2 V CMOS | static step trim, monotonic, about 0.55 mV a code (±27 % around the middle) |
+| trim[3:0] | in | 1.2 V CMOS | static step trim, binary and monotonic, 0.3 to 0.7 mV a code (±25 % around the middle at tt) |
 | out | out | about 1.0 to 2.8 V | buffered staircase, high impedance when rdsel is low |
 | residue[2:0] | out | 1.2 V CMOS | photons not yet pumped |
 | vdd, vddl, vss | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, ground, 0 to 70 C |
@@ -115,9 +116,9 @@ The same run took `signoff run signoff/havlic_core.toml` to SIGNOFF PASS on the 
 
 ## Using it
 
-You need the tools that the project runs on: ngspice 45 with OSDI and d_cosim, Verilator, Yosys with read_slang, KLayout with its Python module, Magic and Netgen, Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+You need the tools that the project runs on: ngspice 45 with OSDI and d_cosim, Verilator, Icarus Verilog, Yosys with read_slang, KLayout with its Python module, Magic and Netgen, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
-To build everything from source (the prescaler's views and the drawn core in `build/`):
+To build everything from source (the prescaler's views, the drawn core and its merged extraction in `build/`):
 
     make all
 
@@ -129,18 +130,22 @@ To run the tests, the unit tests of the project's scripts and then `signoff run`
 
     make test
 
-Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or ss_cold, ff_hot). The crossed corners, which CI does not run, are recorded in `doc/corners.md` and run with `make crossings`. `make trim_sweep` runs every trim code at each locked corner on the extracted core and draws `doc/trim.png`.
+Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or ss_cold, ff_hot). `make logic` and `make flow` run the logic bench and the OpenROAD flow on their own. The crossed corners, which CI does not run, are recorded in `doc/corners.md` and run with `make crossings`. `make trim_sweep` runs every trim code at each locked corner on the extracted core and draws `doc/trim.png`, and `make count_rate` draws the model's counted rate against a Poisson photon rate in `doc/count_rate.png`.
 
 ## Configurations
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/havlic.toml` | models | every row of the specification and the project's own rows, on the whole circuit, the front end, the counter chain and the prescaler |
+| `signoff/havlic.toml` | models | every row of the specification and the project's own rows, on the whole circuit, the front end, the counter chain, the prescaler, the model and the logic, with the drawn core as extracted |
 | `signoff/havlic_core.toml` | analog | the drawn counter core: DRC, LVS, extraction, and the droop row on the extracted core |
 
 ## Benches
 
-The whole-circuit benches hold the macro (`circuits/havlic.sp`) in `benches/lib/rig.sp`, with the SPAD model, a kit buffer on the gate pin, the other pins through a buffer's 1.5 kOhm output resistance, the iref sink and the 2 pF column line. The front-end benches (pulse, retrigger, gate_profile) hold the photon path, its bias and the prescaler in `benches/lib/frontend.sp`, because their rows read only the residue. The counter benches (step_raw, staircase, reset, droop and the trim search) hold the control shifters, the bias, the core and the column buffer in `benches/lib/counter.sp`. The prescaler runs as a Verilator library through ngspice's d_cosim in every bench but the power bench, which simulates its gate-level netlist on the kit's cells.
+The whole-circuit benches hold the macro (`circuits/havlic.sp`) in `benches/lib/rig.sp`, with the SPAD model, a kit buffer on the gate pin, the other pins through a buffer's 1.5 kOhm output resistance, the iref sink and the 2 pF column line. The front-end benches (pulse, retrigger, gate_profile) hold the photon path, its bias and the prescaler in `benches/lib/frontend.sp`, because their rows read only the residue. The counter benches (step_raw, staircase, reset, droop) and the block runs of the trim and model benches hold the control shifters, the bias, the core and the column buffer in `benches/lib/counter.sp`. The prescaler runs as a Verilator library through ngspice's d_cosim in every bench but the power bench, which simulates its gate-level netlist on the kit's cells.
+
+Four benches are commands. `trim` (scripts/trim_procedure.py) measures the main branch and each trim group in one ngspice session at 27 C and nominal supply, runs the tester's procedure on the model in Icarus, and checks the chosen code on the transistors at the corner's own supply and temperature in the same session, so a mismatch sample stays one die. `model` (scripts/model_bench.py) takes the model's parameters from the same block runs and compares 64 photons on the model with 64 photons through the whole circuit. `logic` (scripts/logic_bench.sh) runs the self-checking bench of the prescaler around the model and the reset test in Icarus. `flow` (scripts/prescaler_flow.sh) takes the prescaler through the kit's stock OpenROAD flow and times it at the slow and fast corners with a 5 % derate.
+
+The benches simulate the drawn core as `make extracted` writes it: Magic's extraction from `signoff extract`, with the units that share all four nets merged into one instance each by scripts/merge_units.py.
 
 ## Open items
 
@@ -159,12 +164,13 @@ The second plot is the step of every trim code at 27 C and nominal supply on the
 | Folder | Content |
 |---|---|
 | circuits | one block a file, and the top level `havlic.sp` |
-| rtl | the prescaler and its cosimulation wrapper |
-| benches | ngspice decks, one for each bench in `signoff/havlic.toml`, and `lib/` with the SPAD model, the three rigs and the prescaler's cosimulation view |
+| rtl | the prescaler, its cosimulation wrapper and the real-number model of the macro |
+| benches | ngspice decks, one for each deck bench in `signoff/havlic.toml`, and `lib/` with the SPAD model, the three rigs and the prescaler's cosimulation view |
 | layout | the klayout.db script that draws the counter core, and the script that draws its picture |
+| flow | the prescaler's design configuration, constraints and Tcl for the stock OpenROAD flow |
 | crossings | the configuration of the crossed corners, run outside CI |
 | sweeps | the configuration of the trim sweep on the extracted core, run outside CI |
-| scripts | measurement code (`measure.py`, `noise_estimate.py`), the trim search, the gate-level netlist writer, the README's results block |
-| signoff | the locked limits, the project's configuration and the pending list |
-| doc | design review table, design notes, crossed corners, plots |
-| tests | unit tests of the scripts with their cases, and the planted faults in `faults/` |
+| scripts | measurement code (`measure.py`, `noise_estimate.py`), the trim, model, logic and flow benches, the extraction merge, the gate-level netlist writer, the plots and the tables of the README and the datasheet |
+| signoff | the locked limits, the project's configurations and the pending list |
+| doc | datasheet, design review table, design notes, crossed corners, plots |
+| tests | unit tests of the scripts with their cases, the logic bench and reset test in `logic/`, the model's SV benches in `model/`, and the planted faults in `faults/` |

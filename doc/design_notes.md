@@ -97,7 +97,7 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 | Extracted, ss_cold | 14.1 | 16.7 | 16.6 | 17.7 | 17.5 |
 | Extracted, ff_hot | 19.5 | 22.1 | 21.2 | 21.7 | 20.1 |
 
-**The third design switches each trim group at its sources, and its extracted trim holds.** drain holds its running level between pulses, parked there by a replica at the cascode's current density (0.6u/1u carrying a 1.5u/1u feed's 0.5 µA), and the cascode is turned off by its gate, which sits on vcas while the pump runs and on vdd between pulses. Each trim group's sources join the source node through a transmission gate when selected and sit at ground otherwise, so nothing that swings shares drain's wiring. The groups are 2, 4, 8 and 16 units over a main branch of 28. On the extracted core at 27 C and nominal supply the step climbs monotonically from 11.1 to 18.4 mV at tt, 9.8 to 15.6 mV at ss_cold and 12.6 to 21.2 mV at ff_hot, 0.29 to 0.69 mV a code (`make trim_sweep`, doc/trim.png). The notes below are the failures met on the way.
+**The third design switches each trim group at its sources, and its extracted trim holds.** drain holds its running level between pulses, parked there by a replica at the cascode's current density (0.6u/1u carrying a 1.5u/1u feed's 0.5 µA), and the cascode is turned off by its gate, which sits on vcas while the pump runs and on vdd between pulses. Each trim group's sources join the source node through a transmission gate when selected and sit at ground otherwise, so nothing that swings shares drain's wiring. The groups are 2, 4, 8 and 16 units over a main branch of 29. On the extracted core at 27 C and nominal supply the step climbs monotonically from 11.4 to 18.6 mV at tt, 10.0 to 15.9 mV at ss_cold and 12.9 to 21.5 mV at ff_hot, 0.30 to 0.67 mV a code (`make trim_sweep`, doc/trim.png). The notes below are the failures met on the way.
 
 **With a PMOS alone, a group's sources stayed near 1 V.** A PMOS can't pull its far side below its threshold, so a selected group's sources decayed slowly from about 1 V between pulses and the first pulse after a pause came out a millivolt short. An NMOS beside each select empties the group with the source node.
 
@@ -115,7 +115,7 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 
 **The first pulse after a pause came out 1.5 mV larger on the extracted core.** At the pulse's end the falling driver node pulled the cascode's gate 0.2 V below vcas through the NMOS pass, the cascode drained drain 0.2 V into int, and a feed of one unit took 100 ns to restore drain. The pass is a PMOS alone, whose gate rises at the end and lifts the cascode's gate, and the park feed carries 0.3 µA. Three pulses 100 ns apart then give 11.05, 10.78 and 10.82 mV at code 0 on the drawn core at tt. A 0.5 µA feed left no difference at all but cost the power row 0.7 µW.
 
-**The drawn pump cost the power row 8.6 µW.** The power bench gave 43.9 µW at tt against 40 µW, and a pump pulse drew 2.1 pC from vdd on the extracted core against 0.55 pC on the schematic. Most of it charged wiring: the 16 µm pump switch's eight fingers and its gate track, the dummy units on that gate, and the source node and the selected groups swinging the full 3.3 V. The switch is 8 µm, the dummy units are gone, and a PMOS in the pull-down path stops the source node's fall at about 1.2 V, where the units are already off. Each pulse then draws 1.2 pC, and the power bench gives 39.8 µW at tt.
+**The drawn pump cost the power row 8.6 µW.** The power bench gave 43.9 µW at tt against 40 µW, and a pump pulse drew 2.1 pC from vdd on the extracted core against 0.55 pC on the schematic. Most of it charged wiring: the 16 µm pump switch's eight fingers and its gate track, the dummy units on that gate, and the source node and the selected groups swinging the full 3.3 V. The switch is 8 µm, the dummy units are gone, and a PMOS in the pull-down path stops the source node's fall at about 1.2 V, where the units are already off. Each pulse then draws 1.2 pC, and the park feed carries 0.3 µA instead of 0.5 µA. The power bench gives 39.8 µW at tt, 0.2 µW inside the row. The pulse charge and the feed alone would give 39.5 µW, and the difference was not traced.
 
 **The park switch was too weak once the source node rested at 1.2 V.** Its gate was the source node, so between pulses it had only 1.4 V of drive, drain recovered slowly and the step fell by 1 mV. The switch's gate is the driver's middle node, which rests at ground.
 

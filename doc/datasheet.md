@@ -1,0 +1,130 @@
+# Havlic datasheet
+
+Havlic is a time-gated photon-counting front end for one SPAD pixel column of a fluorescence-lifetime imaging chip on IHP SG13G2. It ships as a hard macro. You connect the SPAD's anode, a 1.2 V gate, a 100 MHz clock and a 1 µA reference current, and you read the count as a voltage staircase on a shared column line.
+
+Havlic is a hybrid counter. Only photons whose avalanche starts inside the gate count. A 3-bit prescaler divides them by eight, and each carry pumps one trimmed 15 mV step of charge onto a 2 pF MIM integrator, so 100 steps across 1.5 V hold 800 photons. A PMOS source follower drives the staircase onto the column line while read select is high.
+
+Every figure in this datasheet names the run that made it and says whether it comes from the schematic, the extracted layout of the counter core or the real-number model.
+
+## Block diagram
+
+```
+                 vdd (3.3 V)                                     vddl (1.2 V)
+ SPAD  anode +--------+ anode +------------------+ fire_hb +---------+ fire +-----------+
+ ----------->| quench |------>| one-shot: edge   |-------->| ls_down |----->| prescaler |--> residue[2:0]
+             +--------+       | flip-flop samples|         +---------+      |   (SV)    |<-- clk, rst
+                  ^ iq        | gate_h, one-shot |                          +-----------+
+ iref +------+    |           | clears it        |                               | pump
+ ---->| bias |----+           +------------------+                               v
+      +------+                       ^ gate_t, gate_c                        +-------+
+         | vcas, vrst, vbp      +-------+                                    | ls_up | x7
+         v                      | ls_up |<-- gate     pump, rst, rdsel, ----->+-------+
+      +------------------------------+  int  +------------------+ trim[3:0]    | pump_h, rst_h,
+      | core: pump switched at its   |------>| buffer: PMOS SF, |--> out       | rdsel_h, trim_h
+      | units' sources, gated        |       | drain switch     |<-------------+
+      | cascode, trim array, 2 pF    |       +------------------+
+      | MIM, reset to vrst           |
+      +------------------------------+
+```
+
+| Block | Function |
+|---|---|
+| quench | NMOS quench and recharge of the anode, dead time near 11 ns |
+| one-shot | flip-flop clocked by the anode's edge samples the gate, and a one-shot of about 2.5 ns clocks the prescaler |
+| prescaler | 3-bit counter, two-stage synchroniser into clk, pump for one clk period on the top bit's falling edge |
+| ls_up, ls_down | level shifters between 1.2 V and 3.3 V |
+| bias | quench, sense and cascode currents and the 0.2 V reset level from iref |
+| core | 28 unit PMOS devices plus binary trim groups of 2, 4, 8 and 16 units, switched at their sources, a cascode gated off between pulses, a 2 pF integrator and its reset switch, drawn by a layout script |
+| buffer | PMOS source follower with a drain switch, enabled by rdsel |
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| anode | inout | 0 to 3.3 V | SPAD anode, the cathode held at breakdown plus 3 V off the macro |
+| gate | in | 1.2 V CMOS | high opens the time gate |
+| clk | in | 1.2 V CMOS | 100 MHz, sets the pump pulse width |
+| iref | in | about vdd − 0.7 V | 1.0 µA drawn out of the pin by a cascoded sink of at least 1 GΩ |
+| rst | in | 1.2 V CMOS | high for at least 5 µs resets the integrator and the prescaler |
+| rdsel | in | 1.2 V CMOS | high enables the column buffer |
+| trim[3:0] | in | 1.2 V CMOS | static step trim, binary, monotonic |
+| out | out | about 0.9 to 2.6 V | buffered staircase, high impedance when rdsel is low |
+| residue[2:0] | out | 1.2 V CMOS | photons counted but not yet pumped |
+| vdd, vddl, vss | supply | | 3.3 V, 1.2 V, ground |
+
+## Operating conditions
+
+| Quantity | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| vdd | 3.0 | 3.3 | 3.6 | V |
+| vddl | 1.08 | 1.2 | 1.32 | V |
+| Temperature | 0 | 27 | 70 | C |
+| clk frequency | | 100 | | MHz |
+| iref, drawn out of the pin | | 1.0 | | µA |
+| iref sink's output resistance | 1 | | | GΩ |
+| Photon spacing that counts every photon | 25 | | | ns |
+| Column line capacitance | | 2 | | pF |
+| Reset pulse | 5 | | | µs |
+
+The corners that sign-off judges are tt (typical die, 27 C, 3.3 V and 1.2 V), ss_cold (slow die, 0 C, 3.0 V and 1.08 V, passives at their worst case) and ff_hot (fast die, 70 C, 3.6 V and 1.32 V, passives at their best case). Six crossed corners beyond them are recorded in the project's crossed-corners document.
+
+## Normal operation
+
+1. Hold rst high for at least 5 µs with clk running. The integrator settles at the reset level and the prescaler clears.
+2. Take rst low. int steps by the reset pedestal and the prescaler starts counting.
+3. Open the gate for each time bin. A photon whose avalanche starts while the gate is high counts, a photon that arrives while the gate is low or within the dead time of the last avalanche does not.
+4. Every eighth counted photon, the pump adds one step to int within 45 ns of that photon.
+5. Take rdsel high and read out after it settles. The count in photons is 8 × (out − out after reset) / step + residue.
+
+Between exposures nothing is reset, so you may accumulate over many gates. clk must run whenever rst is low, because a clock that stops with the pump on leaves the pump on.
+
+## Results
+
+<!-- rows start -->
+<!-- rows end -->
+
+## Main curves
+
+![80 photons through the whole circuit at tt](burst_tt.png)
+
+The staircase of 80 photons 25 ns apart through the whole circuit at tt, with the extracted core and the other blocks as schematics.
+
+![Step against trim code at each corner](trim.png)
+
+The step of every trim code at 27 C and nominal supply at each corner's process, on the extracted core.
+
+![Counting across the gate's edges](gate_profile.png)
+
+Photons swept in 50 ps steps across the gate pin's opening and closing edges, the front end as schematic at tt.
+
+![Counted rate against the photon rate](count_rate.png)
+
+The counted rate of a Poisson photon stream with the gate held open, from the model at tt's parameters.
+
+![The drawn counter core](havlic_core_layout.png)
+
+The counter core as drawn by its layout script.
+
+## Trimming at test
+
+Trim each die once, at 27 C and nominal supply. The code then holds over supply and temperature.
+
+1. Set vdd to 3.3 V, vddl to 1.2 V and the die to 27 C. Run clk at 100 MHz and hold the gate high.
+2. Set trim to 0. Hold rst high for 5 µs, then take it low.
+3. Take rdsel high and read out as the level before the photons.
+4. Inject 64 photons at least 25 ns apart.
+5. Read out again after it settles. The step is the difference over 8.
+6. Repeat steps 2 to 5 for codes 1 to 15.
+7. Choose the code whose step lies nearest 15 mV and store it on the die's trim pins.
+
+## Reset
+
+## Integration
+
+- Run clk whenever rst is low.
+- Hold rst high for at least 5 µs after power-up and before each exposure that must start from empty.
+- Draw iref out of the pin with a cascoded current sink of 1.0 µA and at least 1 GΩ. The pin sits near vdd − 0.7 V.
+- Share the column line among macros. A macro with rdsel low leaves the line alone, and two macros at opposite ends of their swing on one 2 pF line read within 0.1 step of a lone macro.
+- Keep the anode's wiring short. The quench and one-shot expect the SPAD model's junction capacitance and series resistance.
+
+Havlic has no feedback amplifier and no self-biased block. The bias takes its current from iref and the buffer is a source follower, so no stability or start-up figure applies.
