@@ -125,9 +125,7 @@ def main():
         say("built the model and its procedure bench in Icarus")
 
         # Block runs at the corner's own supply and temperature
-        (work / "counter.sp").write_text(blocks.counter_deck(work, header, netlist))
-        session = blocks.Session(work, "counter.sp", "session.log")
-        session.command(["save v(int) v(out)"], "saving the levels")
+        session = blocks.counter_session(work, header, netlist)
         start = session.cpu_seconds()
         measured = blocks.measure_blocks(session, celsius, vdd, vddl, report=say)
         block_cpu = session.cpu_seconds() - start

@@ -10,6 +10,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_MV = 15.0
 
+# Trim conditions, for every process
+TRIM_CELSIUS = 27.0
+TRIM_VDD = 3.3
+TRIM_VDDL = 1.2
+
 # Counter rig blocks
 # The counter rig instantiates these by name. A block that the bench's netlist lacks is read from circuits/.
 RIG_BLOCKS = ("havlic_bias", "havlic_buffer", "havlic_ls_up", "havlic_core")
@@ -203,6 +208,18 @@ def counter_deck(work, header, netlist):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def counter_session(work, header, netlist):
+    """Write the counter rig's deck, start its session and save the levels that the runs read."""
+    (Path(work) / "counter.sp").write_text(counter_deck(work, header, netlist))
+    session = Session(work, "counter.sp", "session.log")
+    try:
+        session.command(["save v(int) v(out)"], "saving the levels")
+    except ModelError:
+        session.close()
+        raise
+    return session
 
 
 def after_ns(pulses):

@@ -26,7 +26,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waves", help="wrdata file with time and out")
     parser.add_argument("png", help="picture to write")
-    parser.add_argument("--title", default="80 photons, whole circuit, schematic, tt")
+    parser.add_argument("--title", default="80 photons, whole circuit with the extracted core, tt")
     arguments = parser.parse_args()
 
     try:

@@ -8,9 +8,7 @@ from pathlib import Path
 import model_parameters as blocks
 
 # Trim conditions
-TRIM_CELSIUS = 27.0
-TRIM_VDD = 3.3
-TRIM_VDDL = 1.2
+TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL = blocks.TRIM_CELSIUS, blocks.TRIM_VDD, blocks.TRIM_VDDL
 
 # Largest difference between the two runs of one code that still counts as one die
 # The runs are the same deck on the same draw, so they agree to the solver's last digits. Another
@@ -37,9 +35,7 @@ def main():
         say("built the model and its procedure bench in Icarus")
 
         # Block runs at the trim conditions
-        (work / "counter.sp").write_text(blocks.counter_deck(work, header, netlist))
-        session = blocks.Session(work, "counter.sp", "session.log")
-        session.command(["save v(int) v(out)"], "saving the levels")
+        session = blocks.counter_session(work, header, netlist)
         measured = blocks.measure_blocks(session, TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL, report=say)
         say(f"the block runs took {session.cpu_seconds():.1f} CPU-seconds")
 

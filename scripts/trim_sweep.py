@@ -8,9 +8,9 @@ from pathlib import Path
 import model_parameters as blocks
 
 CODES = range(16)
-SWEEP_CELSIUS = 27.0
-SWEEP_VDD = 3.3
-SWEEP_VDDL = 1.2
+
+# Sweep at the trim conditions
+SWEEP_CELSIUS, SWEEP_VDD, SWEEP_VDDL = blocks.TRIM_CELSIUS, blocks.TRIM_VDD, blocks.TRIM_VDDL
 
 
 def say(message):
@@ -23,11 +23,13 @@ def main():
     say(f"every code at {os.environ.get('SIGNOFF_CORNER', '?')}, {SWEEP_CELSIUS:g} C, {SWEEP_VDD:g} V, {SWEEP_VDDL:g} V")
 
     # Run every code in one session, so a mismatch sample stays one die.
-    (work / "counter.sp").write_text(blocks.counter_deck(work, header, netlist))
-    session = blocks.Session(work, "counter.sp", "session.log")
     steps = {}
     try:
-        session.command(["save v(int) v(out)"], "saving the levels")
+        session = blocks.counter_session(work, header, netlist)
+    except blocks.ModelError as problem:
+        print(f"trim sweep failed: {problem}", file=sys.stderr)
+        return 1
+    try:
         for code in CODES:
             steps[code] = blocks.run_code(session, code, SWEEP_CELSIUS, SWEEP_VDD, SWEEP_VDDL)["step_mv"]
             say(f"code {code} steps {steps[code]:.4f} mV")

@@ -25,11 +25,11 @@ The analog blocks are hand-written SPICE in `circuits/`, with sg13_hv devices on
 
 ## Operation
 
-A photon fires the SPAD and its anode rises by up to the 3 V excess bias. The quench device, biased from iref, recharges the SPAD within a dead time of about 11 ns. The anode's rising edge clocks a small flip-flop that samples the gate, so only photons whose avalanche starts inside the gate count, and a photon that arrives just before the gate opens gives no edge at all. The flip-flop starts a one-shot whose pulse of about 3 ns clocks the prescaler. Every eighth photon wraps the prescaler, which pumps the integrator for exactly one clk period (10 ns at 100 MHz). A step is complete within 45 ns of the photon that caused it.
+A photon fires the SPAD and its anode rises by up to the 3 V excess bias. The quench device, biased from iref, recharges the SPAD within a dead time of about 11 ns. The anode's rising edge clocks a small flip-flop that samples the gate, so only photons whose avalanche starts inside the gate count, and a photon that arrives just before the gate opens gives no edge at all. The flip-flop starts a one-shot whose pulse of about 2.5 ns clocks the prescaler. Every eighth photon wraps the prescaler, which pumps the integrator for exactly one clk period (10 ns at 100 MHz). In the core the pump switches the sources of 29 unit PMOS devices and of the selected trim groups to vdd, and a cascode, turned off by its gate between pulses, passes their current into the integrator while its source node holds its running level. A step is complete within 45 ns of the photon that caused it.
 
 ![80 photons through the whole circuit at tt](doc/burst_tt.png)
 
-The plot shows the buffered staircase of 80 photons 25 ns apart through the whole circuit, schematic, at tt, drawn by scripts/plot_staircase.py from the burst bench of the sign-off run below. Each step is about 16 mV at trim code 8.
+The plot shows the buffered staircase of 80 photons 25 ns apart through the whole circuit at tt, the counter core extracted and the other blocks as schematics, drawn by scripts/plot_staircase.py from the burst bench of the sign-off run below. Each step is about STEP_BURST mV at trim code 8.
 
 The count in photons is eight times the number of steps above the reset level plus the residue that the prescaler still holds. Between exposures nothing is reset, so the integrator and the prescaler keep their charge and state. A reset (rst high for at least 5 µs) clears both and returns the integrator to about 0.2 V. clk must run whenever rst is low, because a clock that stops with pump high leaves the pump on.
 
@@ -44,7 +44,7 @@ The count in photons is eight times the number of steps above the reset level pl
 | rst | in | 1.2 V CMOS | high for at least 5 µs resets the integrator and the prescaler |
 | rdsel | in | 1.2 V CMOS | high enables the column buffer |
 | trim[3:0] | in | 1.2 V CMOS | static step trim, binary and monotonic, 0.3 to 0.7 mV a code (±25 % around the middle at tt) |
-| out | out | about 1.0 to 2.8 V | buffered staircase, high impedance when rdsel is low |
+| out | out | about 0.8 to 2.4 V | buffered staircase, high impedance when rdsel is low |
 | residue[2:0] | out | 1.2 V CMOS | photons not yet pumped |
 | vdd, vddl, vss | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, ground, 0 to 70 C |
 
@@ -149,15 +149,20 @@ The benches simulate the drawn core as `make extracted` writes it: Magic's extra
 
 ## Open items
 
-The counter core is drawn (`layout/havlic_core.py`, picture below) and its own configuration passes DRC, LVS and the droop row on the extracted core. On the extracted core, however, the pump loses about a third of its step to the wiring on the cascode's source node, and the trim range can't make that up (see the Layout section of `doc/design_notes.md` and `make trim_sweep`). Until the pump is mended, `signoff/havlic.toml` judges step_trimmed, step_trimmed_mismatch, inl and droop on the schematic core, and `signoff/pending` says so. The real-number model, the trim procedure on it, the logic bench and its reset test, the OpenROAD flow of the prescaler, the datasheet and two of the four planted faults are not built yet. Each stands in `signoff/pending` with its reason, and `make test` prints that list.
+`signoff/pending` is empty of the specification's rows and parts: every row has a bench and is met in the CI run above, and all four planted faults are caught. What the rows don't cover is written down here and in `doc/design_notes.md`.
 
-The gate-edge mismatch rows run at tt only, and not at the two skewed supply pairs, because ten more sweeps at each would break the CI budget.
+- The step after trim drifts by up to 8 % where high supply meets cold or low supply meets heat, because the pump pulse starts on the pump shifter's slow rising edge. At the crossed corners it stays inside 13.5 to 16.5 mV by 0.34 mV (doc/corners.md).
+- The power row is met with 0.2 µW to spare at tt (39.8 µW against 40 µW). Any later change that adds switching to the pump or the front end must be weighed against it.
+- The park level does not follow the trim code, so the highest codes lose about 1.9 mV, and on a slow die at low supply and 70 C a die three sigma slow would top out near 13.7 mV (review row C10). The ten mismatch samples at ss_cold trim to codes 11 to 14 and meet the row.
+- The photon pulse hangs on the capacitance of the one-shot's ramp node. The one-shot is not drawn, and its drawn version needs a timing capacitor there (design notes, Bench speed).
+- Whole-circuit decks cap the time step at 0.1 ns, because larger caps stop with 'timestep too small' about 11 ns after a photon. The cause is not found (design notes, Bench speed).
+- The gate-edge mismatch rows run at tt only, and not at the two skewed supply pairs, because ten more sweeps at each would break the CI budget.
 
 ![The drawn counter core](doc/havlic_core_layout.png)
 
 ![Step against trim code on the extracted core](doc/trim.png)
 
-The second plot is the step of every trim code at 27 C and nominal supply on the extracted core, drawn by scripts/plot_trim.py from `make trim_sweep`. On the schematic the trim search picks code 6 at tt (14.8 mV), 11 at ss_cold (15.0 mV at 27 C and nominal supply, 15.4 mV at 0 C and 3.0 V) and 3 at ff_hot (14.8 mV, and 14.4 mV at 70 C and 3.6 V), in the CI run above.
+The second plot is the step of every trim code at 27 C and nominal supply on the extracted core, drawn by scripts/plot_trim.py from `make trim_sweep`.
 
 ## Files
 

@@ -21,7 +21,7 @@ Run them from the project's root:
 
     make crossings
 
-The target runs `signoff run crossings/havlic_crossings.toml -j 3 --out build/crossings/run`, three ngspice runs at a time. The configuration holds the six crossings as its own corners and copies of the rows that judge each block, with the specification's limits. It names the decks by path, so it always runs the current benches. The run ends with SIGNOFF FAIL while any row is missed or cannot be simulated, and make then stops with an error. You find the table in build/crossings/run/spec/table.md and every figure in build/crossings/run/spec/values.csv. The whole run took 15 minutes on three cores, with another job running beside it.
+The target runs `signoff run crossings/havlic_crossings.toml -j 3 --out build/crossings/run`, three ngspice runs at a time. The configuration holds the six crossings as its own corners and copies of the rows that judge each block, with the specification's limits. It names the decks by path, so it always runs the current benches. The run ends with SIGNOFF FAIL while any row is missed or cannot be simulated, and make then stops with an error. You find the table in build/crossings/run/spec/table.md and every figure in build/crossings/run/spec/values.csv. The run below took 22.7 CPU-minutes.
 
 ## Benches
 
@@ -31,17 +31,17 @@ Each block is judged by the shortest bench that holds it with its real neighbour
 |---|---|---|
 | havlic_quench, havlic_oneshot, havlic_ls_down, havlic_bias copies for the quench and sense stage | pulse (benches/pulse.sp, the front end with its bias and the prescaler) | dead_time, photon_pulse |
 | havlic_oneshot, gate havlic_ls_up | frontend (benches/frontend.sp) | gate_edges, gate_open_edge, gate_close_edge |
-| havlic_core pump and trim, havlic_bias, control havlic_ls_up, havlic_buffer | trim (the trim search command) | step_trimmed |
-| havlic_core leakage | droop (benches/droop.sp) | droop |
+| havlic_core pump and trim (extracted), havlic_bias, control havlic_ls_up, havlic_buffer | trim (the trim bench command) | step_trimmed |
+| havlic_core leakage (extracted) | droop (benches/droop.sp) | droop |
 | havlic_bias reset level, havlic_core reset switch | reset (benches/reset.sp) | reset_full_scale |
 | havlic_buffer | column (benches/column.sp) | column_shared |
 | prescaler | prescaler (benches/prescaler.sp) | prescaler_pumps |
 
-The counter chain is judged by the trim search rather than by step_raw. The only row on step_raw is the untrimmed step's sigma over 30 mismatch samples, which one die at a crossing cannot judge, and the trim search runs the same chain and prints the binding step row. The frontend bench feeds iq and isense from bench current sources, so its gate rows leave the bias block out, while the pulse bench holds it.
+The counter chain is judged by the trim bench rather than by step_raw. The only row on step_raw is the untrimmed step's sigma over 30 mismatch samples, which one die at a crossing cannot judge, and the trim bench runs the same chain and prints the binding step row. The frontend bench feeds iq and isense from bench current sources, so its gate rows leave the bias block out, while the pulse bench holds it. The configuration simulates the drawn counter core as signoff/havlic.toml does, from `make extracted`, and the other blocks as schematics.
 
 ## Results
 
-Every figure below is from the schematic, made by one `make crossings` run on the project as it stands now.
+Every figure below is from one run of `signoff run crossings/havlic_crossings.toml -j 7 --out build/crossings/run`, the command of `make crossings` with seven runs at a time instead of three, on the project as it stands now. It ended SIGNOFF PASS and took 3.5 minutes on seven cores. The photon path's figures are from the schematic, and the counter chain's, the droop's and the reset's are from the extracted core with the other blocks as schematics.
 
 ### Photon path
 
@@ -57,15 +57,15 @@ The longest pulse, 3.33 ns at ss_cold_high, leaves 0.67 ns to the limit. Both ga
 
 ### Counter chain
 
-The trim search picks its code at 27 C and nominal supply on the crossing's die and checks it at the crossing's own temperature and supplies.
+The trim bench measures the main branch and each trim group at 27 C and nominal supply on the crossing's die, picks the code on the model as the tester would, and checks it on the transistors at the crossing's own temperature and supplies.
 
 | Figure | Limit | ss_cold_high | ss_hot | ff_hot_low | ff_cold_high | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|
-| Code chosen by the trim search | | 11 | 11 | 3 | 3 | 6 | 7 |
-| Step at 27 C and nominal supply (mV) | | 15.03 | 15.03 | 14.80 | 14.80 | 15.22 | 14.77 |
-| Step after trim at the crossing (mV) | 13.5 to 16.5 | 15.03 | 14.69 | 14.56 | 14.92 | 15.22 | 14.77 |
+| Code chosen by the procedure | | 13 | 13 | 4 | 4 | 6 | 9 |
+| Step on the model at 27 C and nominal supply (mV) | | 14.98 | 14.98 | 15.20 | 15.20 | 14.99 | 14.90 |
+| Step after trim at the crossing (mV) | 13.5 to 16.5 | 16.16 | 14.02 | 13.91 | 16.10 | 15.07 | 14.94 |
 
-The hottest crossings lose the most, 0.34 mV at ss_hot and 0.24 mV at ff_hot_low, and every step stays inside the limit.
+The step rises with supply and falls with temperature, by more than the locked corners show, where the two pull against each other. Where they add, the step moves by 8 % from its trimmed value: 16.16 mV at ss_cold_high leaves 0.34 mV to the limit, and 13.91 mV at ff_hot_low leaves 0.41 mV. The pump pulse starts on the pump shifter's slow rising edge, whose delay follows both, so the pulse width carries most of this drift.
 
 ### Integrator droop
 
@@ -73,19 +73,19 @@ The droop row holds at 70 C, as the locked row does, so each crossing's die and 
 
 | Figure | Limit | ss_cold_high | ss_hot | ff_hot_low | ff_cold_high | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|
-| Droop over 100 µs (mV) | at most 7.5 | 0.009 | 0.046 | 0.061 | 0.009 | 0.056 | 0.011 |
+| Droop over 100 µs (mV) | at most 7.5 | 0.007 | 0.006 | 0.069 | 0.198 | 0.007 | 0.098 |
 
 ### Reset
 
 | Figure | Limit | ss_cold_high | ss_hot | ff_hot_low | ff_cold_high | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|
-| Reset error from full scale (step) | at most 0.1 | 0.0056 | 0.0077 | 0.0002 | 0.0001 | 0.0002 | 0.0069 |
+| Reset error from full scale (step) | at most 0.1 | 0.0065 | 0.0081 | 0.0007 | 0.0004 | 0.0004 | 0.0072 |
 
 ### Column buffer
 
 | Figure | Limit | ss_cold_high | ss_hot | ff_hot_low | ff_cold_high | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|
-| Shared line error (step) | at most 0.1 | 0.0001 | 0.0006 | 0.0002 | 0.0001 | 0.00003 | 0.0001 |
+| Shared line error (step) | at most 0.1 | 0.0001 | 0.0007 | 0.0002 | 0.00005 | 0.00007 | 0.0003 |
 
 The column bench once found no operating point at ff_cold_high, because its own core, which only sets vbp, held its reset off and left its integrator floating. The bench now holds that core in reset, and the case stands as the row column_shared_fast_cold of the sign-off.
 
@@ -101,5 +101,6 @@ The column bench once found no operating point at ff_cold_high, because its own 
 | Case | Crossing | What happened | Where it stands |
 |---|---|---|---|
 | column_shared could not be simulated | ff_cold_high | no operating point, the bench's extra integrator floated | mended in the column bench, kept as the row column_shared_fast_cold |
-| Trim code picked at the corner's temperature | every corner away from 27 C | the trim search set its temperature before each reset, which restores the deck's own | mended in the trim search, which now sets it after each reset |
+| Trim code picked at the corner's temperature | every corner away from 27 C | the trim search set its temperature before each reset, which restores the deck's own | mended in the trim search, and the trim bench that replaced it sets it after each reset too |
 | Bias copies for the quench and the sense stage | all | the frontend bench feeds them from ideal sources | the pulse bench, which holds the bias block, now judges the dead time and the pulse |
+| Step drifts 8 % where supply and temperature add | ss_cold_high, ff_hot_low | the extracted core's pulse follows the pump shifter's rising edge | met, with 0.34 and 0.41 mV to the limits |

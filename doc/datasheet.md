@@ -44,11 +44,11 @@ Every figure in this datasheet names the run that made it and says whether it co
 | anode | inout | 0 to 3.3 V | SPAD anode, the cathode held at breakdown plus 3 V off the macro |
 | gate | in | 1.2 V CMOS | high opens the time gate |
 | clk | in | 1.2 V CMOS | 100 MHz, sets the pump pulse width |
-| iref | in | about vdd − 0.7 V | 1.0 µA drawn out of the pin by a cascoded sink of at least 1 GΩ |
+| iref | in | vdd − 0.6 to vdd − 0.8 V | 1.0 µA drawn out of the pin by a cascoded sink of at least 1 GΩ |
 | rst | in | 1.2 V CMOS | high for at least 5 µs resets the integrator and the prescaler |
 | rdsel | in | 1.2 V CMOS | high enables the column buffer |
 | trim[3:0] | in | 1.2 V CMOS | static step trim, binary, monotonic |
-| out | out | about 0.9 to 2.6 V | buffered staircase, high impedance when rdsel is low |
+| out | out | about 0.8 to 2.4 V | buffered staircase, high impedance when rdsel is low |
 | residue[2:0] | out | 1.2 V CMOS | photons counted but not yet pumped |
 | vdd, vddl, vss | supply | | 3.3 V, 1.2 V, ground |
 
@@ -87,23 +87,23 @@ Between exposures nothing is reset, so you may accumulate over many gates. clk m
 
 ![80 photons through the whole circuit at tt](burst_tt.png)
 
-The staircase of 80 photons 25 ns apart through the whole circuit at tt, with the extracted core and the other blocks as schematics.
+The staircase of 80 photons 25 ns apart through the whole circuit at tt, with the extracted core and the other blocks as schematics, from the burst bench of the CI run named under Results (scripts/plot_staircase.py).
 
 ![Step against trim code at each corner](trim.png)
 
-The step of every trim code at 27 C and nominal supply at each corner's process, on the extracted core.
+The step of every trim code at 27 C and nominal supply at each corner's process, on the extracted core, from `make trim_sweep` (scripts/plot_trim.py).
 
 ![Counting across the gate's edges](gate_profile.png)
 
-Photons swept in 50 ps steps across the gate pin's opening and closing edges, the front end as schematic at tt.
+Photons swept in 50 ps steps across the gate pin's opening and closing edges, the front end as schematic at tt, from the gate_profile bench of the CI run named under Results (scripts/plot_gate_profile.py). Both edges decide about 75 ps before the pin's edge.
 
 ![Counted rate against the photon rate](count_rate.png)
 
-The counted rate of a Poisson photon stream with the gate held open, from the model at tt's parameters.
+The counted rate of a Poisson photon stream with the gate held open, from the model at tt's parameters (`make count_rate`). Every avalanche restarts the dead time, so the rate peaks at 1/τ, about 89 Mcps of photons, and falls beyond.
 
 ![The drawn counter core](havlic_core_layout.png)
 
-The counter core as drawn by its layout script.
+The counter core as drawn by its layout script (`make layout_picture`): the 2 pF integrator at the left, the unit array under vbp's hold capacitor at the top right, and the switch row under vcas's hold capacitor below it.
 
 ## Trimming at test
 
@@ -119,11 +119,21 @@ Trim each die once, at 27 C and nominal supply. The code then holds over supply 
 
 ## Reset
 
+While rst is high, the reset switch ties int to vrst, a copy of iref in a poly resistor. When rst falls, the switch's channel charge steps int down by the reset pedestal, and int then holds. out sits one PMOS source-gate voltage above int while rdsel is high.
+
+| Quantity | ss_cold | tt | ff_hot | Unit |
+|---|---|---|---|---|
+| Reset level vrst | RESET_SS | RESET_TT | RESET_FF | V |
+| Pedestal, int's step when rst falls | PED_SS | PED_TT | PED_FF | mV |
+| Buffer shift, out minus int | SHIFT_SS | SHIFT_TT | SHIFT_FF | V |
+
+The figures come from the block runs of the trim bench at 27 C and nominal supply on each corner's process, extracted core, in the CI run named above. Read out after reset as the zero of each exposure, so the pedestal and the reset level's spread drop out of the count. int resets with a time constant of about 450 ns, as the design review works out in its row C9, and the reset bench finds a 5 µs reset from full scale within 0.01 step of a reset from empty.
+
 ## Integration
 
 - Run clk whenever rst is low.
 - Hold rst high for at least 5 µs after power-up and before each exposure that must start from empty.
-- Draw iref out of the pin with a cascoded current sink of 1.0 µA and at least 1 GΩ. The pin sits near vdd − 0.7 V.
+- Draw iref out of the pin with a cascoded current sink of 1.0 µA and at least 1 GΩ. The pin sits 0.6 to 0.8 V below vdd.
 - Share the column line among macros. A macro with rdsel low leaves the line alone, and two macros at opposite ends of their swing on one 2 pF line read within 0.1 step of a lone macro.
 - Keep the anode's wiring short. The quench and one-shot expect the SPAD model's junction capacitance and series resistance.
 
