@@ -156,8 +156,8 @@ the rows from C9 on from a review of the redrawn counter core. Bench names are t
      - The gate decision, the dead time and the photon pulse depend on matched paths, and no
        mismatch run judged them.
      - serious
-     - Fixed-seed mismatch rows of 10 samples: dead time and pulse at every corner, both gate
-       edges at tt.
+     - Fixed-seed mismatch rows of 10 samples at every corner: dead time, pulse and both gate
+       edges. The gate edges are not run under mismatch at the two skewed supply pairs.
      - dead_time_mismatch, photon_pulse_mismatch, gate_open_edge_mismatch,
        gate_close_edge_mismatch
    * - C8
