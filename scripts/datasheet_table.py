@@ -11,13 +11,16 @@ from pathlib import Path
 START = "<!-- rows start -->"
 END = "<!-- rows end -->"
 
-# What each kind of run simulates, by the netlist column of values.csv or by bench
-NETLISTS = {"configured": "extracted core", "schematic": "schematic"}
+# What each bench simulates
+# signoff's netlist column says "schematic" wherever any block of a bench is a schematic, so the benches
+# that hold the counter core, whose extracted netlist they simulate, are named here.
 BENCH_SOURCES = {
     "logic": "RTL and model, Icarus",
     "flow": "routed prescaler, OpenROAD",
-    "model": "model against schematic",
+    "model": "model against the whole circuit, extracted core",
 }
+CORE_BENCHES = {"trim", "step_raw", "staircase", "reset", "droop", "noise", "column", "burst", "fullscale", "gating",
+                "power"}
 
 
 class TableError(Exception):
@@ -56,13 +59,21 @@ def read_values(path):
     return values
 
 
+def corner_of(where):
+    """The corner of a values.csv place such as 'tt', 'ss_cold sample 3' or 'tt, sigma/mean of 30 samples'."""
+    return where.split()[0].rstrip(",")
+
+
 def typical(found):
-    """The value at tt, or the median of the tt samples, or None."""
+    """The value at tt, or the median of the tt samples, or the tt statistic, or None."""
     exact = [value for where, value, _ in found if where == "tt"]
     if exact:
         return exact[0]
     samples = [value for where, value, _ in found if where.startswith("tt sample")]
-    return statistics.median(samples) if samples else None
+    if samples:
+        return statistics.median(samples)
+    statistics_at_tt = [value for where, value, _ in found if corner_of(where) == "tt"]
+    return statistics_at_tt[0] if len(statistics_at_tt) == 1 else None
 
 
 def limit_text(row):
@@ -76,21 +87,25 @@ def limit_text(row):
 
 def over_text(row, found):
     """The corners and samples that a row's values cover."""
-    corners = sorted({where.split()[0] for where, _, _ in found})
+    corners = sorted({corner_of(where) for where, _, _ in found})
     text = ", ".join(corners)
     if row.get("samples"):
         text += f", {row['samples']} samples each"
+    if row.get("statistic"):
+        text += f", {row['statistic']}"
     if row.get("at"):
         text += ", " + ", ".join(f"{key} {value}" for key, value in row["at"].items())
     return text
 
 
-def source_text(row, found):
+def source_text(row):
+    """What the row's bench simulates."""
     bench = row["figure"].split(".")[0]
     if bench in BENCH_SOURCES:
         return BENCH_SOURCES[bench]
-    kinds = sorted({NETLISTS.get(netlist, netlist) for _, _, netlist in found})
-    return ", ".join(kinds)
+    if bench in CORE_BENCHES:
+        return "extracted core, other blocks schematic"
+    return "schematic"
 
 
 def number(value):
@@ -109,7 +124,7 @@ def table(rows, values):
         numbers = [value for _, value, _ in found]
         lines.append(f"| {about} | {limit_text(row)} | {number(min(numbers))} | {number(typical(found))} | "
                      f"{number(max(numbers))} | {row.get('unit', '')} | {over_text(row, found)} | "
-                     f"{source_text(row, found)} |")
+                     f"{source_text(row)} |")
     return "\n".join(lines)
 
 
@@ -138,8 +153,8 @@ def main():
     _, tail = rest.split(END, 1)
     datasheet.write_text(f"{head}{START}\nThe table below is written by scripts/datasheet_table.py from the values "
                          f"that {arguments.run} wrote. Typical is the value at tt, or the median of the tt samples. "
-                         f"From says what was simulated: the extracted core with the other blocks as schematics, "
-                         f"the schematics alone, the model or the logic.\n\n{block}\n{END}{tail}")
+                         f"From says what was simulated: the extracted counter core with the other blocks as "
+                         f"schematics, the schematics alone, the model or the logic.\n\n{block}\n{END}{tail}")
     print(f"datasheet_table: {datasheet} now holds {len(rows)} rows from {arguments.spec}")
     return 0
 

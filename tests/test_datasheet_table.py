@@ -71,6 +71,7 @@ def test_least_typical_and_greatest(tmp_path):
     assert line_of(text, "Step after trim").split(" | ")[2:5] == ["14.5", "15", "15.4"]
     assert "ff_hot, ss_cold, tt" in line_of(text, "Step after trim")
     assert "extracted core" in line_of(text, "Step after trim")
+    assert line_of(text, "Dead time").endswith("| schematic |") or "not measured" in line_of(text, "Dead time")
 
 
 def test_typical_of_samples_is_their_median_in_any_order(tmp_path):
@@ -112,3 +113,24 @@ def test_wrong_header_fails(tmp_path):
     values.write_text("name,value\nstep,15\n")
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.read_values(values)
+
+
+def test_statistic_row_takes_its_one_value_as_typical(tmp_path):
+    config = write_config(tmp_path)
+    (tmp_path / "havlic.toml").write_text(OWN + """
+[[spec]]
+name = "step_sigma"
+figure = "step_raw.step_mv"
+max = 0.04
+unit = "ratio"
+samples = 30
+statistic = "sigma/mean"
+about = "Step sigma"
+""")
+    values = tmp_path / "values.csv"
+    values.write_text('row,where,value,unit,netlist\nstep_sigma,"tt, sigma/mean of 30 samples",0.03,ratio,schematic\n')
+    text = datasheet_table.table(datasheet_table.read_rows(config), datasheet_table.read_values(values))
+    row = line_of(text, "Step sigma").split(" | ")
+    assert row[2:5] == ["0.03", "0.03", "0.03"]
+    assert row[6] == "tt, 30 samples each, sigma/mean"
+    assert row[7].startswith("extracted core")

@@ -29,7 +29,7 @@ A photon fires the SPAD and its anode rises by up to the 3 V excess bias. The qu
 
 ![80 photons through the whole circuit at tt](doc/burst_tt.png)
 
-The plot shows the buffered staircase of 80 photons 25 ns apart through the whole circuit at tt, the counter core extracted and the other blocks as schematics, drawn by scripts/plot_staircase.py from the burst bench of the sign-off run below. Each step is about STEP_BURST mV at trim code 8.
+The plot shows the buffered staircase of 80 photons 25 ns apart through the whole circuit at tt, the counter core extracted and the other blocks as schematics, drawn by scripts/plot_staircase.py from the burst bench of the sign-off run below. Each step is about 15.2 mV at trim code 8.
 
 The count in photons is eight times the number of steps above the reset level plus the residue that the prescaler still holds. Between exposures nothing is reset, so the integrator and the prescaler keep their charge and state. A reset (rst high for at least 5 µs) clears both and returns the integrator to about 0.2 V. clk must run whenever rst is low, because a clock that stops with pump high leaves the pump on.
 
@@ -51,28 +51,28 @@ The count in photons is eight times the number of steps above the reset level pl
 ## Results
 
 <!-- results start -->
-The tables below are copied by scripts/readme_results.py from the table that the sign-off run of CI on a clean clone of commit 3245b4d (`signoff run signoff/havlic.toml` through `make test`, ending SIGNOFF OPEN, 28 minutes on 8 cores and 129 CPU-minutes for the whole of `.ci/run`) wrote, and from the times of its run folders. Status says whether each figure comes from the schematic, an extracted layout or the model.
+The tables below are copied by scripts/readme_results.py from the table that the sign-off run of CI on a clean clone of commit 85e14a1 (`signoff run signoff/havlic.toml` through `make test`, ending SIGNOFF PASS, 23 minutes on 8 cores and 117 CPU-minutes for the whole of `.ci/run`) wrote, and from the times of its run folders. Status says whether each figure comes from the schematic, an extracted layout or the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Step after trim, extracted core with schematic buffer; code picked at 27 C and nominal supply | at least 13.5, at most 16.5 | 14.361 | mV | ff_hot | 14.361 | 15.445 | met on the schematic |
-| Step after trim in each of 10 fixed-seed mismatch samples at each corner, each die trimmed on its own at 27 C and nominal supply | at least 13.5, at most 16.5 | 14.138 | mV | ff_hot sample 1 | 14.138 | 15.614 | met on the schematic |
-| Staircase INL at the buffer output over 100 pump pulses, extracted core | at most 0.5 | 0.066777 | step | ff_hot | 0.044657 | 0.066777 | met on the schematic |
-| Step sigma over mean before trim (code 8), over mismatch | at most 0.04 | 0.033925 | ratio | tt, sigma/mean of 30 samples | 0.033925 | 0.033925 | met on the schematic (stretch) |
+| Step after trim, extracted core with schematic buffer; code picked at 27 C and nominal supply | at least 13.5, at most 16.5 | 15.273 | mV | tt | 14.773 | 15.273 | met |
+| Step after trim in each of 10 fixed-seed mismatch samples at each corner, each die trimmed on its own at 27 C and nominal supply | at least 13.5, at most 16.5 | 14.485 | mV | ss_cold sample 7 | 14.485 | 15.295 | met |
+| Staircase INL at the buffer output over 100 pump pulses, extracted core | at most 0.5 | 0.18075 | step | ff_hot | 0.11267 | 0.18075 | met on the schematic |
+| Step sigma over mean before trim (code 8), over mismatch | at most 0.04 | 0.030341 | ratio | tt, sigma/mean of 30 samples | 0.030341 | 0.030341 | met on the schematic (stretch) |
 | 80 photons 25 ns apart give exactly 10 steps and an empty residue, whole circuit on transistors | at least 10, at most 10 | 10 | steps | tt | 10 | 10 | met on the schematic |
 | 800 photons 25 ns apart give exactly 100 steps and an empty residue, whole circuit on transistors | at least 100, at most 100 | 100 | steps | tt | 100 | 100 | met on the schematic |
 | 3.9 ns gate: each test photon, the eighth after seven counted ones, adds a step inside and none outside, 0.5 ns from either edge | at most 0 | 0 | photons | tt | 0 | 0 | met on the schematic |
-| Accumulated noise at 100 steps, reset kTC included, estimated from .noise | at most 2.5 | 0.76734 | mV | tt | 0.70331 | 0.76734 | met on the schematic |
-| Droop at 70 C over a 100 us hold at full scale, extracted core | at most 7.5 | 0.6394 | mV | ss_cold temp=70 | 0.0091 | 0.6394 | met on the schematic |
-| Power from the 3.3 V and 1.2 V rails at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, SPAD bias excluded | at most 40 | 35.505 | uW | tt | 35.505 | 35.505 | met on the schematic |
-| Model staircase height after 64 photons against the transistors, parameters from the same corner | at most 3 |  | % |  |  |  | not measured |
-| Self-checking logic bench failures | at most 0 |  | checks |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Routing and DRC violations after the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| A 5 us reset from full scale and from past full scale ends within 0.1 step of a reset from empty | at most 0.1 | 0.0066467 | step | ss_cold | 0.00018 | 0.0066467 | met on the schematic |
-| Two macros on one 2 pF column line at opposite ends of the swing read within 0.1 step of a lone macro | at most 0.1 | 0.00024 | step | ff_hot | 8e-05 | 0.00024 | met on the schematic |
+| Accumulated noise at 100 steps, reset kTC included, estimated from .noise | at most 2.5 | 0.98041 | mV | tt | 0.96483 | 0.98041 | met on the schematic |
+| Droop at 70 C over a 100 us hold at full scale, extracted core | at most 7.5 | 0.1984 | mV | ff_hot temp=70 | 0.0051 | 0.1984 | met on the schematic |
+| Power from the 3.3 V and 1.2 V rails at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, SPAD bias excluded | at most 40 | 39.837 | uW | tt | 39.837 | 39.837 | met on the schematic |
+| Model staircase height after 64 photons against the transistors, parameters from the same corner | at most 3 | 1.3992 | % | ss_cold | 0.0229 | 1.3992 | met on the schematic |
+| Self-checking logic bench failures | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.4012 | ns | tt | 1.4012 | 1.4012 | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0716 | ns | tt | 0.0716 | 0.0716 | met |
+| A 5 us reset from full scale and from past full scale ends within 0.1 step of a reset from empty | at most 0.1 | 0.0067467 | step | ss_cold | 0.00051333 | 0.0067467 | met on the schematic |
+| Two macros on one 2 pF column line at opposite ends of the swing read within 0.1 step of a lone macro | at most 0.1 | 0.00026667 | step | ss_cold | 7.3333e-05 | 0.00026667 | met on the schematic |
 | A second photon swept in 20 ps steps across the end of the dead time advances the counter by exactly 0 or 1 | at most 0 | 0 | pairs | tt | 0 | 0 | met on the schematic |
 | Where the opening edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | at least -0.35, at most 0.35 | -0.1746 | ns | ff_hot | -0.1746 | 0.078864 | met on the schematic |
 | Where the closing edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | at least -0.35, at most 0.35 | -0.17561 | ns | ff_hot | -0.17561 | 0.075338 | met on the schematic |
@@ -84,35 +84,38 @@ The tables below are copied by scripts/readme_results.py from the table that the
 | From the avalanche start to the sense stage release, one photon, front end with its bias and the prescaler | at least 7, at most 15 | 11.406 | ns | ss_cold | 10.904 | 11.406 | met on the schematic |
 | Width of the photon pulse at the prescaler input, at vddl/2, front end with its bias and the prescaler | at least 1.5, at most 4 | 2.4749 | ns | ff_hot | 2.4749 | 2.75 | met on the schematic |
 | 17 photons give exactly two pump pulses in the cosimulated prescaler | at least 2, at most 2 | 2 | pulses | tt | 2 | 2 | met on the schematic |
-| Two macros on one 2 pF column line read within 0.1 step of a lone macro on a fast die at 0 C, 3.6 V with 1.32 V | at most 0.1 | 6e-05 | step | ff_hot temp=0 vdd=3.6 vddl=1.32 | 6e-05 | 6e-05 | met on the schematic |
+| Two macros on one 2 pF column line read within 0.1 step of a lone macro on a fast die at 0 C, 3.6 V with 1.32 V | at most 0.1 | 5.3333e-05 | step | ff_hot temp=0 vdd=3.6 vddl=1.32 | 5.3333e-05 | 5.3333e-05 | met on the schematic |
 | Dead time in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | at least 7, at most 15 | 12.62 | ns | ss_cold sample 4 | 10.232 | 12.62 | met on the schematic |
 | Photon pulse width in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | at least 1.5, at most 4 | 2.1745 | ns | ff_hot sample 2 | 2.1745 | 3.1972 | met on the schematic |
-| Opening-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | at least -0.35, at most 0.35 | -0.075214 | ns | tt sample 5 | -0.075214 | -0.074113 | met on the schematic |
-| Closing-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | at least -0.35, at most 0.35 | -0.12739 | ns | tt sample 2 | -0.12739 | -0.075303 | met on the schematic |
+| Opening-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | at least -0.35, at most 0.35 | -0.17475 | ns | ff_hot sample 2 | -0.17475 | 0.12846 | met on the schematic |
+| Closing-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | at least -0.35, at most 0.35 | -0.17568 | ns | ff_hot sample 4 | -0.17568 | 0.12419 | met on the schematic |
 
 Each bench's core-minutes add up the time of its runs, from the first file of a run's folder to its last, with every run on a core of its own.
 
 | Bench | Runs | Core-minutes | Rows |
 |---|---|---|---|
-| burst | 5 | 17.3 | burst_80, burst_skew_fast, burst_skew_slow |
-| column | 4 | 0.5 | column_shared, column_shared_fast_cold |
-| droop | 3 | 0.3 | droop |
-| fullscale | 1 | 23.1 | fullscale_800 |
-| gate_profile | 13 | 17.2 | gate_close_edge, gate_close_edge_mismatch, gate_open_edge, gate_open_edge_mismatch, gate_profile_clean |
-| gating | 5 | 13.1 | gate_edges, gating_skew_fast, gating_skew_slow |
+| burst | 5 | 11.0 | burst_80, burst_skew_fast, burst_skew_slow |
+| column | 4 | 0.3 | column_shared, column_shared_fast_cold |
+| droop | 3 | 0.2 | droop |
+| flow | 1 | 0.9 | flow_hold_slack, flow_setup_slack, flow_violations |
+| fullscale | 1 | 18.3 | fullscale_800 |
+| gate_profile | 33 | 28.8 | gate_close_edge, gate_close_edge_mismatch, gate_open_edge, gate_open_edge_mismatch, gate_profile_clean |
+| gating | 5 | 8.1 | gate_edges, gating_skew_fast, gating_skew_slow |
+| logic | 1 | 0.0 | logic_bench, logic_reset |
+| model | 3 | 8.6 | model_agreement |
 | noise | 2 | 0.1 | noise |
-| power | 1 | 5.8 | power |
-| prescaler | 3 | 0.8 | prescaler_pumps |
-| pulse | 33 | 6.6 | dead_time, dead_time_mismatch, photon_pulse, photon_pulse_mismatch |
-| reset | 3 | 4.6 | reset_full_scale |
-| retrigger | 3 | 6.9 | retrigger_whole |
-| staircase | 3 | 3.9 | inl |
-| step_raw | 30 | 4.4 | step_sigma_untrimmed |
-| trim | 33 | 21.7 | step_trimmed, step_trimmed_mismatch |
-| all | | 126.4 | |
-The same run took `signoff run signoff/havlic_core.toml` to SIGNOFF PASS on the drawn core: no DRC violation, LVS with 28 devices and 18 ports matched, 491 fF of extracted wiring, and the droop row met on the extracted core at every corner (worst 0.63 mV at ss_cold, 70 C, against 7.5 mV). The planted faults were caught in both configurations.
-
+| power | 1 | 3.5 | power |
+| prescaler | 3 | 0.5 | prescaler_pumps |
+| pulse | 33 | 3.9 | dead_time, dead_time_mismatch, photon_pulse, photon_pulse_mismatch |
+| reset | 3 | 3.8 | reset_full_scale |
+| retrigger | 3 | 4.2 | retrigger_whole |
+| staircase | 3 | 3.0 | inl |
+| step_raw | 30 | 3.2 | step_sigma_untrimmed |
+| trim | 33 | 15.4 | step_trimmed, step_trimmed_mismatch |
+| all | | 113.5 | |
 <!-- results end -->
+
+Rows whose benches hold the counter core simulate its extracted netlist. signoff writes "on the schematic" wherever any other block of the bench is still a schematic, and plain "met" where the extracted core is the only block that the row names. The same run took `signoff run signoff/havlic_core.toml` to SIGNOFF PASS on the drawn core: no DRC violation, LVS with 38 devices and 17 ports matched, 551 fF of extracted wiring, and the droop row met on the extracted core at every corner (worst 0.20 mV at ff_hot, 70 C, against 7.5 mV). The planted faults were caught in both configurations. `signoff lock` passed on the working tree: the clone had no shared lock beside it, so the run printed lock as not applicable.
 
 ## Using it
 
@@ -163,7 +166,15 @@ The benches simulate the drawn core as `make extracted` writes it: Magic's extra
 
 ![Step against trim code on the extracted core](doc/trim.png)
 
-The second plot is the step of every trim code at 27 C and nominal supply on the extracted core, drawn by scripts/plot_trim.py from `make trim_sweep`.
+The second plot is the step of every trim code at 27 C and nominal supply on the extracted core, drawn by scripts/plot_trim.py from `make trim_sweep`. The trim bench's choices on the extracted core, from the CI run above, and on the schematic core, from `signoff sim signoff/havlic.toml trim --schematic --corner tt,ss_cold,ff_hot --samples 0`, are:
+
+| Corner | Code, extracted | Step after trim, extracted (mV) | Code, schematic | Step after trim, schematic (mV) |
+|---|---|---|---|---|
+| tt | 8 | 15.27 | 5 | 15.38 |
+| ss_cold | 13 | 14.77 | 7 | 14.79 |
+| ff_hot | 4 | 15.13 | 2 | 14.97 |
+
+The drawn core's wiring takes about three codes' worth of charge at every corner, which the trim range covers.
 
 ## Files
 

@@ -34,7 +34,7 @@ Every figure in this datasheet names the run that made it and says whether it co
 | prescaler | 3-bit counter, two-stage synchroniser into clk, pump for one clk period on the top bit's falling edge |
 | ls_up, ls_down | level shifters between 1.2 V and 3.3 V |
 | bias | quench, sense and cascode currents and the 0.2 V reset level from iref |
-| core | 28 unit PMOS devices plus binary trim groups of 2, 4, 8 and 16 units, switched at their sources, a cascode gated off between pulses, a 2 pF integrator and its reset switch, drawn by a layout script |
+| core | 29 unit PMOS devices plus binary trim groups of 2, 4, 8 and 16 units, switched at their sources, a cascode gated off between pulses, a 2 pF integrator and its reset switch, drawn by a layout script |
 | buffer | PMOS source follower with a drain switch, enabled by rdsel |
 
 ## Ports
@@ -81,6 +81,44 @@ Between exposures nothing is reset, so you may accumulate over many gates. clk m
 ## Results
 
 <!-- rows start -->
+The table below is written by scripts/datasheet_table.py from the values that the sign-off run of CI on a clean clone of commit 85e14a1 (`signoff run signoff/havlic.toml` through `make test`, ending SIGNOFF PASS, 23 minutes on 8 cores and 117 CPU-minutes for the whole of `.ci/run`) wrote. Typical is the value at tt, or the median of the tt samples. From says what was simulated: the extracted counter core with the other blocks as schematics, the schematics alone, the model or the logic.
+
+| Row | Limit | Min | Typical | Max | Unit | Over | From |
+|---|---|---|---|---|---|---|---|
+| Step after trim, extracted core with schematic buffer; code picked at 27 C and nominal supply | ≥ 13.5, ≤ 16.5 | 14.77 | 15.27 | 15.27 | mV | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
+| Step after trim in each of 10 fixed-seed mismatch samples at each corner, each die trimmed on its own at 27 C and nominal supply | ≥ 13.5, ≤ 16.5 | 14.48 | 15.12 | 15.29 | mV | ff_hot, ss_cold, tt, 10 samples each | extracted core, other blocks schematic |
+| Staircase INL at the buffer output over 100 pump pulses, extracted core | ≤ 0.5 | 0.1127 | 0.1472 | 0.1808 | step | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
+| Step sigma over mean before trim (code 8), over mismatch | ≤ 0.04 | 0.03034 | 0.03034 | 0.03034 | ratio | tt, 30 samples each, sigma/mean | extracted core, other blocks schematic |
+| 80 photons 25 ns apart give exactly 10 steps and an empty residue, whole circuit on transistors | ≥ 10, ≤ 10 | 10 | 10 | 10 | steps | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
+| 800 photons 25 ns apart give exactly 100 steps and an empty residue, whole circuit on transistors | ≥ 100, ≤ 100 | 100 | 100 | 100 | steps | tt | extracted core, other blocks schematic |
+| 3.9 ns gate: each test photon, the eighth after seven counted ones, adds a step inside and none outside, 0.5 ns from either edge | ≤ 0 | 0 | 0 | 0 | photons | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
+| Accumulated noise at 100 steps, reset kTC included, estimated from .noise | ≤ 2.5 | 0.9648 | 0.9804 | 0.9804 | mV | ss_cold, tt | extracted core, other blocks schematic |
+| Droop at 70 C over a 100 us hold at full scale, extracted core | ≤ 7.5 | 0.0051 | 0.016 | 0.1984 | mV | ff_hot, ss_cold, tt, temp 70 | extracted core, other blocks schematic |
+| Power from the 3.3 V and 1.2 V rails at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, SPAD bias excluded | ≤ 40 | 39.84 | 39.84 | 39.84 | uW | tt | extracted core, other blocks schematic |
+| Model staircase height after 64 photons against the transistors, parameters from the same corner | ≤ 3 | 0.0229 | 0.5073 | 1.399 | % | ff_hot, ss_cold, tt | model against the whole circuit, extracted core |
+| Self-checking logic bench failures | ≤ 0 | 0 | 0 | 0 | checks | tt | RTL and model, Icarus |
+| Outputs unknown after reset in Icarus | ≤ 0 | 0 | 0 | 0 | outputs | tt | RTL and model, Icarus |
+| Routing and DRC violations after the stock OpenROAD flow | ≤ 0 | 0 | 0 | 0 | violations | tt | routed prescaler, OpenROAD |
+| Worst setup slack at the slow and fast corners, 5% derate | ≥ 0 | 1.401 | 1.401 | 1.401 | ns | tt | routed prescaler, OpenROAD |
+| Worst hold slack at the slow and fast corners, 5% derate | ≥ 0 | 0.0716 | 0.0716 | 0.0716 | ns | tt | routed prescaler, OpenROAD |
+| A 5 us reset from full scale and from past full scale ends within 0.1 step of a reset from empty | ≤ 0.1 | 0.0005133 | 0.001453 | 0.006747 | step | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
+| Two macros on one 2 pF column line at opposite ends of the swing read within 0.1 step of a lone macro | ≤ 0.1 | 7.333e-05 | 7.333e-05 | 0.0002667 | step | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
+| A second photon swept in 20 ps steps across the end of the dead time advances the counter by exactly 0 or 1 | ≤ 0 | 0 | 0 | 0 | pairs | ff_hot, ss_cold, tt | schematic |
+| Where the opening edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | ≥ -0.35, ≤ 0.35 | -0.1746 | -0.07433 | 0.07886 | ns | ff_hot, ss_cold, tt | schematic |
+| Where the closing edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | ≥ -0.35, ≤ 0.35 | -0.1756 | -0.0757 | 0.07534 | ns | ff_hot, ss_cold, tt | schematic |
+| Every photon of the sweep lies on its side of its edge's decision point | ≤ 0 | 0 | 0 | 0 | photons | ff_hot, ss_cold, tt | schematic |
+| 80 photons give exactly 10 steps at 3.6 V with 1.08 V on a slow die at 0 C | ≥ 10, ≤ 10 | 10 |  | 10 | steps | ss_cold, vdd 3.6, vddl 1.08 | extracted core, other blocks schematic |
+| 80 photons give exactly 10 steps at 3.0 V with 1.32 V on a fast die at 70 C | ≥ 10, ≤ 10 | 10 |  | 10 | steps | ff_hot, vdd 3.0, vddl 1.32 | extracted core, other blocks schematic |
+| Gate edges at 3.6 V with 1.08 V on a slow die at 0 C | ≤ 0 | 0 |  | 0 | photons | ss_cold, vdd 3.6, vddl 1.08 | extracted core, other blocks schematic |
+| Gate edges at 3.0 V with 1.32 V on a fast die at 70 C | ≤ 0 | 0 |  | 0 | photons | ff_hot, vdd 3.0, vddl 1.32 | extracted core, other blocks schematic |
+| From the avalanche start to the sense stage release, one photon, front end with its bias and the prescaler | ≥ 7, ≤ 15 | 10.9 | 11.24 | 11.41 | ns | ff_hot, ss_cold, tt | schematic |
+| Width of the photon pulse at the prescaler input, at vddl/2, front end with its bias and the prescaler | ≥ 1.5, ≤ 4 | 2.475 | 2.75 | 2.75 | ns | ff_hot, ss_cold, tt | schematic |
+| 17 photons give exactly two pump pulses in the cosimulated prescaler | ≥ 2, ≤ 2 | 2 | 2 | 2 | pulses | ff_hot, ss_cold, tt | schematic |
+| Two macros on one 2 pF column line read within 0.1 step of a lone macro on a fast die at 0 C, 3.6 V with 1.32 V | ≤ 0.1 | 5.333e-05 |  | 5.333e-05 | step | ff_hot, temp 0, vdd 3.6, vddl 1.32 | extracted core, other blocks schematic |
+| Dead time in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | ≥ 7, ≤ 15 | 10.23 | 11.5 | 12.62 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
+| Photon pulse width in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | ≥ 1.5, ≤ 4 | 2.175 | 2.846 | 3.197 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
+| Opening-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | ≥ -0.35, ≤ 0.35 | -0.1747 | -0.0745 | 0.1285 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
+| Closing-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | ≥ -0.35, ≤ 0.35 | -0.1757 | -0.07614 | 0.1242 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
 <!-- rows end -->
 
 ## Main curves
@@ -123,11 +161,11 @@ While rst is high, the reset switch ties int to vrst, a copy of iref in a poly r
 
 | Quantity | ss_cold | tt | ff_hot | Unit |
 |---|---|---|---|---|
-| Reset level vrst | RESET_SS | RESET_TT | RESET_FF | V |
-| Pedestal, int's step when rst falls | PED_SS | PED_TT | PED_FF | mV |
-| Buffer shift, out minus int | SHIFT_SS | SHIFT_TT | SHIFT_FF | V |
+| Reset level vrst | 0.227 | 0.207 | 0.186 | V |
+| Pedestal, int's step when rst falls | −1.67 | −1.79 | −1.96 | mV |
+| Buffer shift, out minus int | 0.722 | 0.662 | 0.601 | V |
 
-The figures come from the block runs of the trim bench at 27 C and nominal supply on each corner's process, extracted core, in the CI run named above. Read out after reset as the zero of each exposure, so the pedestal and the reset level's spread drop out of the count. int resets with a time constant of about 450 ns, as the design review works out in its row C9, and the reset bench finds a 5 µs reset from full scale within 0.01 step of a reset from empty.
+The figures come from the block runs of the trim bench at 27 C and nominal supply on each corner's process, extracted core, in the CI run named under Results. Read out after reset as the zero of each exposure, so the pedestal and the reset level's spread drop out of the count. int resets with a time constant of about 450 ns, as the design review works out in its row C9, and the reset bench finds a 5 µs reset from full scale within 0.01 step of a reset from empty.
 
 ## Integration
 

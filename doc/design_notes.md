@@ -97,7 +97,7 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 | Extracted, ss_cold | 14.1 | 16.7 | 16.6 | 17.7 | 17.5 |
 | Extracted, ff_hot | 19.5 | 22.1 | 21.2 | 21.7 | 20.1 |
 
-**The third design switches each trim group at its sources, and its extracted trim holds.** drain holds its running level between pulses, parked there by a replica at the cascode's current density (0.6u/1u carrying a 1.5u/1u feed's 0.5 µA), and the cascode is turned off by its gate, which sits on vcas while the pump runs and on vdd between pulses. Each trim group's sources join the source node through a transmission gate when selected and sit at ground otherwise, so nothing that swings shares drain's wiring. The groups are 2, 4, 8 and 16 units over a main branch of 29. On the extracted core at 27 C and nominal supply the step climbs monotonically from 11.4 to 18.6 mV at tt, 10.0 to 15.9 mV at ss_cold and 12.9 to 21.5 mV at ff_hot, 0.30 to 0.67 mV a code (`make trim_sweep`, doc/trim.png). The notes below are the failures met on the way.
+**The third design switches each trim group at its sources, and its extracted trim holds.** drain holds its running level between pulses, parked there by a replica at the cascode's current density (0.36u/1u carrying a 0.9u/1u feed's 0.3 µA), and the cascode is turned off by its gate, which sits on vcas while the pump runs and on vdd between pulses. Each trim group's sources join the source node through a transmission gate when selected and sit at ground otherwise, so nothing that swings shares drain's wiring. The groups are 2, 4, 8 and 16 units over a main branch of 29. On the extracted core at 27 C and nominal supply the step climbs monotonically from 11.4 to 18.6 mV at tt, 10.0 to 15.9 mV at ss_cold and 12.9 to 21.5 mV at ff_hot, 0.30 to 0.67 mV a code (`make trim_sweep`, doc/trim.png). The notes below are the failures met on the way.
 
 **With a PMOS alone, a group's sources stayed near 1 V.** A PMOS can't pull its far side below its threshold, so a selected group's sources decayed slowly from about 1 V between pulses and the first pulse after a pause came out a millivolt short. An NMOS beside each select empties the group with the source node.
 
