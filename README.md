@@ -156,7 +156,7 @@ The benches simulate the drawn core as `make extracted` writes it: Magic's extra
 
 - The step after trim drifts by up to 8 % where high supply meets cold or low supply meets heat, because the pump pulse starts on the pump shifter's slow rising edge. At the crossed corners it stays inside 13.5 to 16.5 mV by 0.34 mV (doc/corners.md).
 - The power row is met with 0.2 µW to spare at tt (39.8 µW against 40 µW). Any later change that adds switching to the pump or the front end must be weighed against it.
-- The park level does not follow the trim code, so the highest codes lose about 1.9 mV, and on a slow die at low supply and 70 C a die three sigma slow would top out near 13.7 mV (review row C10). The ten mismatch samples at ss_cold trim to codes 11 to 14 and meet the row.
+- The park level does not follow the trim code, so the highest codes lose about 1.9 mV, and on a slow die at low supply and 70 C a die three sigma slow would top out near 13.7 mV (review row C10). The ten mismatch samples at ss_cold trim to codes 11 to 13 and meet the row.
 - The photon pulse hangs on the capacitance of the one-shot's ramp node. The one-shot is not drawn, and its drawn version needs a timing capacitor there (design notes, Bench speed).
 - Whole-circuit decks cap the time step at 0.1 ns, because larger caps stop with 'timestep too small' about 11 ns after a photon. The cause is not found (design notes, Bench speed).
 - The gate-edge mismatch rows run ten samples at each locked corner, but not at the two skewed supply pairs, because ten more sweeps at each would take CI past its 150 CPU-minutes.

@@ -155,6 +155,8 @@ Trim each die once, at 27 C and nominal supply. The code then holds over supply 
 6. Repeat steps 2 to 5 for codes 1 to 15.
 7. Choose the code whose step lies nearest 15 mV and store it on the die's trim pins.
 
+Each code moves the step by 0.3 to 0.7 mV, and the codes span about ±25 % around the middle at tt. The trim bench runs this procedure on the model with parameters from block runs on each die's transistors, then checks the chosen code on the extracted core at the corner's own supply and temperature. In the CI run named under Results it chose codes 6 to 8 at tt, 11 to 13 at ss_cold and 2 to 4 at ff_hot over ten mismatch samples each, and every checked step lay between 14.48 and 15.30 mV.
+
 ## Reset
 
 While rst is high, the reset switch ties int to vrst, a copy of iref in a poly resistor. When rst falls, the switch's channel charge steps int down by the reset pedestal, and int then holds. out sits one PMOS source-gate voltage above int while rdsel is high.
