@@ -215,6 +215,9 @@ module havlic_model (
         $display("havlic_model: parameters from %s", path);
     endtask
 
+    // Generator
+    // The benches call scattered, xorshift_step and unit_interval through the instance, so their stimulus comes from this one generator.
+
     // Scatter the seed over all 32 bits
     // Small seeds would otherwise start xorshift on a run of tiny draws.
     function automatic logic [31:0] scattered(logic [31:0] value);
@@ -226,12 +229,23 @@ module havlic_model (
         return value;
     endfunction
 
-    // Draw from a 32-bit xorshift, uniform in (0, 1)
+    // Step a 32-bit xorshift
+    function automatic logic [31:0] xorshift_step(logic [31:0] state);
+        state ^= state << 13;
+        state ^= state >> 17;
+        state ^= state << 5;
+        return state;
+    endfunction
+
+    // Map a state into (0, 1)
+    function automatic real unit_interval(logic [31:0] state);
+        return (state + 0.5) / 4294967296.0;
+    endfunction
+
+    // Draw from the xorshift, uniform in (0, 1)
     function automatic real uniform();
-        noise_state ^= noise_state << 13;
-        noise_state ^= noise_state >> 17;
-        noise_state ^= noise_state << 5;
-        return (noise_state + 0.5) / 4294967296.0;
+        noise_state = xorshift_step(noise_state);
+        return unit_interval(noise_state);
     endfunction
 
     // Draw a unit Gaussian by Box-Muller

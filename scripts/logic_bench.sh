@@ -7,6 +7,9 @@ cd "$(dirname "$0")/.."
 build=build/logic
 sources="rtl/prescaler.sv rtl/havlic_model.sv"
 
+# The benches include the model's pins from tests/havlic_model_pins.svh.
+includes="-I tests"
+
 say() {
     echo "logic: $*"
 }
@@ -26,9 +29,9 @@ mkdir -p "$build"
 
 # Build the bench and the reset test
 say "building the bench and the reset test in $build"
-iverilog -g2012 -o "$build/bench.vvp" $sources tests/logic/havlic_logic_bench.sv \
+iverilog -g2012 $includes -o "$build/bench.vvp" $sources tests/logic/havlic_logic_bench.sv \
     > "$build/bench_build.log" 2>&1 || { cat "$build/bench_build.log" >&2; stop "the bench did not build"; }
-iverilog -g2012 -o "$build/reset.vvp" $sources tests/logic/havlic_reset_test.sv \
+iverilog -g2012 $includes -o "$build/reset.vvp" $sources tests/logic/havlic_reset_test.sv \
     > "$build/reset_build.log" 2>&1 || { cat "$build/reset_build.log" >&2; stop "the reset test did not build"; }
 
 # Stop the model on each broken parameter file

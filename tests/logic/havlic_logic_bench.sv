@@ -31,25 +31,10 @@ module havlic_logic_bench;
     localparam real rise_tolerance  = 1.0e-12;
     localparam real watchdog_ns     = 2.0e6;
 
-    logic       anode = 1'b0;
-    logic       gate = 1'b0;
-    logic       clk = 1'b0;
-    logic       rst = 1'b0;
-    logic       rdsel = 1'b1;
-    logic [3:0] trim = 4'd8;
-    logic [2:0] residue;
-    real        out;
+    `include "havlic_model_pins.svh"
 
-    havlic_model dut (
-        .anode   (anode),
-        .gate    (gate),
-        .clk     (clk),
-        .rst     (rst),
-        .rdsel   (rdsel),
-        .trim    (trim),
-        .residue (residue),
-        .out     (out)
-    );
+    // Start with the inputs low, the buffer selected and trim at code 8
+    initial start_inputs(4'd8);
 
     always #(clock_period_ns / 2.0) clk = ~clk;
 
@@ -84,12 +69,10 @@ module havlic_logic_bench;
             $display("logic bench: check failed at %0.3f ns, %s", $realtime, message);
     endtask
 
-    // Stimulus generator, xorshift from a fixed seed
+    // Draw the stimulus from the model's generator, with a fixed seed
     function automatic real uniform();
-        stimulus_state ^= stimulus_state << 13;
-        stimulus_state ^= stimulus_state >> 17;
-        stimulus_state ^= stimulus_state << 5;
-        return (stimulus_state + 0.5) / 4294967296.0;
+        stimulus_state = dut.xorshift_step(stimulus_state);
+        return dut.unit_interval(stimulus_state);
     endfunction
 
     function automatic real step_v(logic [3:0] code);

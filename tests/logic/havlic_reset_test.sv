@@ -10,25 +10,8 @@ module havlic_reset_test;
     localparam int  checked_cycles  = 300;
     localparam int  stimulus_seed   = 4021;
 
-    logic       anode;
-    logic       gate;
-    logic       clk;
-    logic       rst;
-    logic       rdsel;
-    logic [3:0] trim;
-    logic [2:0] residue;
-    real        out;
-
-    havlic_model dut (
-        .anode   (anode),
-        .gate    (gate),
-        .clk     (clk),
-        .rst     (rst),
-        .rdsel   (rdsel),
-        .trim    (trim),
-        .residue (residue),
-        .out     (out)
-    );
+    // Leave every input unknown until the test drives it
+    `include "havlic_model_pins.svh"
 
     logic [31:0] stimulus_state;
     bit          clock_running = 1'b0;
@@ -40,12 +23,10 @@ module havlic_reset_test;
     bit          counter_residue_unknown = 1'b0;
     int          unknown_outputs;
 
-    // Stimulus generator, xorshift from a fixed seed
+    // Draw the stimulus from the model's generator, with a fixed seed
     function automatic real uniform();
-        stimulus_state ^= stimulus_state << 13;
-        stimulus_state ^= stimulus_state >> 17;
-        stimulus_state ^= stimulus_state << 5;
-        return (stimulus_state + 0.5) / 4294967296.0;
+        stimulus_state = dut.xorshift_step(stimulus_state);
+        return dut.unit_interval(stimulus_state);
     endfunction
 
     // Tell NaN, the model's mark for no level

@@ -16,25 +16,10 @@ module havlic_count_rate;
     // the end of the dead time moves by 2 ps at most.
     localparam int  shortest_spacing_ps = 2;
 
-    logic       anode = 1'b0;
-    logic       gate = 1'b0;
-    logic       clk = 1'b0;
-    logic       rst = 1'b0;
-    logic       rdsel = 1'b1;
-    logic [3:0] trim = 4'd8;
-    logic [2:0] residue;
-    real        out;
+    `include "havlic_model_pins.svh"
 
-    havlic_model dut (
-        .anode   (anode),
-        .gate    (gate),
-        .clk     (clk),
-        .rst     (rst),
-        .rdsel   (rdsel),
-        .trim    (trim),
-        .residue (residue),
-        .out     (out)
-    );
+    // Start with the inputs low, the buffer selected and trim at code 8
+    initial start_inputs(4'd8);
 
     always #(clock_period_ns / 2.0) clk = ~clk;
 
@@ -45,23 +30,10 @@ module havlic_count_rate;
     int          pumps = 0;
     bit          started = 1'b0;
 
-    // Scatter the seed over all 32 bits
-    // Small seeds would otherwise start xorshift on a run of tiny draws.
-    function automatic logic [31:0] scattered(logic [31:0] value);
-        value ^= value >> 16;
-        value *= 32'h85eb_ca6b;
-        value ^= value >> 13;
-        value *= 32'hc2b2_ae35;
-        value ^= value >> 16;
-        return value;
-    endfunction
-
-    // Draw from a 32-bit xorshift, uniform in (0, 1)
+    // Draw from the model's generator, uniform in (0, 1)
     function automatic real uniform();
-        stimulus_state ^= stimulus_state << 13;
-        stimulus_state ^= stimulus_state >> 17;
-        stimulus_state ^= stimulus_state << 5;
-        return (stimulus_state + 0.5) / 4294967296.0;
+        stimulus_state = dut.xorshift_step(stimulus_state);
+        return dut.unit_interval(stimulus_state);
     endfunction
 
     // Draw the spacing to the next photon in whole ps
@@ -107,7 +79,8 @@ module havlic_count_rate;
 
         read_settings(good);
         if (good) begin
-            stimulus_state = scattered(seed);
+            // Scatter the seed as the model does, so small seeds give no run of tiny draws
+            stimulus_state = dut.scattered(seed);
             started = 1'b1;
         end
         wait (started && dut.ready);

@@ -18,25 +18,10 @@ module havlic_trim_procedure;
     // Photons fall midway between clk edges, so none races the synchroniser.
     localparam real photon_phase_ns = 2.5;
 
-    logic       anode = 1'b0;
-    logic       gate = 1'b0;
-    logic       clk = 1'b0;
-    logic       rst = 1'b0;
-    logic       rdsel = 1'b1;
-    logic [3:0] trim = 4'd0;
-    logic [2:0] residue;
-    real        out;
+    `include "havlic_model_pins.svh"
 
-    havlic_model dut (
-        .anode   (anode),
-        .gate    (gate),
-        .clk     (clk),
-        .rst     (rst),
-        .rdsel   (rdsel),
-        .trim    (trim),
-        .residue (residue),
-        .out     (out)
-    );
+    // Start with the inputs low, the buffer selected and trim at code 0
+    initial start_inputs(4'd0);
 
     always #(clock_period_ns / 2.0) clk = ~clk;
 
