@@ -50,33 +50,19 @@ vtest fill_b 0 pwl(0 0
 .param read = 1
 .include $ROOT/benches/lib/pins.sp
 
+* first pass
+* The control sections run in order, so this one feeds the shared first pass below it.
 .control
 set num_threads=1
 save vddl gate photon out residue0 residue1 residue2 xrig.xspad.avalanche v.xrig.viref#branch
+let first_pass_stop = 650n
+let photon_at = 425n
+let gate_rise_at = 400n
+let gate_fall_at = 600n
+.endc
+.include $ROOT/benches/lib/first_pass.sp
 
-* measure the driver and photon delays
-* Cap the step at 0.1 ns, because longer steps stopped runs at the one-shot's latches with 'timestep too small'.
-tran 0.1n 650n
-let supply = -1
-let pin_rise = -1
-let pin_fall = -1
-let avalanche_start = -1
-meas tran supply find v(vddl) at=100n
-let half = supply / 2
-meas tran pin_rise when v(gate)=$&half rise=1
-meas tran pin_fall when v(gate)=$&half fall=1
-meas tran avalanche_start when v(xrig.xspad.avalanche)=0.5 rise=1
-if supply < 0 | pin_rise < 0 | pin_fall < 0 | avalanche_start < 0
-  echo "Error: the first pass found no gate edge or photon"
-  quit 1
-end
-* Parameters can't be read here, so the schedule's first edges are written out.
-let rise_delay = pin_rise - 400n
-let fall_delay = pin_fall - 600n
-let lag = avalanche_start - 425n
-alterparam driver_rise = $&rise_delay
-alterparam driver_fall = $&fall_delay
-alterparam photon_lag = $&lag
+.control
 reset
 
 * run the schedule

@@ -25,28 +25,31 @@ vgate gate_source 0 pwl(0 0 300n 0 300.1n {vddl})
 * pins
 .include $ROOT/benches/lib/frontend_pins.sp
 
+* first pass
+* The control sections run in order, so this one feeds the shared first pass below it. The
+* gate stays open, so the pass times the photon alone.
 .control
 set num_threads=1
 save vdd gate residue0 residue1 residue2 xrig.xspad.avalanche xrig.xoneshot.sensed v.xrig.viref#branch
+let first_pass_stop = 440n
+let photon_at = 400n
+let gate_rise_at = 0
+let gate_fall_at = 0
+.endc
+.include $ROOT/benches/lib/first_pass.sp
 
 * measure the dead time of one photon
-* Cap the step at 0.1 ns, because longer steps stopped runs at the one-shot's latches with 'timestep too small'.
-tran 0.1n 440n
+.control
 let supply = -1
-let avalanche_start = -1
 let sense_release = -1
 meas tran supply find v(vdd) at=100n
 let half = supply / 2
-meas tran avalanche_start when v(xrig.xspad.avalanche)=0.5 rise=1
 meas tran sense_release when v(xrig.xoneshot.sensed)=$&half rise=1 from=401n
-if supply < 0 | avalanche_start < 0 | sense_release < 0
-  echo "Error: the first pass found no photon or no release"
+if supply < 0 | sense_release < 0
+  echo "Error: the first pass found no release"
   quit 1
 end
-* Parameters can't be read here, so the first photon's time is written out.
-let lag = avalanche_start - 400n
 let dead = sense_release - avalanche_start
-alterparam photon_lag = $&lag
 alterparam release = $&dead
 reset
 
