@@ -107,7 +107,9 @@ logic:
 flow:
 	bash scripts/prescaler_flow.sh
 
-# counted rate against a Poisson photon rate on the model at tt, plotted as doc/count_rate.png
+# counted rate against a Poisson photon rate on the model, with the model bench's parameters at tt,
+# plotted as doc/count_rate.png
 .PHONY: count_rate
-count_rate:
-	python3 scripts/count_rate.py
+count_rate: prescaler extracted
+	signoff sim signoff/havlic.toml model --corner tt --samples 0 --out build/count_rate_model
+	python3 scripts/count_rate.py --parameters build/count_rate_model/spec/model/tt/model.params

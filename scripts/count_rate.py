@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Counted rate against photon rate."""
 
+import argparse
 import csv
 import math
 import os
@@ -20,10 +21,11 @@ import model_parameters as blocks
 
 ROOT = blocks.ROOT
 BUILD = ROOT / "build" / "count_rate"
-NOMINAL = ROOT / "tests" / "cases" / "model_nominal.params"
 PICTURE = ROOT / "doc" / "count_rate.png"
 SOURCES = ("rtl/prescaler.sv", "rtl/havlic_model.sv", "tests/model/count_rate.sv")
-PROCESS = "tt"
+
+# The bench includes the model's pins from tests/havlic_model_pins.svh.
+INCLUDE_FOLDER = "tests"
 
 # Photon rates in Mcps, log-spaced, each with a fixed seed
 LOWEST_MCPS = 1.0
@@ -69,12 +71,14 @@ def photons_for(rate_mcps, dead_ns):
     return max(MINIMUM_PHOTONS, math.ceil(COUNTED_TARGET * math.exp(rate_mcps * dead_ns * 1e-3)))
 
 
-def parameter_text(nominal, dead_ns):
-    """The nominal parameter file with dead_ns replaced."""
-    text, replaced = re.subn(r"(?m)^dead_ns\s*=.*$", f"dead_ns = {dead_ns:g}", nominal)
-    if replaced != 1:
-        raise CountRateError(f"the nominal parameters hold {replaced} dead_ns lines, not one")
-    return f"# Nominal set with the {PROCESS} dead time, written by scripts/count_rate.py\n\n" + text
+def dead_time(text):
+    """dead_ns from a model parameter file, in ns."""
+    found = re.findall(r"(?m)^dead_ns\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise CountRateError(f"the parameters hold {len(found)} dead_ns lines, not one")
+    if not re.fullmatch(NUMBER, found[0]) or not float(found[0]) > 0:
+        raise CountRateError(f"the parameters give dead_ns = {found[0]}, not a positive number")
+    return float(found[0])
 
 
 def parse_run(text, rate_mcps, photons):
@@ -121,7 +125,8 @@ def check_points(points, tolerance=TOLERANCE_ERRORS):
 def build(work):
     """Compile the model with the count-rate bench in Icarus."""
     image = work / "count_rate.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image), *(str(ROOT / source) for source in SOURCES)]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / INCLUDE_FOLDER), "-o", str(image),
+               *(str(ROOT / source) for source in SOURCES)]
     try:
         done = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError:
@@ -175,7 +180,7 @@ def plot(path, points, dead_ns):
     errors = [point["formula_mcps"] * point["standard_error"] for point in points]
     axes.errorbar([point["rate_mcps"] for point in points], [point["counted_mcps"] for point in points],
                   yerr=errors, color="C3", marker="o", markersize=4, linestyle="none", capsize=2,
-                  label=f"model at {PROCESS}, Poisson photons, gate open")
+                  label="model, Poisson photons, gate open")
 
     # Mark 1/dead time
     axes.axvline(knee_mcps, color="0.4", linestyle="--", linewidth=0.8)
@@ -196,15 +201,24 @@ def plot(path, points, dead_ns):
     plt.close(figure)
 
 
-def main():
-    dead_ns = blocks.process_figures(PROCESS)["dead_ns"]
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--parameters", type=Path, required=True,
+                        help="model parameter file, as the model bench writes it at tt")
+    arguments = parser.parse_args(argv)
+
+    # Read the parameters and their dead time
+    source = arguments.parameters.resolve()
+    if not source.is_file():
+        raise CountRateError(f"{arguments.parameters} does not exist")
+    text = source.read_text()
+    dead_ns = dead_time(text)
     shutil.rmtree(BUILD, ignore_errors=True)
     BUILD.mkdir(parents=True)
-
-    # Write the parameters with the tt dead time
     parameters = BUILD / "count_rate.params"
-    parameters.write_text(parameter_text(NOMINAL.read_text(), dead_ns))
-    say(f"parameters in {parameters.relative_to(ROOT)}, {PROCESS} dead time {dead_ns:g} ns")
+    parameters.write_text(text)
+    title = text.splitlines()[0].lstrip("# ").strip() if text.startswith("#") else source.name
+    say(f"parameters from {source}, {title}, dead time {dead_ns:g} ns")
 
     # Build the bench
     say(f"building the bench in {BUILD.relative_to(ROOT)}")
@@ -247,8 +261,8 @@ def main():
     # Plot
     plot(PICTURE, points, dead_ns)
     say(f"wrote {PICTURE.relative_to(ROOT)}, made by scripts/count_rate.py")
-    say(f"caption: counted rate against Poisson photon rate, gate open, from the model at {PROCESS} parameters "
-        f"(dead time {dead_ns:g} ns), with the paralysable dead-time curve")
+    say(f"caption: counted rate against Poisson photon rate, gate open, from the model with the parameters of "
+        f"{title} (dead time {dead_ns:g} ns), with the paralysable dead-time curve")
     say(f"{blocks.child_cpu_seconds():.1f} CPU-seconds")
 
 

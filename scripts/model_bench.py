@@ -3,7 +3,6 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -69,22 +68,13 @@ def whole_run_lines():
     # Cap the step at 0.1 ns, as the burst bench does for the one-shot's latches.
     lines = ["save out residue0 residue1 residue2", f"tran 0.1n {STOP_NS:g}n"]
     lines += blocks.measure_lines(times)
-    lines.append('echo "whole ' + " ".join(f"$&level_{name}" for name in WHOLE_LEVELS) + '"')
+    lines.append(blocks.echo_line("whole", WHOLE_LEVELS))
     return lines
 
 
 def parse_whole_run(text, vddl):
     """The staircase height in mV from the levels that the whole-circuit run echoed."""
-    found = re.findall(r"(?m)^whole (.*)$", text)
-    if len(found) != 1:
-        raise blocks.ModelError(f"the whole-circuit run echoed {len(found)} level lines, not one")
-    words = found[0].split()
-    if len(words) != len(WHOLE_LEVELS) or not all(re.fullmatch(blocks.NUMBER, word) for word in words):
-        raise blocks.ModelError(f"the whole-circuit run echoed a garbled level line: {found[0].strip()}")
-    levels = dict(zip(WHOLE_LEVELS, map(float, words)))
-    missed = [name for name, value in levels.items() if value <= blocks.UNSET + 1]
-    if missed:
-        raise blocks.ModelError(f"the whole-circuit run found no value for {', '.join(missed)}")
+    levels = blocks.parse_levels(text, "whole", WHOLE_LEVELS, "the whole-circuit run")
 
     # Check that out settled at both reads and that every photon was pumped
     for name in ("before", "after"):
@@ -107,11 +97,59 @@ def error_pct(model_mv, transistor_mv):
     return 100.0 * abs(model_mv - transistor_mv) / transistor_mv
 
 
+def measure(sessions, work, header, netlist, celsius, vdd, vddl):
+    """Take the model's parameters at the corner, and return the model's and the transistors' heights."""
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    image = blocks.build_model(work)
+    say("built the model and its procedure bench in Icarus")
+
+    # Block runs and a hold at the corner's own supply and temperature
+    session = sessions.enter_context(blocks.counter_session(work, header, netlist))
+    start = session.cpu_seconds()
+    measured = blocks.measure_blocks(session, celsius, vdd, vddl, report=say)
+    block_cpu = session.cpu_seconds() - start
+    droop = blocks.measure_droop(session, CODE, celsius, vdd, vddl, report=say)
+
+    # Noise and front end in their own circuits at the same corner
+    figures = blocks.circuit_figures(work, header, netlist, celsius, vdd, vddl, report=say)
+    figures["droop_mv_per_us"] = droop
+
+    # Parameters and the model's staircase
+    parameters = blocks.extract_parameters(measured, figures, vdd, blocks.model_seed())
+    parameters_path = work / "model.params"
+    parameters_path.write_text(blocks.parameter_text(
+        parameters, f"Block runs, hold, noise and front-end runs at {corner}, {celsius:g} C, {vdd:g} V, {vddl:g} V"))
+    say(f"wrote {parameters_path.name}: main {parameters['charge_main_fc']:.3f} fC, groups "
+        + ", ".join(f"{parameters[f'charge_group_fc{group}']:.3f}" for group in range(4)) + " fC")
+    steps, _ = blocks.run_model(image, parameters_path, work / "model.log", code=CODE)
+    model_mv = steps[CODE] * PHOTONS / 8
+    say(f"the model rises {model_mv:.4f} mV over {PHOTONS} photons")
+
+    # Same photons on the whole circuit
+    (work / "whole.sp").write_text(whole_deck(work, header, netlist, CODE))
+    session.command(["source whole.sp"], "loading the whole circuit")
+    say("running the whole circuit")
+    start = session.cpu_seconds()
+    text = session.command(whole_run_lines(), "running the whole circuit")
+    whole_cpu = session.cpu_seconds() - start
+    transistor_mv = parse_whole_run(text, vddl)
+    say(f"the whole circuit rises {transistor_mv:.4f} mV over {PHOTONS} photons")
+
+    return {
+        "code": CODE,
+        "height_model_mv": model_mv,
+        "height_transistor_mv": transistor_mv,
+        "error_pct": error_pct(model_mv, transistor_mv),
+        **{name: parameters[name] for name in blocks.FIGURES},
+        "block_cpu_s": block_cpu,
+        "whole_cpu_s": whole_cpu,
+    }
+
+
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     celsius, vdd, vddl = (float(os.environ[name]) for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDDL"))
-    process = os.environ["SIGNOFF_PROCESS"]
     say(f"{PHOTONS} photons at code {CODE}, at {os.environ.get('SIGNOFF_CORNER', '?')}, {celsius:g} C, {vdd:g} V, {vddl:g} V")
 
     # The whole circuit is a second circuit in the session, so under mismatch it would be another die.
@@ -119,53 +157,8 @@ def main():
         say("the whole circuit would draw another die than the block runs, so this bench runs at corners only")
         return 1
 
-    session = None
-    try:
-        image = blocks.build_model(work)
-        say("built the model and its procedure bench in Icarus")
-
-        # Block runs at the corner's own supply and temperature
-        session = blocks.counter_session(work, header, netlist)
-        start = session.cpu_seconds()
-        measured = blocks.measure_blocks(session, celsius, vdd, vddl, report=say)
-        block_cpu = session.cpu_seconds() - start
-
-        # Parameters and the model's staircase
-        parameters = blocks.extract_parameters(measured, blocks.process_figures(process), vdd, blocks.model_seed())
-        parameters_path = work / "model.params"
-        parameters_path.write_text(blocks.parameter_text(
-            parameters, f"Block runs at {os.environ.get('SIGNOFF_CORNER', '?')}, {celsius:g} C, {vdd:g} V, {vddl:g} V"))
-        say(f"wrote {parameters_path.name}: main {parameters['charge_main_fc']:.3f} fC, groups "
-            + ", ".join(f"{parameters[f'charge_group_fc{group}']:.3f}" for group in range(4)) + " fC")
-        steps, _ = blocks.run_model(image, parameters_path, work / "model.log", code=CODE)
-        model_mv = steps[CODE] * PHOTONS / 8
-        say(f"the model rises {model_mv:.4f} mV over {PHOTONS} photons")
-
-        # Same photons on the whole circuit
-        (work / "whole.sp").write_text(whole_deck(work, header, netlist, CODE))
-        session.command(["source whole.sp"], "loading the whole circuit")
-        say("running the whole circuit")
-        start = session.cpu_seconds()
-        text = session.command(whole_run_lines(), "running the whole circuit")
-        whole_cpu = session.cpu_seconds() - start
-        transistor_mv = parse_whole_run(text, vddl)
-        say(f"the whole circuit rises {transistor_mv:.4f} mV over {PHOTONS} photons")
-        error = error_pct(model_mv, transistor_mv)
-    except blocks.ModelError as problem:
-        print(f"model bench failed: {problem}", file=sys.stderr)
-        return 1
-    finally:
-        if session is not None:
-            session.close()
-
-    print(f"code = {CODE}")
-    print(f"height_model_mv = {model_mv:.4f}")
-    print(f"height_transistor_mv = {transistor_mv:.4f}")
-    print(f"error_pct = {error:.4f}")
-    print(f"block_cpu_s = {block_cpu:.1f}")
-    print(f"whole_cpu_s = {whole_cpu:.1f}")
-    print(f"cpu_s = {blocks.child_cpu_seconds():.1f}")
-    return 0
+    return blocks.run_bench("model bench",
+                            lambda sessions: measure(sessions, work, header, netlist, celsius, vdd, vddl))
 
 
 if __name__ == "__main__":

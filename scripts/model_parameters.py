@@ -1,11 +1,15 @@
 """Model parameters from block runs."""
 
+import contextlib
 import math
 import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
+
+import noise_estimate
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_MV = 15.0
@@ -57,22 +61,51 @@ CAP_PF = 2.0
 # and cascode. Neither the model bench nor the trim procedure comes near it, so it is not simulated.
 HEADROOM_V = 0.75
 
-# Figures from the benches' last runs, by process
-# signoff sim ran the pulse bench on the schematic front end and the noise and droop benches on the
-# extracted core at tt, ss_cold and ff_hot, each at its corner's own supply and temperature and the
-# droop bench at 70 C. Rerun them and copy their figures here when a block changes. The front end is
-# not in the counter rig, and a pulse-bench transient would add about 12 CPU-seconds to each trim
-# sample, while the noise needs a .noise run of its own circuit and the droop a 100 us hold. None of
-# the five moves the staircase height of photons 25 ns apart by more than a few tenths of a percent.
-# step_noise_mv is the noise bench's pump_mv at 100 steps over the square root of 100, so the model's
-# independent draws give the bench's figure at 100 steps. ktc_mv is the bench's reset term as it is.
-# The droop bench saw int creep up, not down, at every corner (0.016 mV at tt, 0.005 mV at ss_cold
-# and 0.20 mV at ff_hot over 100 us at 70 C from 0.25 V), so droop_mv_per_us is negative.
-RECORDED = {
-    "tt": {"dead_ns": 11.244, "pulse_ns": 2.75, "step_noise_mv": 0.0963, "ktc_mv": 0.1578, "droop_mv_per_us": -0.00016},
-    "ss": {"dead_ns": 11.406, "pulse_ns": 2.6588, "step_noise_mv": 0.0956, "ktc_mv": 0.1685, "droop_mv_per_us": -0.000052},
-    "ff": {"dead_ns": 10.904, "pulse_ns": 2.4749, "step_noise_mv": 0.0950, "ktc_mv": 0.1482, "droop_mv_per_us": -0.0020},
-}
+# Hold on the counter rig, in ns
+# int holds its reset level, where the staircases of the model and trim benches start, with the pump
+# pin low from 1.7 us after reset for the droop bench's 100 us. The solver may stride 1 us here,
+# which gave the same rate as 100 ns at tt.
+HOLD_START_NS = 2000.0
+HOLD_END_NS = 102000.0
+HOLD_MAX_STEP_NS = 1000.0
+
+# Read int off the trace put on a 1 us grid, not by meas
+# meas keeps seven digits, a tenth of a microvolt of int, while int rose 3 uV in a 100 us hold at tt.
+# echo prints six, so ngspice takes the rise itself. The grid's times are echoed as a check.
+HOLD_LEVELS = ("start_s", "end_s", "start_int", "end_int", "rise_int")
+
+# Front-end run, in ns
+# One photon on the front-end rig, measured as the pulse bench measures it. The photon comes 10 ns
+# after the gate opens and 15 ns into the run, where the pulse bench waits 400 ns for the
+# prescaler's reset, which neither figure reads, so the run costs a sixth of the bench's. Both
+# figures stayed within 2.3 ps of the pulse bench's at tt, ss_cold and ff_hot, but a photon 8 ns
+# into the run moved the dead time by 70 ps. The run ends 20 ns after the photon, 5 ns past the
+# longest dead time that the rows allow.
+FRONTEND_BLOCKS = ("havlic_bias", "havlic_quench", "havlic_oneshot", "havlic_ls_up", "havlic_ls_down")
+GATE_OPEN_NS = 5.0
+PHOTON_NS = 15.0
+FRONTEND_STOP_NS = 35.0
+SUPPLY_READ_NS = 1.0
+FRONTEND_LEVELS = ("supply", "supply_low", "avalanche_start", "sense_release", "fire_rise", "fire_fall")
+
+# Largest difference between a rail or the temperature and the one asked for, in V and C
+CONDITION_TOLERANCE = 1e-3
+
+# Cap the step at 0.1 ns, as the pulse bench does for the one-shot's latches.
+FRONTEND_MAX_STEP_NS = 0.1
+
+# Noise run
+# The noise bench's own netlist and .noise runs, then scripts/noise_estimate.py's estimate.
+NOISE_BENCH = ROOT / "benches/noise.sp"
+NOISE_BLOCKS = ("havlic_bias", "havlic_ls_up", "havlic_core", "havlic_buffer")
+NOISE_SPECTRA = ("noise_pump.txt", "noise_buffer.txt", "noise_reset.txt", "noise_check.txt")
+
+# Measured figures
+# step_noise_mv is the noise bench's pump term at 100 steps over the square root of 100, so the
+# model's independent draws give the bench's figure at 100 steps. ktc_mv is the bench's reset term as
+# it is. droop_mv_per_us is positive where int falls, as rtl/havlic_model.sv subtracts it. The
+# counter rig's int crept up in the hold at every corner, so it comes out negative.
+FIGURES = ("dead_ns", "pulse_ns", "step_noise_mv", "ktc_mv", "droop_mv_per_us")
 
 PARAMETER_ORDER = (
     "charge_main_fc", "charge_group_fc0", "charge_group_fc1", "charge_group_fc2", "charge_group_fc3",
@@ -104,6 +137,12 @@ class Session:
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", deck_name], cwd=self.work, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.command(["set num_threads=1"], "loading the deck")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *problem):
+        self.close()
 
     def command(self, lines, what):
         """Send control lines and return what ngspice printed for them."""
@@ -172,11 +211,11 @@ def block_includes(work, netlist, blocks):
 
 
 def pump_source():
-    """PWL of the pump pin, whose later pulses scale with the parameter late."""
+    """PWL of the pump pin, whose first pulses scale with the parameter early and later ones with late."""
     points = ["0 0"]
     for index in range(CHECK_PULSES):
         start = FIRST_PULSE_NS + index * PULSE_SPACING_NS
-        level = "{vddl}" if index < BLOCK_PULSES else "{vddl*late}"
+        level = "{vddl*early}" if index < BLOCK_PULSES else "{vddl*late}"
         points.append(f"{start:g}n 0 {start + PULSE_EDGE_NS:g}n {level} {start + PULSE_WIDTH_NS:g}n {level} "
                       f"{start + PULSE_WIDTH_NS + PULSE_EDGE_NS:g}n 0")
     return "pwl(" + " ".join(points) + ")"
@@ -191,7 +230,7 @@ def counter_deck(work, header, netlist):
         f".include {Path(os.environ['PDK_ROOT']) / KIT_CELLS}",
         *block_includes(work, netlist, RIG_BLOCKS),
         include_line(work, ROOT / "benches/lib/counter.sp"),
-        ".param t0=0 t1=0 t2=0 t3=0 late=0",
+        ".param t0=0 t1=0 t2=0 t3=0 early=0 late=0",
         ".option reltol=1e-4",
         "",
         "* pins",
@@ -226,26 +265,41 @@ def after_ns(pulses):
     return FIRST_PULSE_NS + (pulses - 1) * PULSE_SPACING_NS + PULSE_WIDTH_NS + SETTLE_NS
 
 
-def block_run_lines(code, celsius, vdd, vddl, pulses=BLOCK_PULSES):
-    """Control lines that run one code with a number of pump pulses and echo its levels."""
-    if pulses not in (BLOCK_PULSES, CHECK_PULSES):
-        raise ModelError(f"the rig runs {BLOCK_PULSES} or {CHECK_PULSES} pulses, not {pulses}")
-    bits = [code >> bit & 1 for bit in range(4)]
-    after = after_ns(pulses)
-    times = {"reset_int": ("int", RESET_READ_NS), "before_int": ("int", BEFORE_NS), "before_out": ("out", BEFORE_NS),
-             "settling_out": ("out", after - SETTLED_CHECK_NS), "after_int": ("int", after), "after_out": ("out", after)}
-    lines = [
-        *(f"alterparam t{bit}={value}" for bit, value in enumerate(bits)),
-        f"alterparam late={int(pulses == CHECK_PULSES)}",
+def condition_lines(celsius, vdd, vddl, parameters=()):
+    """Control lines that set the deck's parameters, supply and temperature for the next run."""
+    return [
+        *(f"alterparam {name}={value}" for name, value in parameters),
         f"alterparam vdd={vdd}",
         f"alterparam vddl={vddl}",
         "reset",
         f"option temp={celsius}",
-        f"tran 1n {after + 5:g}n 0 {MAX_STEP_NS:g}n",
     ]
+
+
+def code_parameters(code, early, late):
+    """Trim bits and pump pulse switches of the counter rig."""
+    if code not in range(16):
+        raise ModelError(f"{code} is not a trim code")
+    return [*((f"t{bit}", code >> bit & 1) for bit in range(4)), ("early", early), ("late", late)]
+
+
+def block_run_lines(code, celsius, vdd, vddl, pulses=BLOCK_PULSES):
+    """Control lines that run one code with a number of pump pulses and echo its levels."""
+    if pulses not in (BLOCK_PULSES, CHECK_PULSES):
+        raise ModelError(f"the rig runs {BLOCK_PULSES} or {CHECK_PULSES} pulses, not {pulses}")
+    after = after_ns(pulses)
+    times = {"reset_int": ("int", RESET_READ_NS), "before_int": ("int", BEFORE_NS), "before_out": ("out", BEFORE_NS),
+             "settling_out": ("out", after - SETTLED_CHECK_NS), "after_int": ("int", after), "after_out": ("out", after)}
+    lines = condition_lines(celsius, vdd, vddl, code_parameters(code, 1, int(pulses == CHECK_PULSES)))
+    lines.append(f"tran 1n {after + 5:g}n 0 {MAX_STEP_NS:g}n")
     lines += measure_lines(times)
-    lines.append(f"echo \"block {code} {pulses} " + " ".join(f"$&level_{name}" for name in LEVELS) + "\"")
+    lines.append(echo_line(f"block {code} {pulses}", LEVELS))
     return lines
+
+
+def echo_line(tag, names):
+    """Control line that echoes a tag and the levels of the names on one line."""
+    return f"echo \"{tag} " + " ".join(f"$&level_{name}" for name in names) + "\""
 
 
 def measure_lines(times):
@@ -257,19 +311,24 @@ def measure_lines(times):
     return lines
 
 
-def parse_block_run(text, code, pulses):
-    """The levels that one block run echoed, in volts."""
-    found = re.findall(rf"(?m)^block {code} {pulses} (.*)$", text)
+def parse_levels(text, tag, names, what):
+    """The numbers that a run echoed after its tag on one line, by name."""
+    found = re.findall(rf"(?m)^{re.escape(tag)} (.*)$", text)
     if len(found) != 1:
-        raise ModelError(f"the run of code {code} echoed {len(found)} level lines, not one")
+        raise ModelError(f"{what} echoed {len(found)} level lines, not one")
     words = found[0].split()
-    if len(words) != len(LEVELS) or not all(re.fullmatch(NUMBER, word) for word in words):
-        raise ModelError(f"the run of code {code} echoed a garbled level line: {found[0].strip()}")
-    levels = dict(zip(LEVELS, map(float, words)))
+    if len(words) != len(names) or not all(re.fullmatch(NUMBER, word) for word in words):
+        raise ModelError(f"{what} echoed a garbled level line: {found[0].strip()}")
+    levels = dict(zip(names, map(float, words)))
     missed = [name for name, value in levels.items() if value <= UNSET + 1]
     if missed:
-        raise ModelError(f"the run of code {code} found no value for {', '.join(missed)}")
+        raise ModelError(f"{what} found no value for {', '.join(missed)}")
     return levels
+
+
+def parse_block_run(text, code, pulses):
+    """The levels that one block run echoed, in volts."""
+    return parse_levels(text, f"block {code} {pulses}", LEVELS, f"the run of code {code}")
 
 
 def run_code(session, code, celsius, vdd, vddl, pulses=BLOCK_PULSES):
@@ -300,14 +359,194 @@ def measure_blocks(session, celsius, vdd, vddl, report=print):
     return measured
 
 
-def process_figures(process):
-    if process not in RECORDED:
-        raise ModelError(f"no recorded front-end, noise and droop figures for process {process!r}")
-    return dict(RECORDED[process])
+def hold_run_lines(code, celsius, vdd, vddl):
+    """Control lines that hold int at its reset level with the pump pin low and echo its two reads."""
+    lines = condition_lines(celsius, vdd, vddl, code_parameters(code, 0, 0))
+    start, end = round(HOLD_START_NS / HOLD_MAX_STEP_NS), round(HOLD_END_NS / HOLD_MAX_STEP_NS)
+
+    # linearize puts the trace on the tran's own step, 1 us, so index N reads N us.
+    lines += [
+        f"tran {HOLD_MAX_STEP_NS:g}n {HOLD_END_NS:g}n",
+        "linearize v(int)",
+        f"let level_start_s = time[{start}]",
+        f"let level_end_s = time[{end}]",
+        f"let level_start_int = v(int)[{start}]",
+        f"let level_end_int = v(int)[{end}]",
+        "let level_rise_int = level_end_int - level_start_int",
+        echo_line(f"hold code {code}", HOLD_LEVELS),
+    ]
+    return lines
 
 
-def extract_parameters(measured, recorded, vdd, seed, pulses=BLOCK_PULSES, cap_pf=CAP_PF):
-    """The model's parameters from the block runs' levels and the recorded figures."""
+def droop_rate(text, code):
+    """Droop in mV/us from the hold's echoed reads, positive where int falls."""
+    what = f"the hold at code {code}"
+    levels = parse_levels(text, f"hold code {code}", HOLD_LEVELS, what)
+
+    # Check the reads' times and the rise against the two reads, to within their echoed digits
+    for name, expected in (("start_s", HOLD_START_NS), ("end_s", HOLD_END_NS)):
+        if abs(levels[name] * 1e9 - expected) > 1e-3:
+            raise ModelError(f"{what} read int at {levels[name] * 1e9:g} ns, not {expected:g} ns")
+    digits = 1e-5 * max(abs(levels["start_int"]), abs(levels["end_int"]))
+    if abs(levels["rise_int"] - (levels["end_int"] - levels["start_int"])) > digits:
+        raise ModelError(f"{what} echoed a rise of {levels['rise_int']:.6g} V between reads of "
+                         f"{levels['start_int']:.6g} V and {levels['end_int']:.6g} V")
+    return -levels["rise_int"] * 1e3 / ((HOLD_END_NS - HOLD_START_NS) * 1e-3)
+
+
+def measure_droop(session, code, celsius, vdd, vddl, report=print):
+    """Hold the counter rig and return its droop rate in mV/us."""
+    start = session.cpu_seconds()
+    rate = droop_rate(session.command(hold_run_lines(code, celsius, vdd, vddl), f"holding code {code}"), code)
+    report(f"code {code} droops {rate:.3g} mV/us in a {(HOLD_END_NS - HOLD_START_NS) * 1e-3:g} us hold, "
+           f"{session.cpu_seconds() - start:.1f} CPU-seconds")
+    return rate
+
+
+def condition_cards(celsius, vdd, vddl):
+    """Deck lines that set the rails and the temperature over the header's own."""
+    # ngspice keeps the last .param and .temp of a name, so the deck needs no reset to change them.
+    return ["", "* rails and temperature of the run", f".param vdd={vdd:g} vddl={vddl:g}", f".temp {celsius:g}", ""]
+
+
+def check_temperature(text, celsius, what):
+    """Check that every analysis that a run printed ran at the temperature asked for."""
+    found = [float(value) for value in re.findall(rf"Doing analysis at TEMP = ({NUMBER})", text)]
+    if not found:
+        raise ModelError(f"{what} printed no analysis temperature")
+    off = [value for value in found if abs(value - celsius) > CONDITION_TOLERANCE]
+    if off:
+        raise ModelError(f"{what} ran at {off[0]:g} C, not {celsius:g} C")
+
+
+def frontend_deck(work, header, netlist, celsius, vdd, vddl):
+    """The front-end rig with one photon in an open gate."""
+    lines = [
+        "Havlic front end with one photon",
+        f".include {header}",
+        *condition_cards(celsius, vdd, vddl),
+        f".include {netlist}",
+        f".include {Path(os.environ['PDK_ROOT']) / KIT_CELLS}",
+        *block_includes(work, netlist, FRONTEND_BLOCKS),
+        include_line(work, ROOT / "benches/lib/spad.sp"),
+        include_line(work, ROOT / "benches/lib/prescaler_cosim.sp"),
+        include_line(work, ROOT / "benches/lib/frontend.sp"),
+        "",
+        "* one photon in an open gate",
+        f"vphoton photon 0 pulse(0 1 {PHOTON_NS:g}n 20p 20p 50p 1u 1)",
+        f"vgate gate_source 0 pwl(0 0 {GATE_OPEN_NS:g}n 0 {GATE_OPEN_NS + PULSE_EDGE_NS:g}n {{vddl}})",
+        "",
+        "* pins",
+        include_line(work, ROOT / "benches/lib/frontend_pins.sp"),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def frontend_run_lines(vdd, vddl):
+    """Control lines that fire the photon and echo the rails and the times of its events."""
+    events = {
+        "avalanche_start": "v(xrig.xspad.avalanche)=0.5 rise=1",
+        "sense_release": f"v(xrig.xoneshot.sensed)={vdd / 2:g} rise=1 from={PHOTON_NS + 1:g}n",
+        "fire_rise": f"v(xrig.fire)={vddl / 2:g} rise=1 from={PHOTON_NS:g}n",
+        "fire_fall": f"v(xrig.fire)={vddl / 2:g} fall=1 from={PHOTON_NS:g}n",
+    }
+    lines = ["save vdd vddl xrig.xspad.avalanche xrig.xoneshot.sensed xrig.fire",
+             f"tran {FRONTEND_MAX_STEP_NS:g}n {FRONTEND_STOP_NS:g}n"]
+    lines += measure_lines({"supply": ("vdd", SUPPLY_READ_NS), "supply_low": ("vddl", SUPPLY_READ_NS)})
+    for name, condition in events.items():
+        lines += [f"let level_{name} = {UNSET:g}", f"meas tran level_{name} when {condition}"]
+    lines.append(echo_line("photon events", FRONTEND_LEVELS))
+    return lines
+
+
+def frontend_times(text, vdd, vddl):
+    """Dead time and photon pulse in ns from the photon's echoed events, as the pulse bench takes them."""
+    events = parse_levels(text, "photon events", FRONTEND_LEVELS, "the front-end run")
+
+    # Check that the rails are the ones asked for
+    for name, asked in (("supply", vdd), ("supply_low", vddl)):
+        if abs(events[name] - asked) > CONDITION_TOLERANCE:
+            raise ModelError(f"the front-end run had {name} at {events[name]:g} V, not {asked:g} V")
+
+    times = {"dead_ns": (events["sense_release"] - events["avalanche_start"]) * 1e9,
+             "pulse_ns": (events["fire_fall"] - events["fire_rise"]) * 1e9}
+    for name, value in times.items():
+        if not value > 0:
+            raise ModelError(f"the front-end run gave {name} {value:.4g}, which is no duration")
+    return times
+
+
+def noise_bench(path=NOISE_BENCH):
+    """The noise bench's netlist lines and control lines, without its title."""
+    lines = Path(path).read_text().splitlines()
+    marks = [line.strip().lower() for line in lines]
+    if marks.count(".control") != 1 or marks.count(".endc") != 1 or marks.index(".endc") < marks.index(".control"):
+        raise ModelError(f"{path} holds no single .control section")
+    start, end = marks.index(".control"), marks.index(".endc")
+    return lines[1:start] + lines[end + 1:], lines[start + 1:end]
+
+
+def noise_deck(work, header, netlist, celsius, vdd, vddl):
+    """The noise bench's circuit with the bench's header and netlist."""
+    circuit, _ = noise_bench()
+    lines = [
+        "Havlic noise runs",
+        f".include {header}",
+        *condition_cards(celsius, vdd, vddl),
+        f".include {netlist}",
+        f".include {Path(os.environ['PDK_ROOT']) / KIT_CELLS}",
+        *block_includes(work, netlist, NOISE_BLOCKS),
+        *circuit,
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def noise_figures(folder, celsius):
+    """step_noise_mv and ktc_mv from the noise runs' spectra, by scripts/noise_estimate.py's estimate."""
+    try:
+        estimate = noise_estimate.estimate(folder, celsius)
+    except noise_estimate.NoiseError as problem:
+        raise ModelError(f"the noise estimate failed: {problem}") from None
+    return {"step_noise_mv": estimate["pump_mv"] / math.sqrt(noise_estimate.PULSES), "ktc_mv": estimate["ktc_mv"]}
+
+
+def circuit_figures(work, header, netlist, celsius, vdd, vddl, report=print):
+    """Noise and front-end figures from their own circuits, in a session of their own."""
+    work = Path(work)
+    (work / "noise_run.sp").write_text(noise_deck(work, header, netlist, celsius, vdd, vddl))
+    (work / "frontend_run.sp").write_text(frontend_deck(work, header, netlist, celsius, vdd, vddl))
+
+    # Clear the spectra, so a run that writes none can't pass on an older one
+    for name in NOISE_SPECTRA:
+        (work / name).unlink(missing_ok=True)
+
+    with Session(work, "noise_run.sp", "circuits.log") as session:
+        # Go straight to gmin stepping for each operating point
+        # The direct Newton attempt fails on both circuits before gmin stepping finds the point. Skipping
+        # it gave the same figures at tt for a quarter less time.
+        session.command(["option noopiter"], "setting the operating point's search")
+
+        # Run the noise bench's .noise runs and its estimate, timed from loading its circuit
+        _, control = noise_bench()
+        check_temperature(session.command(control, "running the noise bench's .noise runs"), celsius, "the noise runs")
+        figures = noise_figures(work, celsius)
+        report(f"the noise runs give {figures['step_noise_mv']:.4f} mV a step and {figures['ktc_mv']:.4f} mV kTC, "
+               f"{session.cpu_seconds():.1f} CPU-seconds")
+
+        # Fire one photon through the front end
+        start = session.cpu_seconds()
+        session.command(["source frontend_run.sp"], "loading the front end")
+        text = session.command(frontend_run_lines(vdd, vddl), "firing the photon")
+        check_temperature(text, celsius, "the front-end run")
+        figures.update(frontend_times(text, vdd, vddl))
+        report(f"the front end gives a dead time of {figures['dead_ns']:.3f} ns and a pulse of "
+               f"{figures['pulse_ns']:.3f} ns, {session.cpu_seconds() - start:.1f} CPU-seconds")
+    return figures
+
+
+def extract_parameters(measured, figures, vdd, seed, pulses=BLOCK_PULSES, cap_pf=CAP_PF):
+    """The model's parameters from the block runs' levels and the measured figures."""
     absent = [code for code in BLOCK_CODES if code not in measured]
     if absent:
         raise ModelError(f"no block run for code {', '.join(map(str, absent))}")
@@ -331,8 +570,13 @@ def extract_parameters(measured, recorded, vdd, seed, pulses=BLOCK_PULSES, cap_p
     parameters["reset_pedestal_mv"] = (base["before_int"] - base["reset_int"]) * 1e3
     parameters["buffer_shift_v"] = base["before_out"] - base["before_int"]
 
-    # Recorded figures and the seed
-    parameters.update(recorded)
+    # Measured figures and the seed
+    if sorted(figures) != sorted(FIGURES):
+        raise ModelError(f"the measured figures are {sorted(figures)}, not {sorted(FIGURES)}")
+    for name, value in figures.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"the measured {name} is not a finite number")
+    parameters.update(figures)
     parameters["seed"] = seed
     if set(parameters) != set(PARAMETER_ORDER):
         raise ModelError(f"the parameters differ from the model's list: {sorted(set(parameters) ^ set(PARAMETER_ORDER))}")
@@ -362,7 +606,11 @@ def build_model(work):
     """Compile the model with the procedure bench in Icarus."""
     image = Path(work) / "procedure.vvp"
     sources = [ROOT / "rtl/prescaler.sv", ROOT / "rtl/havlic_model.sv", ROOT / "tests/model/trim_procedure.sv"]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], capture_output=True, text=True)
+
+    # Find the model's pins, which the bench includes from tests/havlic_model_pins.svh
+    includes = ["-I", str(ROOT / "tests")]
+    done = subprocess.run(["iverilog", "-g2012", *includes, "-o", str(image), *map(str, sources)], capture_output=True,
+                          text=True)
     if done.returncode != 0:
         raise ModelError(f"the model did not build: {(done.stdout + done.stderr).strip()[:400]}")
     return image
@@ -412,3 +660,22 @@ def child_cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_bench(name, measure):
+    """Run a bench's measure, close the sessions that it opened, and print its figures or its failure.
+
+    measure takes an ExitStack, enters each session that it opens, and returns its figures by name.
+    """
+    with contextlib.ExitStack() as sessions:
+        try:
+            figures = measure(sessions)
+        except ModelError as problem:
+            print(f"{name} failed: {problem}", file=sys.stderr)
+            return 1
+
+    # Print whole numbers as they are and the rest to six digits, then the CPU time with the sessions'
+    for figure, value in figures.items():
+        print(f"{figure} = {value:d}" if isinstance(value, int) else f"{figure} = {value:.6g}")
+    print(f"cpu_s = {child_cpu_seconds():.1f}")
+    return 0

@@ -15,72 +15,112 @@ TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL = blocks.TRIM_CELSIUS, blocks.TRIM_VDD, blocks
 # die moves a step by about 0.4 mV.
 SAME_DIE_MV = 0.001
 
+# Hold at the middle code, as the droop bench does
+HOLD_CODE = 8
+
+# What bears on the chosen code
+# The procedure (tests/model/trim_procedure.sv) resets, reads out, sends 64 photons 25 ns apart and
+# reads out again, and takes each code's height as the difference of the two reads.
+# step_noise_mv bears, because the model adds a draw of it to every step. Its runs need the noise
+# bench's own circuit, so under mismatch that circuit draws devices of its own and is not this die.
+# The draws' size follows the pump current, which mismatch moves by about 3 %.
+# droop_mv_per_us bears, if only by its rate over the 1.8 us between the reads, and is held on this
+# die's counter rig.
+# ktc_mv does not bear. The model draws kTC once as reset ends, before both reads, so it cancels in
+# the height. The model makes that draw whatever ktc_mv is, so the later draws stay the same.
+# dead_ns and pulse_ns do not bear while the pulse is shorter than the dead time and the dead time
+# shorter than the photons' spacing. The model then counts every photon at its anode edge, whatever
+# the two are, and check_not_bearing checks it. They come from the front end's own circuit, which
+# is another die under mismatch.
+PHOTON_SPACING_NS = 25.0
+NOT_BEARING = ("dead_ns", "pulse_ns", "ktc_mv")
+
 
 def say(message):
     print(f"trim: {message}", flush=True)
+
+
+def check_not_bearing(figures, spacing_ns=PHOTON_SPACING_NS):
+    """Check that the front end's figures leave every photon of the procedure counted."""
+    for name in ("dead_ns", "pulse_ns"):
+        value = figures.get(name)
+        if not isinstance(value, (int, float)) or not 0 < value < spacing_ns:
+            raise blocks.ModelError(f"{name} is {value}, not between 0 and the photons' {spacing_ns:g} ns spacing, "
+                                    "so it would bear on the chosen code")
+    if figures["pulse_ns"] >= figures["dead_ns"]:
+        raise blocks.ModelError(f"the pulse of {figures['pulse_ns']:.3f} ns outlasts the dead time of "
+                                f"{figures['dead_ns']:.3f} ns, which the model refuses")
+
+
+def parameter_title(die):
+    """Title of the trim's parameter file, which names the figures that do not bear on the code."""
+    return (f"Block runs and hold at {die}, {TRIM_CELSIUS:g} C, {TRIM_VDD:g} V, {TRIM_VDDL:g} V. Noise and front end "
+            f"from their own circuits at the same conditions, of which {', '.join(NOT_BEARING)} do not bear on the "
+            "chosen code")
+
+
+def measure(sessions, work, header, netlist, celsius, vdd, vddl, die):
+    """Trim the die on the model and return the chosen code's steps on the model and the transistors."""
+    image = blocks.build_model(work)
+    say("built the model and its procedure bench in Icarus")
+
+    # Block runs and a hold at the trim conditions
+    session = sessions.enter_context(blocks.counter_session(work, header, netlist))
+    measured = blocks.measure_blocks(session, TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL, report=say)
+    say(f"the block runs took {session.cpu_seconds():.1f} CPU-seconds")
+    droop = blocks.measure_droop(session, HOLD_CODE, TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL, report=say)
+
+    # Noise and front end in their own circuits at the trim conditions
+    figures = blocks.circuit_figures(work, header, netlist, TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL, report=say)
+    figures["droop_mv_per_us"] = droop
+    check_not_bearing(figures)
+
+    # Procedure on the model
+    parameters = blocks.extract_parameters(measured, figures, TRIM_VDD, blocks.model_seed())
+    parameters_path = work / "trim.params"
+    parameters_path.write_text(blocks.parameter_text(parameters, parameter_title(die)))
+    start = blocks.child_cpu_seconds()
+    steps, code = blocks.run_model(image, parameters_path, work / "procedure.log")
+    say(f"the procedure took {blocks.child_cpu_seconds() - start:.1f} CPU-seconds on the model")
+    say(f"the procedure on the model chose code {code} at {steps[code]:.4f} mV")
+
+    # Check that the bench kept the nearest code
+    nearest = blocks.nearest_code(steps)
+    if code != nearest:
+        raise blocks.ModelError(f"the procedure chose code {code}, but code {nearest} lies nearer {blocks.TARGET_MV:g} mV")
+
+    # Check the chosen code at the corner's own supply and temperature
+    start = session.cpu_seconds()
+    check = blocks.run_code(session, code, celsius, vdd, vddl, blocks.CHECK_PULSES)
+    say(f"code {code} steps {check['step_mv']:.4f} mV on the transistors over {blocks.CHECK_PULSES} pulses, "
+        f"{session.cpu_seconds() - start:.1f} CPU-seconds")
+
+    # Run the first code again, to show that the session kept one die
+    again = blocks.run_code(session, blocks.BLOCK_CODES[0], TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL)
+    first = measured[blocks.BLOCK_CODES[0]]["step_mv"]
+    say(f"code {blocks.BLOCK_CODES[0]} stepped {first:.6f} mV before the procedure and {again['step_mv']:.6f} mV "
+        "after the check")
+    if abs(again["step_mv"] - first) > SAME_DIE_MV:
+        raise blocks.ModelError("the two runs of one code differ, so the session did not keep one die")
+
+    return {
+        "code": code,
+        "step_model_mv": steps[code],
+        "step_mv": check["step_mv"],
+        **{name: parameters[name] for name in blocks.FIGURES},
+    }
 
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     celsius, vdd, vddl = (float(os.environ[name]) for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDDL"))
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
     sample = os.environ.get("SIGNOFF_SEED", "").strip()
-    say(f"procedure at {corner}{f' sample {sample}' if sample else ''}, {TRIM_CELSIUS:g} C, {TRIM_VDD:g} V, "
-        f"{TRIM_VDDL:g} V, check at {celsius:g} C, {vdd:g} V, {vddl:g} V")
-
-    session = None
-    try:
-        image = blocks.build_model(work)
-        say("built the model and its procedure bench in Icarus")
-
-        # Block runs at the trim conditions
-        session = blocks.counter_session(work, header, netlist)
-        measured = blocks.measure_blocks(session, TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL, report=say)
-        say(f"the block runs took {session.cpu_seconds():.1f} CPU-seconds")
-
-        # Procedure on the model
-        parameters = blocks.extract_parameters(measured, blocks.process_figures(os.environ["SIGNOFF_PROCESS"]),
-                                               TRIM_VDD, blocks.model_seed())
-        parameters_path = work / "trim.params"
-        parameters_path.write_text(blocks.parameter_text(
-            parameters, f"Block runs at {corner}{f' sample {sample}' if sample else ''}, "
-                        f"{TRIM_CELSIUS:g} C, {TRIM_VDD:g} V, {TRIM_VDDL:g} V"))
-        start = blocks.child_cpu_seconds()
-        steps, code = blocks.run_model(image, parameters_path, work / "procedure.log")
-        say(f"the procedure took {blocks.child_cpu_seconds() - start:.1f} CPU-seconds on the model")
-        say(f"the procedure on the model chose code {code} at {steps[code]:.4f} mV")
-
-        # Check that the bench kept the nearest code
-        nearest = blocks.nearest_code(steps)
-        if code != nearest:
-            raise blocks.ModelError(f"the procedure chose code {code}, but code {nearest} lies nearer {blocks.TARGET_MV:g} mV")
-
-        # Check the chosen code at the corner's own supply and temperature
-        start = session.cpu_seconds()
-        check = blocks.run_code(session, code, celsius, vdd, vddl, blocks.CHECK_PULSES)
-        say(f"code {code} steps {check['step_mv']:.4f} mV on the transistors over {blocks.CHECK_PULSES} pulses, "
-            f"{session.cpu_seconds() - start:.1f} CPU-seconds")
-
-        # Run the first code again, to show that the session kept one die
-        again = blocks.run_code(session, blocks.BLOCK_CODES[0], TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL)
-        first = measured[blocks.BLOCK_CODES[0]]["step_mv"]
-        say(f"code {blocks.BLOCK_CODES[0]} stepped {first:.6f} mV before the procedure and {again['step_mv']:.6f} mV "
-            "after the check")
-        if abs(again["step_mv"] - first) > SAME_DIE_MV:
-            raise blocks.ModelError("the two runs of one code differ, so the session did not keep one die")
-    except blocks.ModelError as problem:
-        print(f"trim procedure failed: {problem}", file=sys.stderr)
-        return 1
-    finally:
-        if session is not None:
-            session.close()
-
-    print(f"code = {code}")
-    print(f"step_model_mv = {steps[code]:.4f}")
-    print(f"step_mv = {check['step_mv']:.4f}")
-    print(f"cpu_s = {blocks.child_cpu_seconds():.1f}")
-    return 0
+    die = f"{os.environ.get('SIGNOFF_CORNER', '?')}{f' sample {sample}' if sample else ''}"
+    say(f"procedure at {die}, {TRIM_CELSIUS:g} C, {TRIM_VDD:g} V, {TRIM_VDDL:g} V, "
+        f"check at {celsius:g} C, {vdd:g} V, {vddl:g} V")
+    return blocks.run_bench("trim procedure",
+                            lambda sessions: measure(sessions, work, header, netlist, celsius, vdd, vddl, die))
 
 
 if __name__ == "__main__":

@@ -112,12 +112,27 @@ def test_no_points_fail():
 
 # parameter file
 
-def test_parameters_take_the_dead_time():
-    text = count_rate.parameter_text((ROOT / "tests/cases/model_nominal.params").read_text(), DEAD_NS)
-    assert "dead_ns = 11.244\n" in text
-    assert "dead_ns = 10\n" not in text
+def test_parameters_give_their_dead_time():
+    assert count_rate.dead_time((ROOT / "tests/cases/model_nominal.params").read_text()) == 10.0
+    assert count_rate.dead_time("cap_pf = 2\ndead_ns = 11.244\n") == 11.244
 
 
 def test_parameters_without_a_dead_time_fail():
     with pytest.raises(count_rate.CountRateError, match="0 dead_ns lines"):
-        count_rate.parameter_text("cap_pf = 2.0\n", DEAD_NS)
+        count_rate.dead_time("cap_pf = 2.0\n")
+
+
+def test_parameters_with_two_dead_times_fail():
+    with pytest.raises(count_rate.CountRateError, match="2 dead_ns lines"):
+        count_rate.dead_time("dead_ns = 10\ndead_ns = 11\n")
+
+
+@pytest.mark.parametrize("value", ["ten", "-10", "0"])
+def test_parameters_with_a_garbled_dead_time_fail(value):
+    with pytest.raises(count_rate.CountRateError, match="not a positive number"):
+        count_rate.dead_time(f"dead_ns = {value}\n")
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(count_rate.CountRateError, match="does not exist"):
+        count_rate.main(["--parameters", str(tmp_path / "absent.params")])

@@ -1,5 +1,6 @@
 """Model parameter and agreement tests."""
 
+import shutil
 import sys
 from pathlib import Path
 
@@ -94,9 +95,28 @@ def test_non_finite_level_fails():
         blocks.extract_parameters(measured, QUIET, vdd=3.3, seed=1)
 
 
-def test_unknown_process_fails():
-    with pytest.raises(blocks.ModelError, match="process 'sf'"):
-        blocks.process_figures("sf")
+@pytest.mark.parametrize("change, message", [
+    ({"droop_mv_per_us": None}, "droop_mv_per_us is not a finite number"),
+    ({"ktc_mv": float("nan")}, "ktc_mv is not a finite number"),
+    ({"dead_ns": "11.2"}, "dead_ns is not a finite number"),
+])
+def test_broken_figure_fails(change, message):
+    with pytest.raises(blocks.ModelError, match=message):
+        blocks.extract_parameters(case_levels(), {**QUIET, **change}, vdd=3.3, seed=1)
+
+
+def test_missing_figure_fails():
+    figures = dict(QUIET)
+    del figures["pulse_ns"]
+    with pytest.raises(blocks.ModelError, match="measured figures"):
+        blocks.extract_parameters(case_levels(), figures, vdd=3.3, seed=1)
+
+
+def test_figures_pass_as_measured():
+    figures = {"dead_ns": 11.2438, "pulse_ns": 2.751, "step_noise_mv": 0.0963872, "ktc_mv": 0.157824,
+               "droop_mv_per_us": -3.2227e-05}
+    parameters = blocks.extract_parameters(case_levels(), figures, vdd=3.3, seed=1)
+    assert {name: parameters[name] for name in blocks.FIGURES} == figures
 
 
 def test_model_reads_the_written_file(tmp_path):
@@ -107,6 +127,212 @@ def test_model_reads_the_written_file(tmp_path):
     steps, code = blocks.run_model(image, path, tmp_path / "model.log", code=8)
     assert code == 8
     assert steps[8] == pytest.approx(15.2, abs=1e-4)
+
+
+def test_model_reads_a_measured_droop(tmp_path):
+    print("a droop in exponent form, which moves 64 photons by under 1e-4 mV")
+    parameters = blocks.extract_parameters(case_levels(), {**QUIET, "droop_mv_per_us": -3.2227e-05}, vdd=3.3, seed=1)
+    path = tmp_path / "case.params"
+    path.write_text(blocks.parameter_text(parameters, "Block runs of tests/cases/block_runs.txt, measured droop"))
+    assert "droop_mv_per_us = -3.2227e-05" in path.read_text()
+    image = blocks.build_model(tmp_path)
+    steps, _ = blocks.run_model(image, path, tmp_path / "model.log", code=8)
+    assert steps[8] == pytest.approx(15.2, abs=1e-4)
+
+
+# counter rig
+
+def test_block_runs_pump_and_holds_do_not():
+    print("block runs switch the first pulses on, holds switch every pulse off")
+    block = blocks.block_run_lines(8, 27, 3.3, 1.2)
+    check = blocks.block_run_lines(8, 27, 3.3, 1.2, blocks.CHECK_PULSES)
+    hold = blocks.hold_run_lines(8, 27, 3.3, 1.2)
+    assert "alterparam early=1" in block and "alterparam late=0" in block
+    assert "alterparam early=1" in check and "alterparam late=1" in check
+    assert "alterparam early=0" in hold and "alterparam late=0" in hold
+    assert "alterparam t3=1" in hold and "alterparam t0=0" in hold
+
+
+def test_pump_pulses_follow_early_and_late():
+    source = blocks.pump_source()
+    assert source.count("{vddl*early}") == 2 * blocks.BLOCK_PULSES
+    assert source.count("{vddl*late}") == 2 * (blocks.CHECK_PULSES - blocks.BLOCK_PULSES)
+    assert "{vddl}" not in source
+
+
+def test_code_outside_the_trim_fails():
+    with pytest.raises(blocks.ModelError, match="16 is not a trim code"):
+        blocks.hold_run_lines(16, 27, 3.3, 1.2)
+
+
+# hold
+
+def test_known_droop():
+    print("int rising 3.2227 uV over 100 us is a droop of -3.2227e-5 mV/us")
+    rate = blocks.droop_rate((CASES / "hold_run.txt").read_text(), 8)
+    assert rate == pytest.approx(-3.2227e-05, rel=1e-6)
+
+
+def test_falling_int_droops_positive():
+    rate = blocks.droop_rate((CASES / "hold_run_falling.txt").read_text(), 8)
+    assert rate == pytest.approx(0.018, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, code, message", [
+    ("hold_run_garbled.txt", 8, "garbled"),
+    ("hold_run_inconsistent.txt", 8, "rise of -3.2227e-06 V"),
+    ("hold_run_off_grid.txt", 8, "at 101000 ns, not 102000 ns"),
+    ("hold_run.txt", 15, "0 level lines"),
+    ("block_runs.txt", 8, "0 level lines"),
+])
+def test_broken_hold_fails(case, code, message):
+    with pytest.raises(blocks.ModelError, match=message):
+        blocks.droop_rate((CASES / case).read_text(), code)
+
+
+# front end
+
+def test_known_front_end_times():
+    print("a node listing named photon beside the events")
+    times = blocks.frontend_times((CASES / "frontend_run.txt").read_text(), vdd=3.3, vddl=1.2)
+    assert times["dead_ns"] == pytest.approx(11.2438, abs=1e-6)
+    assert times["pulse_ns"] == pytest.approx(2.7510, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("frontend_run_garbled.txt", "garbled"),
+    ("frontend_run_unset.txt", "no value for sense_release"),
+    ("frontend_run_backwards.txt", "pulse_ns -2.751, which is no duration"),
+    ("frontend_run_slow_rails.txt", "supply at 3 V, not 3.3 V"),
+    ("hold_run.txt", "0 level lines"),
+])
+def test_broken_front_end_run_fails(case, message):
+    with pytest.raises(blocks.ModelError, match=message):
+        blocks.frontend_times((CASES / case).read_text(), vdd=3.3, vddl=1.2)
+
+
+def test_front_end_checks_the_low_rail():
+    with pytest.raises(blocks.ModelError, match="supply_low at 1.08 V, not 1.2 V"):
+        blocks.frontend_times((CASES / "frontend_run_slow_rails.txt").read_text(), vdd=3.0, vddl=1.2)
+
+
+def test_front_end_deck_sets_its_conditions(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt havlic_core int\n.ends\n")
+    lines = blocks.frontend_deck(tmp_path, tmp_path / "header.spice", netlist, 0.0, 3.0, 1.08).splitlines()
+    header = lines.index(f".include {tmp_path / 'header.spice'}")
+    assert lines[header + 3:header + 5] == [".param vdd=3 vddl=1.08", ".temp 0"]
+    assert not any("havlic_core.sp" in line for line in lines)
+    assert any(line.endswith("circuits/havlic_oneshot.sp") for line in lines)
+
+
+# temperature
+
+def test_temperature_as_asked_passes():
+    blocks.check_temperature((CASES / "frontend_run.txt").read_text(), 27.0, "the case")
+
+
+@pytest.mark.parametrize("case, celsius, message", [
+    ("frontend_run_slow_rails.txt", 27.0, "ran at 0 C, not 27 C"),
+    ("hold_run.txt", 27.0, "printed no analysis temperature"),
+])
+def test_other_temperature_fails(case, celsius, message):
+    with pytest.raises(blocks.ModelError, match=message):
+        blocks.check_temperature((CASES / case).read_text(), celsius, "the case")
+
+
+# noise
+
+def test_known_noise_figures():
+    print("spectra of the noise bench at tt, 27 C")
+    figures = blocks.noise_figures(CASES / "noise_run", 27.0)
+    assert figures["step_noise_mv"] == pytest.approx(0.0963872, rel=1e-5)
+    assert figures["ktc_mv"] == pytest.approx(0.157824, rel=1e-5)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "noise_reset.txt does not exist"),
+    ("garbled", "noise_pump.txt: line 3 is not all numbers"),
+])
+def test_broken_spectra_fail(tmp_path, damage, message):
+    folder = tmp_path / "noise_run"
+    shutil.copytree(CASES / "noise_run", folder)
+    if damage == "missing":
+        (folder / "noise_reset.txt").unlink()
+    else:
+        lines = (folder / "noise_pump.txt").read_text().splitlines()
+        lines[2] = lines[2].replace("e", "x", 1)
+        (folder / "noise_pump.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(blocks.ModelError, match=message):
+        blocks.noise_figures(folder, 27.0)
+
+
+def test_noise_bench_splits_into_circuit_and_control():
+    circuit, control = blocks.noise_bench()
+    assert any(line.startswith("xcore ") for line in circuit)
+    assert circuit[-1].strip() == ".end"
+    assert not any(line.strip().lower() in (".control", ".endc") for line in circuit + control)
+    assert control[0].strip() == "set num_threads=1"
+    assert sum(line.startswith("noise ") for line in control) == 4
+    assert sum(line.startswith("wrdata ") for line in control) == len(blocks.NOISE_SPECTRA)
+
+
+def test_noise_deck_sets_its_conditions(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt havlic_core int\n.ends\n")
+    lines = blocks.noise_deck(tmp_path, tmp_path / "header.spice", netlist, 27.0, 3.3, 1.2).splitlines()
+    header = lines.index(f".include {tmp_path / 'header.spice'}")
+    assert lines[header + 3:header + 5] == [".param vdd=3.3 vddl=1.2", ".temp 27"]
+    assert any(line.startswith("xcore_reset ") for line in lines)
+    assert not any(line.strip().lower() == ".control" for line in lines)
+
+
+def test_noise_bench_without_control_fails():
+    with pytest.raises(blocks.ModelError, match="no single .control section"):
+        blocks.noise_bench(CASES / "noise_bench_no_control.sp")
+
+
+# bench end
+
+class FakeSession:
+    def __init__(self):
+        self.closed = False
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *problem):
+        self.closed = True
+
+
+def test_bench_prints_its_figures_and_closes(capsys):
+    session = FakeSession()
+
+    def measure(sessions):
+        sessions.enter_context(session)
+        return {"code": 8, "step_mv": 15.27281, "droop_mv_per_us": -3.2227e-05}
+
+    assert blocks.run_bench("case bench", measure) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[:3] == ["code = 8", "step_mv = 15.2728", "droop_mv_per_us = -3.2227e-05"]
+    assert printed[3].startswith("cpu_s = ")
+    assert session.closed
+
+
+def test_bench_reports_its_failure_and_closes(capsys):
+    session = FakeSession()
+
+    def measure(sessions):
+        sessions.enter_context(session)
+        raise blocks.ModelError("the hold at code 8 echoed 0 level lines, not one")
+
+    assert blocks.run_bench("case bench", measure) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err.strip() == "case bench failed: the hold at code 8 echoed 0 level lines, not one"
+    assert session.closed
 
 
 # agreement

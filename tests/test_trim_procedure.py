@@ -11,6 +11,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import model_parameters as blocks  # noqa: E402
+import trim_procedure  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -109,3 +110,62 @@ def test_broken_steps_fail(broken):
         steps[5] = math.nan if broken == "nan" else "14.7"
     with pytest.raises(blocks.ModelError):
         blocks.nearest_code(steps)
+
+
+# figures that do not bear on the code
+
+FRONT_END = {"dead_ns": 11.2438, "pulse_ns": 2.751}
+
+
+def test_front_end_inside_the_spacing_passes():
+    trim_procedure.check_not_bearing(FRONT_END)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"dead_ns": 25.0}, "dead_ns is 25.0, not between 0"),
+    ({"dead_ns": 31.2}, "dead_ns is 31.2, not between 0"),
+    ({"pulse_ns": -2.751}, "pulse_ns is -2.751, not between 0"),
+    ({"pulse_ns": 12.0}, "outlasts the dead time"),
+    ({"dead_ns": None}, "dead_ns is None"),
+])
+def test_front_end_that_would_bear_fails(change, message):
+    with pytest.raises(blocks.ModelError, match=message):
+        trim_procedure.check_not_bearing({**FRONT_END, **change})
+
+
+def test_missing_front_end_figure_fails():
+    with pytest.raises(blocks.ModelError, match="pulse_ns is None"):
+        trim_procedure.check_not_bearing({"dead_ns": 11.2438})
+
+
+def test_title_names_what_does_not_bear():
+    title = trim_procedure.parameter_title("ss_cold sample 7")
+    assert title.startswith("Block runs and hold at ss_cold sample 7, 27 C, 3.3 V, 1.2 V.")
+    assert "dead_ns, pulse_ns, ktc_mv do not bear on the chosen code" in title
+    assert "\n" not in title
+
+
+def edited(tmp_path, name, value):
+    """A copy of the noisy case with one parameter changed."""
+    lines = (CASES / "procedure_noisy.params").read_text().splitlines()
+    lines = [f"{name} = {value}" if line.split("=")[0].strip() == name else line for line in lines]
+    path = tmp_path / f"{name}_{value}.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("name, value", [("ktc_mv", 0), ("ktc_mv", 0.5), ("dead_ns", 24.9), ("pulse_ns", 1.2)])
+def test_procedure_ignores_what_does_not_bear(image, tmp_path, name, value):
+    print(f"the procedure with {name} = {value} against the noisy case")
+    reference, code = procedure(image, tmp_path, "procedure_noisy.params")
+    steps, chosen = blocks.run_model(image, edited(tmp_path, name, value), tmp_path / "edited.log")
+    assert chosen == code
+    assert steps == pytest.approx(reference, abs=1e-9)
+
+
+@pytest.mark.parametrize("name, value", [("step_noise_mv", 0.05), ("droop_mv_per_us", 0.5)])
+def test_procedure_follows_what_bears(image, tmp_path, name, value):
+    print(f"the procedure with {name} = {value} against the noisy case")
+    reference, _ = procedure(image, tmp_path, "procedure_noisy.params")
+    steps, _ = blocks.run_model(image, edited(tmp_path, name, value), tmp_path / "edited.log")
+    assert max(abs(steps[code] - reference[code]) for code in range(16)) > 1e-3

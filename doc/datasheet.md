@@ -137,7 +137,7 @@ Photons swept in 50 ps steps across the gate pin's opening and closing edges, th
 
 ![Counted rate against the photon rate](count_rate.png)
 
-The counted rate of a Poisson photon stream with the gate held open, from the model at tt's parameters (`make count_rate`). Every avalanche restarts the dead time, so the rate peaks at 1/τ, about 89 Mcps of photons, and falls beyond.
+The counted rate of a Poisson photon stream with the gate held open, from the model with the parameters that the model bench measures at tt (`make count_rate`, dead time 11.24 ns on the schematic front end). Every avalanche restarts the dead time, so the rate peaks at 1/τ, about 89 Mcps of photons, and falls beyond.
 
 ![The drawn counter core](havlic_core_layout.png)
 
