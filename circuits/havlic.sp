@@ -33,7 +33,6 @@ xw_gate_t gate_t vss cparasitic c=3f      ; 30 um shifter to set-reset stage
 xw_gate_c gate_c vss cparasitic c=3f
 xw_fire fire vss cparasitic c=4f          ; 40 um to the prescaler
 xw_pump_h pump_h vss cparasitic c=4f      ; 40 um prescaler side to the pump switch
-xw_pump_hb pump_hb vss cparasitic c=4f
 xw_rst_h rst_h vss cparasitic c=6f        ; 60 um across the core
 xw_rdsel_h rdsel_h vss cparasitic c=6f
 xw_rdsel_hb rdsel_hb vss cparasitic c=6f

@@ -51,7 +51,6 @@ xw_gate_t gate_t vss cparasitic c=3f
 xw_gate_c gate_c vss cparasitic c=3f
 xw_fire fire vss cparasitic c=4f
 xw_pump_h pump_h vss cparasitic c=4f
-xw_pump_hb pump_hb vss cparasitic c=4f
 xw_vbp vbp vss cparasitic c=8f
 xw_iq iq vss cparasitic c=5f
 xw_isense isense vss cparasitic c=5f
