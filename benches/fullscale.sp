@@ -22,7 +22,7 @@ vgate gate_source 0 pwl(0 0 300n 0 300.1n {vddl})
 .include $ROOT/benches/lib/pins.sp
 
 * Cap the step at 0.1 ns, as the other whole-circuit decks do. At 0.5 ns this deck stopped with
-* 'timestep too small' 14.1 us in, once the drawn core replaced the schematic one.
+* 'timestep too small' 11.1 ns after the 112th photon, where Newton ran away at the one-shot's release.
 .tran 0.1n 20.7u
 
 .control

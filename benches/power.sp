@@ -23,7 +23,8 @@ vphoton photon 0 pulse(0 1 {start + width / 2} 20p 20p 50p {period})
 .control
 set num_threads=1
 save vdd vddl vdd#branch vddl#branch residue0 residue1 residue2 v.xrig.viref#branch
-* Cap the step at 0.1 ns, because longer steps stopped runs at the one-shot's latches with 'timestep too small'.
+* Cap the step at 0.1 ns. A longer step lets Newton run away at the one-shot's release, and the
+* run stops with 'timestep too small' (design notes, Bench speed).
 tran 0.1n 2.1u
 
 * average over sixteen gate periods, two pump pulses among them

@@ -14,7 +14,8 @@ vgate gate_source 0 pwl(0 0 300n 0 300.1n {vddl})
 .control
 set num_threads=1
 save vdd vddl xrig.xspad.avalanche xrig.xoneshot.sensed xrig.fire v.xrig.viref#branch
-* Cap the step at 0.1 ns, because longer steps stopped runs at the one-shot's latches with 'timestep too small'.
+* Cap the step at 0.1 ns. A longer step lets Newton run away at the one-shot's release, and the
+* run stops with 'timestep too small' (design notes, Bench speed).
 tran 0.1n 440n
 
 * measure the photon's events

@@ -150,16 +150,21 @@ the rows from C9 on from a review of the redrawn counter core. Bench names are t
        capacitor, while the whole-circuit rig used the kit's.
      - minor
      - One counter rig in the bench library serves step_raw, staircase, reset, droop and the
-       trim and model benches' block runs, with the kit's capacitor on the column line.
-     - step_raw, staircase, reset, droop, trim
+       trim and model benches' block runs, with the kit's capacitor on the column line. One
+       first pass in the bench library times the gate driver and the photon for gating,
+       gate_profile and retrigger.
+     - step_raw, staircase, reset, droop, trim, gating, gate_profile, retrigger
    * - C7
      - The gate decision, the dead time and the photon pulse depend on matched paths, and no
        mismatch run judged them.
      - serious
      - Fixed-seed mismatch rows of 10 samples at every corner: dead time, pulse and both gate
-       edges. The gate edges are not run under mismatch at the two skewed supply pairs.
+       edges. Both gate edges also run 10 samples at each of the two skewed supply pairs, where
+       the gate's shifter is slowest and fastest.
      - dead_time_mismatch, photon_pulse_mismatch, gate_open_edge_mismatch,
-       gate_close_edge_mismatch
+       gate_close_edge_mismatch, gate_open_edge_mismatch_skew_slow,
+       gate_close_edge_mismatch_skew_slow, gate_open_edge_mismatch_skew_fast,
+       gate_close_edge_mismatch_skew_fast
    * - C8
      - ``make demo`` wrote its plot over the committed staircase picture.
      - minor

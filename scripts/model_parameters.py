@@ -91,7 +91,7 @@ FRONTEND_LEVELS = ("supply", "supply_low", "avalanche_start", "sense_release", "
 # Largest difference between a rail or the temperature and the one asked for, in V and C
 CONDITION_TOLERANCE = 1e-3
 
-# Cap the step at 0.1 ns, as the pulse bench does for the one-shot's latches.
+# Cap the step at 0.1 ns, as the pulse bench does for the one-shot's release.
 FRONTEND_MAX_STEP_NS = 0.1
 
 # Noise run

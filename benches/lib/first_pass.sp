@@ -15,7 +15,8 @@
 .control
 
 * run the schedule up to the first photon
-* Cap the step at 0.1 ns, because longer steps stopped runs at the one-shot's latches with 'timestep too small'.
+* Cap the step at 0.1 ns. A longer step lets Newton run away at the one-shot's release, and the
+* run stops with 'timestep too small' (design notes, Bench speed).
 tran 0.1n $&first_pass_stop
 
 * time the photon

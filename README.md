@@ -144,9 +144,9 @@ Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or 
 
 ## Benches
 
-The whole-circuit benches hold the macro (`circuits/havlic.sp`) in `benches/lib/rig.sp`, with the SPAD model, a kit buffer on the gate pin, the other pins through a buffer's 1.5 kOhm output resistance, the iref sink and the 2 pF column line. The front-end benches (pulse, retrigger, gate_profile) hold the photon path, its bias and the prescaler in `benches/lib/frontend.sp`, because their rows read only the residue. The counter benches (step_raw, staircase, reset, droop) and the block runs of the trim and model benches hold the control shifters, the bias, the core and the column buffer in `benches/lib/counter.sp`. The prescaler runs as a Verilator library through ngspice's d_cosim in every bench but the power bench, which simulates its gate-level netlist on the kit's cells.
+The whole-circuit benches hold the macro (`circuits/havlic.sp`) in `benches/lib/rig.sp`, with the SPAD model, a kit buffer on the gate pin, the other pins through a buffer's 1.5 kOhm output resistance, the iref sink and the 2 pF column line. The front-end benches (pulse, retrigger, gate_profile) hold the photon path, its bias and the prescaler in `benches/lib/frontend.sp`, because their rows read only the residue. gating, gate_profile and retrigger start with the shared first pass in `benches/lib/first_pass.sp`, which times the gate driver and the photon at the pins so that the main run places its edges and photons where the macro sees them. The counter benches (step_raw, staircase, reset, droop) and the block runs of the trim and model benches hold the control shifters, the bias, the core and the column buffer in `benches/lib/counter.sp`. The prescaler runs as a Verilator library through ngspice's d_cosim in every bench but the power bench, which simulates its gate-level netlist on the kit's cells.
 
-Four benches are commands. `trim` (scripts/trim_procedure.py) measures the main branch and each trim group in one ngspice session at 27 C and nominal supply, runs the tester's procedure on the model in Icarus, and checks the chosen code on the transistors at the corner's own supply and temperature in the same session, so a mismatch sample stays one die. `model` (scripts/model_bench.py) takes the model's parameters from the same block runs and compares 64 photons on the model with 64 photons through the whole circuit. `logic` (scripts/logic_bench.sh) runs the self-checking bench of the prescaler around the model and the reset test in Icarus. `flow` (scripts/prescaler_flow.sh) takes the prescaler through the kit's stock OpenROAD flow and times it at the slow and fast corners with a 5 % derate.
+Four benches are commands. `trim` (scripts/trim_procedure.py) measures the main branch and each trim group in one ngspice session at 27 C and nominal supply, runs the tester's procedure on the model in Icarus, and checks the chosen code on the transistors at the corner's own supply and temperature in the same session, so a mismatch sample stays one die. `model` (scripts/model_bench.py) takes the model's charges from the same block runs, its droop from a 100 µs hold on the counter rig, its step noise and kTC from the noise bench's .noise runs and its dead time and photon pulse from one photon on the front-end rig, all at its own corner, and compares 64 photons on the model with 64 photons through the whole circuit. The trim bench measures the same figures at 27 C and nominal supply for each sample, the droop in its own session and so on the same die, the noise and the front end in a second session. `logic` (scripts/logic_bench.sh) runs the self-checking bench of the prescaler around the model and the reset test in Icarus. `flow` (scripts/prescaler_flow.sh) takes the prescaler through the kit's stock OpenROAD flow and times it at the slow and fast corners with a 5 % derate.
 
 The benches simulate the drawn core as `make extracted` writes it: Magic's extraction from `signoff extract`, with the units that share all four nets merged into one instance each by scripts/merge_units.py.
 
@@ -158,9 +158,7 @@ The benches simulate the drawn core as `make extracted` writes it: Magic's extra
 - The power row is met with 0.2 µW to spare at tt (39.8 µW against 40 µW). Any later change that adds switching to the pump or the front end must be weighed against it.
 - The park level does not follow the trim code, so the highest codes lose about 1.9 mV, and on a slow die at low supply and 70 C a die three sigma slow would top out near 13.7 mV (review row C10). The ten mismatch samples at ss_cold trim to codes 11 to 13 and meet the row.
 - The photon pulse hangs on the capacitance of the one-shot's ramp node. The one-shot is not drawn, and its drawn version needs a timing capacitor there (design notes, Bench speed).
-- Whole-circuit decks cap the time step at 0.1 ns, because larger caps stop with 'timestep too small' about 11 ns after a photon. The cause is not found (design notes, Bench speed).
-- The gate-edge mismatch rows run ten samples at each locked corner, but not at the two skewed supply pairs, because ten more sweeps at each would take CI past its 150 CPU-minutes.
-- gating, gate_profile and retrigger each keep their own first pass that measures the driver's delays. A shared include for it is not written.
+- Whole-circuit decks cap the time step at 0.1 ns. A longer step lets Newton run away on the one-shot's small nodes at the sense release, the kit's PSP models return NaN there, and the run stops with 'timestep too small' (design notes, Bench speed).
 
 ![The drawn counter core](doc/havlic_core_layout.png)
 
