@@ -13,8 +13,8 @@ Havlic gate profile
 .param period = 25n
 .param stride = 25.05n
 .param sweep = 21
-.param open_first = 300n
-.param close_first = 850n
+.param open_first = 100n
+.param close_first = 650n
 .param driver_rise = 0
 .param driver_fall = 0
 .param photon_lag = 0
@@ -38,10 +38,10 @@ vphoton_close photon_mid 0 pulse(0 1 {close_first + width - 0.5n - photon_lag} 2
 .control
 set num_threads=1
 save vddl gate residue0 residue1 residue2 xrig.xspad.avalanche v.xrig.viref#branch
-let first_pass_stop = 305n
-let photon_at = 299.5n
-let gate_rise_at = 300n
-let gate_fall_at = 303.9n
+let first_pass_stop = 105n
+let photon_at = 99.5n
+let gate_rise_at = 100n
+let gate_fall_at = 103.9n
 .endc
 .include $ROOT/benches/lib/first_pass.sp
 
@@ -49,7 +49,7 @@ let gate_fall_at = 303.9n
 reset
 
 * run the sweep
-tran 0.1n 1.42u
+tran 0.1n 1.22u
 let residue0 = v(residue0)
 let residue1 = v(residue1)
 let residue2 = v(residue2)
@@ -60,7 +60,7 @@ set wr_vecnames
 wrdata gate_profile.txt residue0 residue1 residue2 gate avalanche
 
 * report the iref pin current
-meas tran iref_average avg v.xrig.viref#branch from=300n to=1.42u
+meas tran iref_average avg v.xrig.viref#branch from=100n to=1.22u
 let iref_ua = iref_average * 1e6
 echo "iref_ua = $&iref_ua"
 .endc

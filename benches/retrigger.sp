@@ -8,7 +8,7 @@ Havlic retrigger at the end of the dead time
 * against the end of the first one's dead time than in the pair before, from 0.5 ns before to 0.5 ns
 * after it: 51 pairs. The end of the dead time is where the sense stage releases, measured in a
 * first pass with one photon.
-.param first = 400n
+.param first = 100n
 .param period = 60n
 .param stride = 60.02n
 .param pairs = 51
@@ -20,7 +20,7 @@ vphoton_first photon photon_mid pulse(0 1 {first - photon_lag} 20p 20p 50p {peri
 vphoton_second photon_mid 0 pulse(0 1 {first + release - 0.5n - photon_lag} 20p 20p 50p {stride} {pairs})
 
 * gate open through the sweep
-vgate gate_source 0 pwl(0 0 300n 0 300.1n {vddl})
+vgate gate_source 0 pwl(0 0 75n 0 75.1n {vddl})
 
 * pins
 .include $ROOT/benches/lib/frontend_pins.sp
@@ -31,8 +31,8 @@ vgate gate_source 0 pwl(0 0 300n 0 300.1n {vddl})
 .control
 set num_threads=1
 save vdd gate residue0 residue1 residue2 xrig.xspad.avalanche xrig.xoneshot.sensed v.xrig.viref#branch
-let first_pass_stop = 440n
-let photon_at = 400n
+let first_pass_stop = 140n
+let photon_at = 100n
 let gate_rise_at = 0
 let gate_fall_at = 0
 .endc
@@ -44,7 +44,7 @@ let supply = -1
 let sense_release = -1
 meas tran supply find v(vdd) at=100n
 let half = supply / 2
-meas tran sense_release when v(xrig.xoneshot.sensed)=$&half rise=1 from=401n
+meas tran sense_release when v(xrig.xoneshot.sensed)=$&half rise=1 from=101n
 if supply < 0 | sense_release < 0
   echo "Error: the first pass found no release"
   quit 1
@@ -54,7 +54,7 @@ alterparam release = $&dead
 reset
 
 * run the sweep
-tran 0.1n 3.5u
+tran 0.1n 3.2u
 let residue0 = v(residue0)
 let residue1 = v(residue1)
 let residue2 = v(residue2)
@@ -65,7 +65,7 @@ set wr_vecnames
 wrdata retrigger.txt residue0 residue1 residue2 gate avalanche
 
 * report the iref pin current
-meas tran iref_average avg v.xrig.viref#branch from=300n to=3.5u
+meas tran iref_average avg v.xrig.viref#branch from=75n to=3.2u
 let iref_ua = iref_average * 1e6
 echo "iref_ua = $&iref_ua"
 .endc

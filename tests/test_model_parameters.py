@@ -216,13 +216,19 @@ def test_front_end_checks_the_low_rail():
         blocks.frontend_times((CASES / "frontend_run_slow_rails.txt").read_text(), vdd=3.0, vddl=1.2)
 
 
-def test_front_end_deck_sets_its_conditions(tmp_path, monkeypatch):
+def deck_lines(tmp_path, monkeypatch, write_deck, celsius, vdd, vddl):
+    """A deck's lines, written over a netlist that holds the core alone, and the lines after its header."""
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt havlic_core int\n.ends\n")
-    lines = blocks.frontend_deck(tmp_path, tmp_path / "header.spice", netlist, 0.0, 3.0, 1.08).splitlines()
+    lines = write_deck(tmp_path, tmp_path / "header.spice", netlist, celsius, vdd, vddl).splitlines()
     header = lines.index(f".include {tmp_path / 'header.spice'}")
-    assert lines[header + 3:header + 5] == [".param vdd=3 vddl=1.08", ".temp 0"]
+    return lines, lines[header + 1:]
+
+
+def test_front_end_deck_sets_its_conditions(tmp_path, monkeypatch):
+    lines, after_header = deck_lines(tmp_path, monkeypatch, blocks.frontend_deck, 0.0, 3.0, 1.08)
+    assert after_header[2:4] == [".param vdd=3 vddl=1.08", ".temp 0"]
     assert not any("havlic_core.sp" in line for line in lines)
     assert any(line.endswith("circuits/havlic_oneshot.sp") for line in lines)
 
@@ -279,12 +285,8 @@ def test_noise_bench_splits_into_circuit_and_control():
 
 
 def test_noise_deck_sets_its_conditions(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt havlic_core int\n.ends\n")
-    lines = blocks.noise_deck(tmp_path, tmp_path / "header.spice", netlist, 27.0, 3.3, 1.2).splitlines()
-    header = lines.index(f".include {tmp_path / 'header.spice'}")
-    assert lines[header + 3:header + 5] == [".param vdd=3.3 vddl=1.2", ".temp 27"]
+    lines, after_header = deck_lines(tmp_path, monkeypatch, blocks.noise_deck, 27.0, 3.3, 1.2)
+    assert after_header[2:4] == [".param vdd=3.3 vddl=1.2", ".temp 27"]
     assert any(line.startswith("xcore_reset ") for line in lines)
     assert not any(line.strip().lower() == ".control" for line in lines)
 

@@ -18,6 +18,8 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 
 **A wrap's rise could be missed.** The staircase code reports a rise once out has climbed 6 mV, which can come less than 20 ns after the photon that wrapped the counter. The window in which a wrap's rise must start opens 5 ns after the photon.
 
+**The model's front-end, noise and droop figures were copied by hand.** The counter rig holds neither the front end nor the noise bench's circuit, so the dead time, photon pulse, step noise, kTC and droop were typed into scripts/model_parameters.py from earlier runs of the pulse, noise and droop benches. One of them had gone stale (the step noise at ss), and the droop was the 70 C figure at every corner. The model and trim benches now measure all five in their own runs: a 100 µs hold in the counter session, the noise bench's .noise runs and one photon on the front-end rig in a second session. That photon comes 15 ns into the run, not 400 ns, which cuts its cost sixfold and moved neither figure by more than 2.3 ps against the pulse bench.
+
 ## Photon front end
 
 **The quench's own gate kicked its bias.** A large weak-inversion quench device (30u/10u) pulled iq up by 0.18 V at every photon and doubled its current, because its gate takes channel charge from the 0.5 µA diode node as the anode leaves triode. A small strong-inversion quench (4.2u/2u), a long diode and 0.5 pF on iq keep the kick under 20 mV.
@@ -67,6 +69,8 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 **Runs stopped with 'timestep too small' at the one-shot's latches.** With the step capped at 0.5 ns, and at 0.2 ns, runs of the whole circuit and of the front end stopped 4 ns or 11 ns after a photon, where the pulse latch or the snap stage regenerates, with no trouble node named. A small change anywhere in the netlist moved the point where they stopped, and neither a 1 TOhm shunt on every node, a larger gmin nor more Newton iterations removed it. The decks cap the step at 0.1 ns, where no run has stopped. The full-scale deck ran through at 0.5 ns until the drawn core replaced the schematic one, and then stopped 14.1 µs in. With the step capped at 0.3 ns the same deck stopped 0.49 µs in, with 50 ps instead of 20 ps photon edges 10.6 µs in, and with trapezoidal integration 2.2 µs in, each with a step of 6e-22 s and no trouble node named, so it too caps the step at 0.1 ns.
 
 **Newton runs away where the sense stage releases.** A step over 0.15 ns can hold the whole release, where the snap stage, the clock inverters and the sampler flip together. Newton starts that step from the point before it, and the snap inverter's gain puts snap, hold_x, sample_x, set_x and sample_b, each a femtofarad or two, tens of volts outside the rails in the first iteration. The kit's PSP models have no voltage limiting under OSDI, and ngspice allows 100 iterations, so now and then an attempt climbs to 1e11 V, where the models return NaN. ngspice retries a cut step from that last iterate, so every shorter step starts from NaN as well, and the run stops with a step of 6e-22 s and no cause named. On the front end, 100 photons gave 57 runaway attempts with the step capped at 0.5 ns, 28 at 0.3 ns, 11 at 0.2 ns and none at 0.15 or 0.1 ns. The full-scale deck stopped 11.1 ns after the 112th photon at 0.5 ns and after the 148th at 0.3 ns. Holding the snap inverter through a 0.5 ns step would take its transconductance times the step, some 25 fF, far more than the drawn block's wiring. With 2 fF on snap, sensed and sample_b a front-end run still stopped, and 5 fF on those and the three stack nodes left 2 runaway attempts. The decks keep the 0.1 ns cap, which costs the burst deck 28 % more Newton iterations than a 0.5 ns cap.
+
+**The front-end decks idled for most of their run.** With the step capped at 0.1 ns, idle time sets the cost. The gate profile's sweep with its photons removed took 84 % of the CPU time of the same sweep with them. Their reset ended at 200 ns and their first photon came at 300 or 400 ns, and the gate profile's 42 photons came 30 ns apart. Reset now ends at 50 ns, the first photon comes at 100 ns, and the gate profile's photons come 25 ns apart, the burst's spacing, which leaves each photon's count readable. The gate profile runs 1.33 µs in place of 2.2 µs, the pulse deck 0.14 µs in place of 0.44 µs and the retrigger deck 3.3 µs in place of 3.9 µs. At tt the decision points moved by less than 1 ps, the dead time by none and the photon pulse by 13 ps (`signoff sim signoff/havlic.toml gate_profile pulse retrigger`, schematic front end). The saving pays for ten mismatch samples of both gate edges at each skewed supply pair.
 
 **The photon pulse hangs on the ramp node's own capacitance.** The pulse timer ramps clear from a 0.66 µA source, and clear carries only the junctions of three devices. An estimated 1 fF of wire on each of the one-shot's inner nodes took the pulse from 2.7 to 4.9 ns at tt and to 5.6 ns at ss_cold, past the 4 ns limit. The schematic has no such wire loads yet, so the rows are met, but the drawn one-shot needs a timing capacitor on clear that swamps its wiring.
 
