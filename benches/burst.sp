@@ -6,7 +6,7 @@ Havlic burst of 80 photons
 
 * burst and trim
 * Code 8 sits mid-range. The count rounds each rise to whole steps, so any code of the range serves.
-.param first = 400n
+.param first = 150n
 .param spacing = 25n
 .param photons = 80
 .param code = 8
@@ -15,7 +15,7 @@ Havlic burst of 80 photons
 vphoton photon 0 pulse(0 1 {first} 20p 20p 50p {spacing} {photons})
 
 * gate open through the burst
-vgate gate_source 0 pwl(0 0 300n 0 300.1n {vddl})
+vgate gate_source 0 pwl(0 0 100n 0 100.1n {vddl})
 
 * pins
 .param read = 1
@@ -23,7 +23,7 @@ vgate gate_source 0 pwl(0 0 300n 0 300.1n {vddl})
 
 * Cap the step at 0.1 ns. A longer step lets Newton run away at the one-shot's release, and the
 * run stops with 'timestep too small' (design notes, Bench speed).
-.tran 0.1n 2.8u
+.tran 0.1n 2.55u
 
 .control
 set num_threads=1
@@ -40,7 +40,7 @@ set wr_vecnames
 wrdata count.txt out residue0 residue1 residue2
 
 * report the iref pin current
-meas tran iref_average avg v.xrig.viref#branch from=300n to=2.8u
+meas tran iref_average avg v.xrig.viref#branch from=100n to=2.55u
 let iref_ua = iref_average * 1e6
 echo "iref_ua = $&iref_ua"
 .endc

@@ -19,32 +19,32 @@ Havlic gate edges
 * gate at the pin
 * Each source edge takes 100 ps, so it crosses half the swing 50 ps after it starts.
 vgate gate_source 0 pwl(0 0
-+ {400n - driver_rise - 50p} 0 {400n - driver_rise + 50p} {vddl}
-+ {600n - driver_fall - 50p} {vddl} {600n - driver_fall + 50p} 0
-+ {800n - driver_rise - 50p} 0 {800n - driver_rise + 50p} {vddl}
-+ {800n + width - driver_fall - 50p} {vddl} {800n + width - driver_fall + 50p} 0
-+ {1000n - driver_rise - 50p} 0 {1000n - driver_rise + 50p} {vddl}
-+ {1000n + width - driver_fall - 50p} {vddl} {1000n + width - driver_fall + 50p} 0
-+ {1200n - driver_rise - 50p} 0 {1200n - driver_rise + 50p} {vddl}
-+ {1400n - driver_fall - 50p} {vddl} {1400n - driver_fall + 50p} 0
-+ {1600n - driver_rise - 50p} 0 {1600n - driver_rise + 50p} {vddl}
-+ {1600n + width - driver_fall - 50p} {vddl} {1600n + width - driver_fall + 50p} 0
-+ {1800n - driver_rise - 50p} 0 {1800n - driver_rise + 50p} {vddl}
-+ {1800n + width - driver_fall - 50p} {vddl} {1800n + width - driver_fall + 50p} 0)
++ {150n - driver_rise - 50p} 0 {150n - driver_rise + 50p} {vddl}
++ {350n - driver_fall - 50p} {vddl} {350n - driver_fall + 50p} 0
++ {550n - driver_rise - 50p} 0 {550n - driver_rise + 50p} {vddl}
++ {550n + width - driver_fall - 50p} {vddl} {550n + width - driver_fall + 50p} 0
++ {750n - driver_rise - 50p} 0 {750n - driver_rise + 50p} {vddl}
++ {750n + width - driver_fall - 50p} {vddl} {750n + width - driver_fall + 50p} 0
++ {950n - driver_rise - 50p} 0 {950n - driver_rise + 50p} {vddl}
++ {1150n - driver_fall - 50p} {vddl} {1150n - driver_fall + 50p} 0
++ {1350n - driver_rise - 50p} 0 {1350n - driver_rise + 50p} {vddl}
++ {1350n + width - driver_fall - 50p} {vddl} {1350n + width - driver_fall + 50p} 0
++ {1550n - driver_rise - 50p} 0 {1550n - driver_rise + 50p} {vddl}
++ {1550n + width - driver_fall - 50p} {vddl} {1550n + width - driver_fall + 50p} 0)
 
 * photons
 * Two filler bursts of seven and four test photons, in series sources.
-vfill_first photon fill_a pulse(0 1 {425n - photon_lag} 20p 20p 50p 25n 7)
-vfill_second fill_a fill_b pulse(0 1 {1225n - photon_lag} 20p 20p 50p 25n 7)
+vfill_first photon fill_a pulse(0 1 {175n - photon_lag} 20p 20p 50p 25n 7)
+vfill_second fill_a fill_b pulse(0 1 {975n - photon_lag} 20p 20p 50p 25n 7)
 vtest fill_b 0 pwl(0 0
-+ {800n - margin - photon_lag} 0 {800n - margin - photon_lag + 20p} 1
-+ {800n - margin - photon_lag + 70p} 1 {800n - margin - photon_lag + 90p} 0
-+ {1000n + margin - photon_lag} 0 {1000n + margin - photon_lag + 20p} 1
-+ {1000n + margin - photon_lag + 70p} 1 {1000n + margin - photon_lag + 90p} 0
-+ {1600n + width + margin - photon_lag} 0 {1600n + width + margin - photon_lag + 20p} 1
-+ {1600n + width + margin - photon_lag + 70p} 1 {1600n + width + margin - photon_lag + 90p} 0
-+ {1800n + width - margin - photon_lag} 0 {1800n + width - margin - photon_lag + 20p} 1
-+ {1800n + width - margin - photon_lag + 70p} 1 {1800n + width - margin - photon_lag + 90p} 0)
++ {550n - margin - photon_lag} 0 {550n - margin - photon_lag + 20p} 1
++ {550n - margin - photon_lag + 70p} 1 {550n - margin - photon_lag + 90p} 0
++ {750n + margin - photon_lag} 0 {750n + margin - photon_lag + 20p} 1
++ {750n + margin - photon_lag + 70p} 1 {750n + margin - photon_lag + 90p} 0
++ {1350n + width + margin - photon_lag} 0 {1350n + width + margin - photon_lag + 20p} 1
++ {1350n + width + margin - photon_lag + 70p} 1 {1350n + width + margin - photon_lag + 90p} 0
++ {1550n + width - margin - photon_lag} 0 {1550n + width - margin - photon_lag + 20p} 1
++ {1550n + width - margin - photon_lag + 70p} 1 {1550n + width - margin - photon_lag + 90p} 0)
 
 * pins
 .param read = 1
@@ -55,10 +55,10 @@ vtest fill_b 0 pwl(0 0
 .control
 set num_threads=1
 save vddl gate photon out residue0 residue1 residue2 xrig.xspad.avalanche v.xrig.viref#branch
-let first_pass_stop = 650n
-let photon_at = 425n
-let gate_rise_at = 400n
-let gate_fall_at = 600n
+let first_pass_stop = 400n
+let photon_at = 175n
+let gate_rise_at = 150n
+let gate_fall_at = 350n
 .endc
 .include $ROOT/benches/lib/first_pass.sp
 
@@ -66,7 +66,7 @@ let gate_fall_at = 600n
 reset
 
 * run the schedule
-tran 0.1n 2050n
+tran 0.1n 1800n
 let out = v(out)
 let residue0 = v(residue0)
 let residue1 = v(residue1)
@@ -78,7 +78,7 @@ set wr_vecnames
 wrdata gating.txt out residue0 residue1 residue2 gate avalanche
 
 * report the iref pin current
-meas tran iref_average avg v.xrig.viref#branch from=300n to=2050n
+meas tran iref_average avg v.xrig.viref#branch from=100n to=1800n
 let iref_ua = iref_average * 1e6
 echo "iref_ua = $&iref_ua"
 .endc

@@ -8,7 +8,7 @@ Havlic power at 10 Mcps
 * One photon in the middle of each 3.9 ns gate, gates at 10 MHz, read select low.
 * The logic is the kit's standard cells, so its power is simulated on transistors.
 .param code = 8
-.param start = 300n
+.param start = 100n
 .param period = 100n
 .param width = 3.9n
 
@@ -25,17 +25,17 @@ set num_threads=1
 save vdd vddl vdd#branch vddl#branch residue0 residue1 residue2 v.xrig.viref#branch
 * Cap the step at 0.1 ns. A longer step lets Newton run away at the one-shot's release, and the
 * run stops with 'timestep too small' (design notes, Bench speed).
-tran 0.1n 2.1u
+tran 0.1n 1.9u
 
 * average over sixteen gate periods, two pump pulses among them
 let supply_high = -1
 let supply_low = -1
 let current_high = 1
 let current_low = 1
-meas tran supply_high find v(vdd) at=400n
-meas tran supply_low find v(vddl) at=400n
-meas tran current_high avg vdd#branch from=500n to=2.1u
-meas tran current_low avg vddl#branch from=500n to=2.1u
+meas tran supply_high find v(vdd) at=200n
+meas tran supply_low find v(vddl) at=200n
+meas tran current_high avg vdd#branch from=300n to=1.9u
+meas tran current_low avg vddl#branch from=300n to=1.9u
 if supply_high < 0 | supply_low < 0 | current_high > 0 | current_low > 0
   echo "Error: supply current not measured"
   quit 1
@@ -50,7 +50,7 @@ echo "vddl_uw = $&vddl_uw"
 echo "total_uw = $&total_uw"
 
 * report the iref pin current
-meas tran iref_average avg v.xrig.viref#branch from=500n to=2.1u
+meas tran iref_average avg v.xrig.viref#branch from=300n to=1.9u
 let iref_ua = iref_average * 1e6
 echo "iref_ua = $&iref_ua"
 .endc

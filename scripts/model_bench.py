@@ -15,16 +15,18 @@ import model_parameters as blocks
 CODE = 15
 PHOTONS = 64
 
-# Whole-circuit stimulus, in ns, as in the burst bench
-# The rig's pins release reset at 200 ns, the gate opens at 300 ns and the photons start at 400 ns.
-FIRST_PHOTON_NS = 400.0
+# Whole-circuit stimulus, in ns, photons spaced as in the burst bench
+# The rig's pins release reset at 50 ns and the gate opens at 100 ns. The two reads before the photons
+# come 130 and 190 ns after the reset's release, where out has settled within 0.05 mV. At 30 and 90 ns
+# after it, out still moved 0.5 mV.
+FIRST_PHOTON_NS = 250.0
 PHOTON_SPACING_NS = 25.0
-BEFORE_NS = 390.0
-BEFORE_CHECK_NS = 330.0
+BEFORE_NS = 240.0
+BEFORE_CHECK_NS = 180.0
 # Read out 500 ns after the last pump, as the block runs do, while vbp's hold capacitor recovers.
-AFTER_NS = 2500.0
-AFTER_CHECK_NS = 2440.0
-STOP_NS = 2510.0
+AFTER_NS = 2350.0
+AFTER_CHECK_NS = 2290.0
+STOP_NS = 2360.0
 SETTLED_TOLERANCE_MV = 0.05
 WHOLE_LEVELS = ("before_check", "before", "after_check", "after", "residue0", "residue1", "residue2")
 
@@ -53,7 +55,7 @@ def whole_deck(work, header, netlist, code):
         f".param code = {code}",
         ".param read = 1",
         f"vphoton photon 0 pulse(0 1 {FIRST_PHOTON_NS:g}n 20p 20p 50p {PHOTON_SPACING_NS:g}n {PHOTONS})",
-        "vgate gate_source 0 pwl(0 0 300n 0 300.1n {vddl})",
+        "vgate gate_source 0 pwl(0 0 100n 0 100.1n {vddl})",
         blocks.include_line(work, root / "benches/lib/pins.sp"),
         ".end",
     ]

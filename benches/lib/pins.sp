@@ -9,8 +9,9 @@ vddl vddl 0 {vddl}
 vdrive vdrive 0 {vddl}
 
 * clock, reset and read select
+* Reset ends at 50 ns, and the decks open the gate 50 ns later.
 vclk clk_source 0 pulse(0 {vddl} 0 100p 100p 4.9n 10n)
-vrst rst_source 0 pwl(0 {vddl} 200n {vddl} 200.1n 0)
+vrst rst_source 0 pwl(0 {vddl} 50n {vddl} 50.1n 0)
 vrdsel rdsel_source 0 {vddl * read}
 
 * trim code on pins

@@ -72,6 +72,8 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 
 **The front-end decks idled for most of their run.** With the step capped at 0.1 ns, idle time sets the cost. The gate profile's sweep with its photons removed took 84 % of the CPU time of the same sweep with them. Their reset ended at 200 ns and their first photon came at 300 or 400 ns, and the gate profile's 42 photons came 30 ns apart. Reset now ends at 50 ns, the first photon comes at 100 ns, and the gate profile's photons come 25 ns apart, the burst's spacing, which leaves each photon's count readable. The gate profile runs 1.33 µs in place of 2.2 µs, the pulse deck 0.14 µs in place of 0.44 µs and the retrigger deck 3.3 µs in place of 3.9 µs. At tt the decision points moved by less than 1 ps, the dead time by none and the photon pulse by 13 ps (`signoff sim signoff/havlic.toml gate_profile pulse retrigger`, schematic front end). The saving pays for ten mismatch samples of both gate edges at each skewed supply pair.
 
+**The whole-circuit decks idled too.** Their reset also ends at 50 ns now, and burst, full scale, gating and power start 250 ns earlier. The model bench's whole-circuit run first read out 30 and 90 ns after the reset's release and stopped, because out still moved 0.5 mV between the reads. Its photons start at 250 ns, so the reads come 130 and 190 ns after the release as before.
+
 **The photon pulse hangs on the ramp node's own capacitance.** The pulse timer ramps clear from a 0.66 µA source, and clear carries only the junctions of three devices. An estimated 1 fF of wire on each of the one-shot's inner nodes took the pulse from 2.7 to 4.9 ns at tt and to 5.6 ns at ss_cold, past the 4 ns limit. The schematic has no such wire loads yet, so the rows are met, but the drawn one-shot needs a timing capacitor on clear that swamps its wiring.
 
 ## Power
