@@ -5,19 +5,20 @@ Havlic retrigger at the end of the dead time
 
 * sweep
 * Pairs of photons 60 ns apart in an open gate. The second photon of each pair comes 20 ps later
-* against the end of the first one's dead time than in the pair before, from 0.5 ns before to 0.5 ns
-* after it: 51 pairs. The end of the dead time is where the sense stage releases, measured in a
+* against the end of the first one's dead time than in the pair before, from 0.3 ns before to 0.3 ns
+* after it: 31 pairs. A 51-pair sweep at the locked corners saw the count change within 0.04 ns
+* of the middle. The end of the dead time is where the sense stage releases, measured in a
 * first pass with one photon.
 .param first = 100n
 .param period = 60n
 .param stride = 60.02n
-.param pairs = 51
+.param pairs = 31
 .param release = 100n
 .param photon_lag = 0
 
 * photons
 vphoton_first photon photon_mid pulse(0 1 {first - photon_lag} 20p 20p 50p {period} {pairs})
-vphoton_second photon_mid 0 pulse(0 1 {first + release - 0.5n - photon_lag} 20p 20p 50p {stride} {pairs})
+vphoton_second photon_mid 0 pulse(0 1 {first + release - 0.3n - photon_lag} 20p 20p 50p {stride} {pairs})
 
 * gate open through the sweep
 vgate gate_source 0 pwl(0 0 75n 0 75.1n {vddl})
@@ -54,7 +55,7 @@ alterparam release = $&dead
 reset
 
 * run the sweep
-tran 0.1n 3.2u
+tran 0.1n 2.0u
 let residue0 = v(residue0)
 let residue1 = v(residue1)
 let residue2 = v(residue2)
@@ -65,7 +66,7 @@ set wr_vecnames
 wrdata retrigger.txt residue0 residue1 residue2 gate avalanche
 
 * report the iref pin current
-meas tran iref_average avg v.xrig.viref#branch from=75n to=3.2u
+meas tran iref_average avg v.xrig.viref#branch from=75n to=2.0u
 let iref_ua = iref_average * 1e6
 echo "iref_ua = $&iref_ua"
 .endc

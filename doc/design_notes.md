@@ -70,7 +70,7 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 
 **Newton runs away where the sense stage releases.** A step over 0.15 ns can hold the whole release, where the snap stage, the clock inverters and the sampler flip together. Newton starts that step from the point before it, and the snap inverter's gain puts snap, hold_x, sample_x, set_x and sample_b, each a femtofarad or two, tens of volts outside the rails in the first iteration. The kit's PSP models have no voltage limiting under OSDI, and ngspice allows 100 iterations, so now and then an attempt climbs to 1e11 V, where the models return NaN. ngspice retries a cut step from that last iterate, so every shorter step starts from NaN as well, and the run stops with a step of 6e-22 s and no cause named. On the front end, 100 photons gave 57 runaway attempts with the step capped at 0.5 ns, 28 at 0.3 ns, 11 at 0.2 ns and none at 0.15 or 0.1 ns. The full-scale deck stopped 11.1 ns after the 112th photon at 0.5 ns and after the 148th at 0.3 ns. Holding the snap inverter through a 0.5 ns step would take its transconductance times the step, some 25 fF, far more than the drawn block's wiring. With 2 fF on snap, sensed and sample_b a front-end run still stopped, and 5 fF on those and the three stack nodes left 2 runaway attempts. The decks keep the 0.1 ns cap, which costs the burst deck 28 % more Newton iterations than a 0.5 ns cap.
 
-**The front-end decks idled for most of their run.** With the step capped at 0.1 ns, idle time sets the cost. The gate profile's sweep with its photons removed took 84 % of the CPU time of the same sweep with them. Their reset ended at 200 ns and their first photon came at 300 or 400 ns, and the gate profile's 42 photons came 30 ns apart. Reset now ends at 50 ns, the first photon comes at 100 ns, and the gate profile's photons come 25 ns apart, the burst's spacing, which leaves each photon's count readable. The gate profile runs 1.33 µs in place of 2.2 µs, the pulse deck 0.14 µs in place of 0.44 µs and the retrigger deck 3.3 µs in place of 3.9 µs. At tt the decision points moved by less than 1 ps, the dead time by none and the photon pulse by 13 ps (`signoff sim signoff/havlic.toml gate_profile pulse retrigger`, schematic front end). The saving pays for ten mismatch samples of both gate edges at each skewed supply pair.
+**The front-end decks idled for most of their run.** With the step capped at 0.1 ns, idle time sets the cost. The gate profile's sweep with its photons removed took 84 % of the CPU time of the same sweep with them. Their reset ended at 200 ns and their first photon came at 300 or 400 ns, and the gate profile's 42 photons came 30 ns apart. Reset now ends at 50 ns, the first photon comes at 100 ns, and the gate profile's photons come 25 ns apart, the burst's spacing, which leaves each photon's count readable. The gate profile runs 1.33 µs in place of 2.2 µs, the pulse deck 0.14 µs in place of 0.44 µs and the retrigger deck 3.3 µs in place of 3.9 µs. At tt the decision points moved by less than 1 ps, the dead time by none and the photon pulse by 13 ps (`signoff sim signoff/havlic.toml gate_profile pulse retrigger`, schematic front end). The saving pays for ten mismatch samples of both gate edges at each skewed supply pair. The gate profile then swept 0.4 ns to either side of each edge in place of 0.5 ns, still past the rows' 0.35 ns, and the retrigger sweep 0.3 ns to either side of the release in place of 0.5 ns, where a 51-pair sweep had seen the count change within 0.04 ns of the middle at every locked corner.
 
 **The whole-circuit decks idled too.** Their reset also ends at 50 ns now, and burst, full scale, gating and power start 250 ns earlier. The model bench's whole-circuit run first read out 30 and 90 ns after the reset's release and stopped, because out still moved 0.5 mV between the reads. Its photons start at 250 ns, so the reads come 130 and 190 ns after the release as before.
 
