@@ -51,7 +51,7 @@ The count in photons is eight times the number of steps above the reset level pl
 ## Results
 
 <!-- results start -->
-The tables below are copied by scripts/readme_results.py from the table that the sign-off run of CI on a clean clone of commit 85e14a1 (`signoff run signoff/havlic.toml` through `make test`, ending SIGNOFF PASS, 23 minutes on 8 cores and 117 CPU-minutes for the whole of `.ci/run`) wrote, and from the times of its run folders. Status says whether each figure comes from the schematic, an extracted layout or the model.
+The tables below are copied by scripts/readme_results.py from the table that the sign-off run of CI on a clean clone of commit 950496b (`signoff run signoff/havlic.toml` through `make test`, ending SIGNOFF PASS, 25 minutes on 8 cores and 132 CPU-minutes for the whole of `.ci/run`) wrote, and from the times of its run folders. Status says whether each figure comes from the schematic, an extracted layout or the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,8 +64,8 @@ The tables below are copied by scripts/readme_results.py from the table that the
 | 3.9 ns gate: each test photon, the eighth after seven counted ones, adds a step inside and none outside, 0.5 ns from either edge | at most 0 | 0 | photons | tt | 0 | 0 | met on the schematic |
 | Accumulated noise at 100 steps, reset kTC included, estimated from .noise | at most 2.5 | 0.98041 | mV | tt | 0.96483 | 0.98041 | met on the schematic |
 | Droop at 70 C over a 100 us hold at full scale, extracted core | at most 7.5 | 0.1984 | mV | ff_hot temp=70 | 0.0051 | 0.1984 | met on the schematic |
-| Power from the 3.3 V and 1.2 V rails at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, SPAD bias excluded | at most 40 | 39.837 | uW | tt | 39.837 | 39.837 | met on the schematic |
-| Model staircase height after 64 photons against the transistors, parameters from the same corner | at most 3 | 1.3992 | % | ss_cold | 0.0229 | 1.3992 | met on the schematic |
+| Power from the 3.3 V and 1.2 V rails at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, SPAD bias excluded | at most 40 | 39.746 | uW | tt | 39.746 | 39.746 | met on the schematic |
+| Model staircase height after 64 photons against the transistors, parameters from the same corner | at most 3 | 0.61708 | % | ff_hot | 0.31325 | 0.61708 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -74,45 +74,49 @@ The tables below are copied by scripts/readme_results.py from the table that the
 | A 5 us reset from full scale and from past full scale ends within 0.1 step of a reset from empty | at most 0.1 | 0.0067467 | step | ss_cold | 0.00051333 | 0.0067467 | met on the schematic |
 | Two macros on one 2 pF column line at opposite ends of the swing read within 0.1 step of a lone macro | at most 0.1 | 0.00026667 | step | ss_cold | 7.3333e-05 | 0.00026667 | met on the schematic |
 | A second photon swept in 20 ps steps across the end of the dead time advances the counter by exactly 0 or 1 | at most 0 | 0 | pairs | tt | 0 | 0 | met on the schematic |
-| Where the opening edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | at least -0.35, at most 0.35 | -0.1746 | ns | ff_hot | -0.1746 | 0.078864 | met on the schematic |
-| Where the closing edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | at least -0.35, at most 0.35 | -0.17561 | ns | ff_hot | -0.17561 | 0.075338 | met on the schematic |
+| Where the opening edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | at least -0.35, at most 0.35 | -0.17456 | ns | ff_hot | -0.17456 | 0.077191 | met on the schematic |
+| Where the closing edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | at least -0.35, at most 0.35 | -0.17532 | ns | ff_hot | -0.17532 | 0.075347 | met on the schematic |
 | Every photon of the sweep lies on its side of its edge's decision point | at most 0 | 0 | photons | tt | 0 | 0 | met on the schematic |
 | 80 photons give exactly 10 steps at 3.6 V with 1.08 V on a slow die at 0 C | at least 10, at most 10 | 10 | steps | ss_cold vdd=3.6 vddl=1.08 | 10 | 10 | met on the schematic |
 | 80 photons give exactly 10 steps at 3.0 V with 1.32 V on a fast die at 70 C | at least 10, at most 10 | 10 | steps | ff_hot vdd=3.0 vddl=1.32 | 10 | 10 | met on the schematic |
 | Gate edges at 3.6 V with 1.08 V on a slow die at 0 C | at most 0 | 0 | photons | ss_cold vdd=3.6 vddl=1.08 | 0 | 0 | met on the schematic |
 | Gate edges at 3.0 V with 1.32 V on a fast die at 70 C | at most 0 | 0 | photons | ff_hot vdd=3.0 vddl=1.32 | 0 | 0 | met on the schematic |
-| From the avalanche start to the sense stage release, one photon, front end with its bias and the prescaler | at least 7, at most 15 | 11.406 | ns | ss_cold | 10.904 | 11.406 | met on the schematic |
-| Width of the photon pulse at the prescaler input, at vddl/2, front end with its bias and the prescaler | at least 1.5, at most 4 | 2.4749 | ns | ff_hot | 2.4749 | 2.75 | met on the schematic |
+| From the avalanche start to the sense stage release, one photon, front end with its bias and the prescaler | at least 7, at most 15 | 11.405 | ns | ss_cold | 10.905 | 11.405 | met on the schematic |
+| Width of the photon pulse at the prescaler input, at vddl/2, front end with its bias and the prescaler | at least 1.5, at most 4 | 2.4714 | ns | ff_hot | 2.4714 | 2.7633 | met on the schematic |
 | 17 photons give exactly two pump pulses in the cosimulated prescaler | at least 2, at most 2 | 2 | pulses | tt | 2 | 2 | met on the schematic |
 | Two macros on one 2 pF column line read within 0.1 step of a lone macro on a fast die at 0 C, 3.6 V with 1.32 V | at most 0.1 | 5.3333e-05 | step | ff_hot temp=0 vdd=3.6 vddl=1.32 | 5.3333e-05 | 5.3333e-05 | met on the schematic |
-| Dead time in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | at least 7, at most 15 | 12.62 | ns | ss_cold sample 4 | 10.232 | 12.62 | met on the schematic |
-| Photon pulse width in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | at least 1.5, at most 4 | 2.1745 | ns | ff_hot sample 2 | 2.1745 | 3.1972 | met on the schematic |
-| Opening-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | at least -0.35, at most 0.35 | -0.17475 | ns | ff_hot sample 2 | -0.17475 | 0.12846 | met on the schematic |
-| Closing-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | at least -0.35, at most 0.35 | -0.17568 | ns | ff_hot sample 4 | -0.17568 | 0.12419 | met on the schematic |
+| Dead time in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | at least 7, at most 15 | 12.62 | ns | ss_cold sample 4 | 10.233 | 12.62 | met on the schematic |
+| Photon pulse width in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | at least 1.5, at most 4 | 2.1682 | ns | ff_hot sample 2 | 2.1682 | 3.2028 | met on the schematic |
+| Opening-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | at least -0.35, at most 0.35 | -0.17456 | ns | ff_hot sample 2 | -0.17456 | 0.12973 | met on the schematic |
+| Closing-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | at least -0.35, at most 0.35 | -0.17564 | ns | ff_hot sample 2 | -0.17564 | 0.076489 | met on the schematic |
+| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | at least -0.35, at most 0.35 | 0.17874 | ns | ss_cold vdd=3.6 vddl=1.08 sample 1 | 0.127 | 0.17874 | met on the schematic |
+| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | at least -0.35, at most 0.35 | 0.22598 | ns | ss_cold vdd=3.6 vddl=1.08 sample 10 | 0.17335 | 0.22598 | met on the schematic |
+| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | at least -0.35, at most 0.35 | -0.22429 | ns | ff_hot vdd=3.0 vddl=1.32 sample 7 | -0.22429 | -0.22378 | met on the schematic |
+| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | at least -0.35, at most 0.35 | -0.22489 | ns | ff_hot vdd=3.0 vddl=1.32 sample 9 | -0.22489 | -0.22454 | met on the schematic |
 
 Each bench's core-minutes add up the time of its runs, from the first file of a run's folder to its last, with every run on a core of its own.
 
 | Bench | Runs | Core-minutes | Rows |
 |---|---|---|---|
-| burst | 5 | 11.0 | burst_80, burst_skew_fast, burst_skew_slow |
-| column | 4 | 0.3 | column_shared, column_shared_fast_cold |
+| burst | 5 | 12.3 | burst_80, burst_skew_fast, burst_skew_slow |
+| column | 4 | 0.4 | column_shared, column_shared_fast_cold |
 | droop | 3 | 0.2 | droop |
-| flow | 1 | 0.9 | flow_hold_slack, flow_setup_slack, flow_violations |
-| fullscale | 1 | 18.3 | fullscale_800 |
-| gate_profile | 33 | 28.8 | gate_close_edge, gate_close_edge_mismatch, gate_open_edge, gate_open_edge_mismatch, gate_profile_clean |
-| gating | 5 | 8.1 | gate_edges, gating_skew_fast, gating_skew_slow |
+| flow | 1 | 1.0 | flow_hold_slack, flow_setup_slack, flow_violations |
+| fullscale | 1 | 20.1 | fullscale_800 |
+| gate_profile | 53 | 32.5 | gate_close_edge, gate_close_edge_mismatch, gate_close_edge_mismatch_skew_fast, gate_close_edge_mismatch_skew_slow, gate_open_edge, gate_open_edge_mismatch, gate_open_edge_mismatch_skew_fast, gate_open_edge_mismatch_skew_slow, gate_profile_clean |
+| gating | 5 | 8.4 | gate_edges, gating_skew_fast, gating_skew_slow |
 | logic | 1 | 0.0 | logic_bench, logic_reset |
-| model | 3 | 8.6 | model_agreement |
+| model | 3 | 11.2 | model_agreement |
 | noise | 2 | 0.1 | noise |
-| power | 1 | 3.5 | power |
+| power | 1 | 3.6 | power |
 | prescaler | 3 | 0.5 | prescaler_pumps |
-| pulse | 33 | 3.9 | dead_time, dead_time_mismatch, photon_pulse, photon_pulse_mismatch |
-| reset | 3 | 3.8 | reset_full_scale |
-| retrigger | 3 | 4.2 | retrigger_whole |
-| staircase | 3 | 3.0 | inl |
-| step_raw | 30 | 3.2 | step_sigma_untrimmed |
-| trim | 33 | 15.4 | step_trimmed, step_trimmed_mismatch |
-| all | | 113.5 | |
+| pulse | 33 | 1.7 | dead_time, dead_time_mismatch, photon_pulse, photon_pulse_mismatch |
+| reset | 3 | 4.8 | reset_full_scale |
+| retrigger | 3 | 3.2 | retrigger_whole |
+| staircase | 3 | 4.2 | inl |
+| step_raw | 30 | 4.2 | step_sigma_untrimmed |
+| trim | 33 | 20.8 | step_trimmed, step_trimmed_mismatch |
+| all | | 129.3 | |
 <!-- results end -->
 
 Rows whose benches hold the counter core simulate its extracted netlist. signoff writes "on the schematic" wherever any other block of the bench is still a schematic, and plain "met" where the extracted core is the only block that the row names. The same run took `signoff run signoff/havlic_core.toml` to SIGNOFF PASS on the drawn core: no DRC violation, LVS with 38 devices and 17 ports matched, 551 fF of extracted wiring, and the droop row met on the extracted core at every corner (worst 0.20 mV at ff_hot, 70 C, against 7.5 mV). The planted faults were caught in both configurations. `signoff lock` passed on the working tree: the clone had no shared lock beside it, so the run printed lock as not applicable.
@@ -155,16 +159,17 @@ The benches simulate the drawn core as `make extracted` writes it: Magic's extra
 `signoff/pending` is empty of the specification's rows and parts: every row has a bench and is met in the CI run above, and all four planted faults are caught. What the rows don't cover is written down here and in `doc/design_notes.md`.
 
 - The step after trim drifts by up to 8 % where high supply meets cold or low supply meets heat, because the pump pulse starts on the pump shifter's slow rising edge. At the crossed corners it stays inside 13.5 to 16.5 mV by 0.34 mV (doc/corners.md).
-- The power row is met with 0.2 µW to spare at tt (39.8 µW against 40 µW). Any later change that adds switching to the pump or the front end must be weighed against it.
+- The power row is met with 0.25 µW to spare at tt (39.75 µW against 40 µW). Any later change that adds switching to the pump or the front end must be weighed against it.
 - The park level does not follow the trim code, so the highest codes lose about 1.9 mV, and on a slow die at low supply and 70 C a die three sigma slow would top out near 13.7 mV (review row C10). The ten mismatch samples at ss_cold trim to codes 11 to 13 and meet the row.
 - The photon pulse hangs on the capacitance of the one-shot's ramp node. The one-shot is not drawn, and its drawn version needs a timing capacitor there (design notes, Bench speed).
+- CI's CPU time swings with the machine's load from outside. Four clean-clone runs of CI in one session, each simulating less than the one before, took 145, 148, 156 and 132 CPU-minutes, and one gate-profile run took 41 to 52 CPU-seconds at different hours. The last run, named under Results, left 18 CPU-minutes of the 150 to spare, about as much as that swing.
 - Whole-circuit decks cap the time step at 0.1 ns. A longer step lets Newton run away on the one-shot's small nodes at the sense release, the kit's PSP models return NaN there, and the run stops with 'timestep too small' (design notes, Bench speed).
 
 ![The drawn counter core](doc/havlic_core_layout.png)
 
 ![Step against trim code on the extracted core](doc/trim.png)
 
-The second plot is the step of every trim code at 27 C and nominal supply on the extracted core, drawn by scripts/plot_trim.py from `make trim_sweep`. The trim bench's choices on the extracted core, from the CI run above, and on the schematic core, from `signoff sim signoff/havlic.toml trim --schematic --corner tt,ss_cold,ff_hot --samples 0`, are:
+The second plot is the step of every trim code at 27 C and nominal supply on the extracted core, drawn by scripts/plot_trim.py from `make trim_sweep`. The trim bench's choices on the extracted core, from the CI run above, and on the schematic core, from `signoff sim signoff/havlic.toml trim --schematic --corner tt,ss_cold,ff_hot --samples 0` on the same commit, are:
 
 | Corner | Code, extracted | Step after trim, extracted (mV) | Code, schematic | Step after trim, schematic (mV) |
 |---|---|---|---|---|

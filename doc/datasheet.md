@@ -81,7 +81,7 @@ Between exposures nothing is reset, so you may accumulate over many gates. clk m
 ## Results
 
 <!-- rows start -->
-The table below is written by scripts/datasheet_table.py from the values that the sign-off run of CI on a clean clone of commit 85e14a1 (`signoff run signoff/havlic.toml` through `make test`, ending SIGNOFF PASS, 23 minutes on 8 cores and 117 CPU-minutes for the whole of `.ci/run`) wrote. Typical is the value at tt, or the median of the tt samples. From says what was simulated: the extracted counter core with the other blocks as schematics, the schematics alone, the model or the logic.
+The table below is written by scripts/datasheet_table.py from the values that the sign-off run of CI on a clean clone of commit 950496b (`signoff run signoff/havlic.toml` through `make test`, ending SIGNOFF PASS, 25 minutes on 8 cores and 132 CPU-minutes for the whole of `.ci/run`) wrote. Typical is the value at tt, or the median of the tt samples. From says what was simulated: the extracted counter core with the other blocks as schematics, the schematics alone, the model or the logic.
 
 | Row | Limit | Min | Typical | Max | Unit | Over | From |
 |---|---|---|---|---|---|---|---|
@@ -94,8 +94,8 @@ The table below is written by scripts/datasheet_table.py from the values that th
 | 3.9 ns gate: each test photon, the eighth after seven counted ones, adds a step inside and none outside, 0.5 ns from either edge | ≤ 0 | 0 | 0 | 0 | photons | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
 | Accumulated noise at 100 steps, reset kTC included, estimated from .noise | ≤ 2.5 | 0.9648 | 0.9804 | 0.9804 | mV | ss_cold, tt | extracted core, other blocks schematic |
 | Droop at 70 C over a 100 us hold at full scale, extracted core | ≤ 7.5 | 0.0051 | 0.016 | 0.1984 | mV | ff_hot, ss_cold, tt, temp 70 | extracted core, other blocks schematic |
-| Power from the 3.3 V and 1.2 V rails at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, SPAD bias excluded | ≤ 40 | 39.84 | 39.84 | 39.84 | uW | tt | extracted core, other blocks schematic |
-| Model staircase height after 64 photons against the transistors, parameters from the same corner | ≤ 3 | 0.0229 | 0.5073 | 1.399 | % | ff_hot, ss_cold, tt | model against the whole circuit, extracted core |
+| Power from the 3.3 V and 1.2 V rails at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, SPAD bias excluded | ≤ 40 | 39.75 | 39.75 | 39.75 | uW | tt | extracted core, other blocks schematic |
+| Model staircase height after 64 photons against the transistors, parameters from the same corner | ≤ 3 | 0.3133 | 0.3133 | 0.6171 | % | ff_hot, ss_cold, tt | model against the whole circuit, extracted core |
 | Self-checking logic bench failures | ≤ 0 | 0 | 0 | 0 | checks | tt | RTL and model, Icarus |
 | Outputs unknown after reset in Icarus | ≤ 0 | 0 | 0 | 0 | outputs | tt | RTL and model, Icarus |
 | Routing and DRC violations after the stock OpenROAD flow | ≤ 0 | 0 | 0 | 0 | violations | tt | routed prescaler, OpenROAD |
@@ -104,21 +104,25 @@ The table below is written by scripts/datasheet_table.py from the values that th
 | A 5 us reset from full scale and from past full scale ends within 0.1 step of a reset from empty | ≤ 0.1 | 0.0005133 | 0.001453 | 0.006747 | step | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
 | Two macros on one 2 pF column line at opposite ends of the swing read within 0.1 step of a lone macro | ≤ 0.1 | 7.333e-05 | 7.333e-05 | 0.0002667 | step | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
 | A second photon swept in 20 ps steps across the end of the dead time advances the counter by exactly 0 or 1 | ≤ 0 | 0 | 0 | 0 | pairs | ff_hot, ss_cold, tt | schematic |
-| Where the opening edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | ≥ -0.35, ≤ 0.35 | -0.1746 | -0.07433 | 0.07886 | ns | ff_hot, ss_cold, tt | schematic |
-| Where the closing edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | ≥ -0.35, ≤ 0.35 | -0.1756 | -0.0757 | 0.07534 | ns | ff_hot, ss_cold, tt | schematic |
+| Where the opening edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | ≥ -0.35, ≤ 0.35 | -0.1746 | -0.07477 | 0.07719 | ns | ff_hot, ss_cold, tt | schematic |
+| Where the closing edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | ≥ -0.35, ≤ 0.35 | -0.1753 | -0.0764 | 0.07535 | ns | ff_hot, ss_cold, tt | schematic |
 | Every photon of the sweep lies on its side of its edge's decision point | ≤ 0 | 0 | 0 | 0 | photons | ff_hot, ss_cold, tt | schematic |
 | 80 photons give exactly 10 steps at 3.6 V with 1.08 V on a slow die at 0 C | ≥ 10, ≤ 10 | 10 |  | 10 | steps | ss_cold, vdd 3.6, vddl 1.08 | extracted core, other blocks schematic |
 | 80 photons give exactly 10 steps at 3.0 V with 1.32 V on a fast die at 70 C | ≥ 10, ≤ 10 | 10 |  | 10 | steps | ff_hot, vdd 3.0, vddl 1.32 | extracted core, other blocks schematic |
 | Gate edges at 3.6 V with 1.08 V on a slow die at 0 C | ≤ 0 | 0 |  | 0 | photons | ss_cold, vdd 3.6, vddl 1.08 | extracted core, other blocks schematic |
 | Gate edges at 3.0 V with 1.32 V on a fast die at 70 C | ≤ 0 | 0 |  | 0 | photons | ff_hot, vdd 3.0, vddl 1.32 | extracted core, other blocks schematic |
-| From the avalanche start to the sense stage release, one photon, front end with its bias and the prescaler | ≥ 7, ≤ 15 | 10.9 | 11.24 | 11.41 | ns | ff_hot, ss_cold, tt | schematic |
-| Width of the photon pulse at the prescaler input, at vddl/2, front end with its bias and the prescaler | ≥ 1.5, ≤ 4 | 2.475 | 2.75 | 2.75 | ns | ff_hot, ss_cold, tt | schematic |
+| From the avalanche start to the sense stage release, one photon, front end with its bias and the prescaler | ≥ 7, ≤ 15 | 10.9 | 11.24 | 11.4 | ns | ff_hot, ss_cold, tt | schematic |
+| Width of the photon pulse at the prescaler input, at vddl/2, front end with its bias and the prescaler | ≥ 1.5, ≤ 4 | 2.471 | 2.763 | 2.763 | ns | ff_hot, ss_cold, tt | schematic |
 | 17 photons give exactly two pump pulses in the cosimulated prescaler | ≥ 2, ≤ 2 | 2 | 2 | 2 | pulses | ff_hot, ss_cold, tt | schematic |
 | Two macros on one 2 pF column line read within 0.1 step of a lone macro on a fast die at 0 C, 3.6 V with 1.32 V | ≤ 0.1 | 5.333e-05 |  | 5.333e-05 | step | ff_hot, temp 0, vdd 3.6, vddl 1.32 | extracted core, other blocks schematic |
 | Dead time in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | ≥ 7, ≤ 15 | 10.23 | 11.5 | 12.62 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
-| Photon pulse width in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | ≥ 1.5, ≤ 4 | 2.175 | 2.846 | 3.197 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
-| Opening-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | ≥ -0.35, ≤ 0.35 | -0.1747 | -0.0745 | 0.1285 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
-| Closing-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | ≥ -0.35, ≤ 0.35 | -0.1757 | -0.07614 | 0.1242 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
+| Photon pulse width in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | ≥ 1.5, ≤ 4 | 2.168 | 2.853 | 3.203 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
+| Opening-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | ≥ -0.35, ≤ 0.35 | -0.1746 | -0.07468 | 0.1297 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
+| Closing-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | ≥ -0.35, ≤ 0.35 | -0.1756 | -0.101 | 0.07649 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
+| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | ≥ -0.35, ≤ 0.35 | 0.127 |  | 0.1787 | ns | ss_cold, 10 samples each, vdd 3.6, vddl 1.08 | schematic |
+| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | ≥ -0.35, ≤ 0.35 | 0.1734 |  | 0.226 | ns | ss_cold, 10 samples each, vdd 3.6, vddl 1.08 | schematic |
+| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | ≥ -0.35, ≤ 0.35 | -0.2243 |  | -0.2238 | ns | ff_hot, 10 samples each, vdd 3.0, vddl 1.32 | schematic |
+| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | ≥ -0.35, ≤ 0.35 | -0.2249 |  | -0.2245 | ns | ff_hot, 10 samples each, vdd 3.0, vddl 1.32 | schematic |
 <!-- rows end -->
 
 ## Main curves
@@ -133,7 +137,7 @@ The step of every trim code at 27 C and nominal supply at each corner's process,
 
 ![Counting across the gate's edges](gate_profile.png)
 
-Photons swept in 50 ps steps across the gate pin's opening and closing edges, the front end as schematic at tt, from the gate_profile bench of the CI run named under Results (scripts/plot_gate_profile.py). Both edges decide about 75 ps before the pin's edge.
+Photons swept in 50 ps steps from 0.4 ns before to 0.4 ns after the gate pin's opening and closing edges, the front end as schematic at tt, from the gate_profile bench of the CI run named under Results (scripts/plot_gate_profile.py). Both edges decide about 75 ps before the pin's edge.
 
 ![Counted rate against the photon rate](count_rate.png)
 
@@ -155,7 +159,7 @@ Trim each die once, at 27 C and nominal supply. The code then holds over supply 
 6. Repeat steps 2 to 5 for codes 1 to 15.
 7. Choose the code whose step lies nearest 15 mV and store it on the die's trim pins.
 
-Each code moves the step by 0.3 to 0.7 mV, and the codes span about ±25 % around the middle at tt. The trim bench runs this procedure on the model with parameters from block runs on each die's transistors, then checks the chosen code on the extracted core at the corner's own supply and temperature. In the CI run named under Results it chose codes 6 to 8 at tt, 11 to 13 at ss_cold and 2 to 4 at ff_hot over ten mismatch samples each, and every checked step lay between 14.48 and 15.30 mV.
+Each code moves the step by 0.3 to 0.7 mV, and the codes span about ±25 % around the middle at tt. The trim bench runs this procedure on the model with parameters from block runs on each die's transistors, then checks the chosen code on the extracted core at the corner's own supply and temperature. In the CI run named under Results it chose codes 6 to 8 at tt, 11 to 13 at ss_cold and 2 to 4 at ff_hot over ten mismatch samples each, and every checked step lay between 14.48 and 15.29 mV.
 
 ## Reset
 
