@@ -105,16 +105,9 @@ def measure(sessions, work, header, netlist, celsius, vdd, vddl):
     image = blocks.build_model(work)
     say("built the model and its procedure bench in Icarus")
 
-    # Block runs and a hold at the corner's own supply and temperature
-    session = sessions.enter_context(blocks.counter_session(work, header, netlist))
-    start = session.cpu_seconds()
-    measured = blocks.measure_blocks(session, celsius, vdd, vddl, report=say)
-    block_cpu = session.cpu_seconds() - start
-    droop = blocks.measure_droop(session, CODE, celsius, vdd, vddl, report=say)
-
-    # Noise and front end in their own circuits at the same corner
-    figures = blocks.circuit_figures(work, header, netlist, celsius, vdd, vddl, report=say)
-    figures["droop_mv_per_us"] = droop
+    # Block runs, hold, noise and front end at the corner's own supply and temperature
+    session, measured, figures, block_cpu = blocks.measure_die(sessions, work, header, netlist, celsius, vdd, vddl,
+                                                                CODE, report=say)
 
     # Parameters and the model's staircase
     parameters = blocks.extract_parameters(measured, figures, vdd, blocks.model_seed())

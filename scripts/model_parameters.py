@@ -545,6 +545,26 @@ def circuit_figures(work, header, netlist, celsius, vdd, vddl, report=print):
     return figures
 
 
+def measure_die(sessions, work, header, netlist, celsius, vdd, vddl, hold_code, report=print):
+    """Block runs, a hold and the noise and front-end runs at one condition.
+
+    Returns the counter session, which stays open for the bench's own runs on the same die, the block
+    levels by code, the measured figures and the block runs' CPU-seconds.
+    """
+    # Block runs and a hold on the counter rig
+    session = sessions.enter_context(counter_session(work, header, netlist))
+    start = session.cpu_seconds()
+    measured = measure_blocks(session, celsius, vdd, vddl, report=report)
+    block_cpu = session.cpu_seconds() - start
+    report(f"the block runs took {block_cpu:.1f} CPU-seconds")
+    droop = measure_droop(session, hold_code, celsius, vdd, vddl, report=report)
+
+    # Noise and front end in their own circuits at the same condition
+    figures = circuit_figures(work, header, netlist, celsius, vdd, vddl, report=report)
+    figures["droop_mv_per_us"] = droop
+    return session, measured, figures, block_cpu
+
+
 def extract_parameters(measured, figures, vdd, seed, pulses=BLOCK_PULSES, cap_pf=CAP_PF):
     """The model's parameters from the block runs' levels and the measured figures."""
     absent = [code for code in BLOCK_CODES if code not in measured]

@@ -64,15 +64,9 @@ def measure(sessions, work, header, netlist, celsius, vdd, vddl, die):
     image = blocks.build_model(work)
     say("built the model and its procedure bench in Icarus")
 
-    # Block runs and a hold at the trim conditions
-    session = sessions.enter_context(blocks.counter_session(work, header, netlist))
-    measured = blocks.measure_blocks(session, TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL, report=say)
-    say(f"the block runs took {session.cpu_seconds():.1f} CPU-seconds")
-    droop = blocks.measure_droop(session, HOLD_CODE, TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL, report=say)
-
-    # Noise and front end in their own circuits at the trim conditions
-    figures = blocks.circuit_figures(work, header, netlist, TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL, report=say)
-    figures["droop_mv_per_us"] = droop
+    # Block runs, hold, noise and front end at the trim conditions
+    session, measured, figures, _ = blocks.measure_die(sessions, work, header, netlist, TRIM_CELSIUS, TRIM_VDD,
+                                                       TRIM_VDDL, HOLD_CODE, report=say)
     check_not_bearing(figures)
 
     # Procedure on the model
