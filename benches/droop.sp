@@ -4,9 +4,10 @@ Havlic integrator droop
 
 * blocks around the core
 * The core's own configuration lists the core alone, so the deck brings the bias block, the
-* shifters and the column buffer as schematics, and each corner holds its own bias levels.
+* shifters, the pump latch and the column buffer as schematics, and each corner holds its own bias levels.
 .include $ROOT/circuits/havlic_bias.sp
 .include $ROOT/circuits/havlic_ls_up.sp
+.include $ROOT/circuits/havlic_pump_latch.sp
 .include $ROOT/circuits/havlic_buffer.sp
 
 * supplies

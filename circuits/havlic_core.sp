@@ -42,7 +42,7 @@ xfloor floor vss source vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u
 xdecouple vbp vdd cap_cmim w=32.4u l=33.9u    ; 1.6 pF over the unit array, sixteen times vbp's own, keeps the trim monotonic
 
 * main branch
-xmain drain vbp source vdd sg13_hv_pmos w=0.3u l=1u m=29 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 29 units and code 7.5 give 15 mV at tt on the drawn core, and leave the slow die two codes of mismatch headroom
+xmain drain vbp source vdd sg13_hv_pmos w=0.3u l=1u m=15 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 15 units put a full clk period of pump at 15 mV near code 7 at tt on the drawn core, two codes from either end over process and mismatch
 
 * trim groups, binary in pairs of units
 xtrim0 drain vbp group0 vdd sg13_hv_pmos w=0.3u l=1u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; two units a code, so the codes span 10 to 20 mV at tt and cover the corners and mismatch

@@ -173,7 +173,7 @@ def common_centroid():
 
     # Deal the rest of the inner slots in mirrored pairs, nearest the centre
     # first, so the reference and the main branch share the centre's gradient.
-    pairs = {"reference": 5, "main": 14}
+    pairs = {"reference": 5, "main": 7}
     free = [(c, r) for c in range(0, inner + 1) for r in range(-(HALF_ROWS - 1), HALF_ROWS)
             if (c, r) not in slots and (c > 0 or r > 0)]
     free.sort(key=lambda slot: (slot[0] ** 2 + (2 * slot[1]) ** 2, slot))

@@ -21,7 +21,7 @@ TRIM_VDDL = 1.2
 
 # Counter rig blocks
 # The counter rig instantiates these by name. A block that the bench's netlist lacks is read from circuits/.
-RIG_BLOCKS = ("havlic_bias", "havlic_buffer", "havlic_ls_up", "havlic_core")
+RIG_BLOCKS = ("havlic_bias", "havlic_buffer", "havlic_ls_up", "havlic_pump_latch", "havlic_core")
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # Block runs

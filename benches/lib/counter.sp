@@ -1,5 +1,5 @@
 * Havlic counter rig
-* The rig holds the counter chain (control shifters, bias, core and column buffer) with the
+* The rig holds the counter chain (control shifters, pump latch, bias, core and column buffer) with the
 * wire loads of the top level, its pin drivers, the iref sink and the column line.
 .subckt counter pump_source rst_source rdsel_source trim0_source trim1_source trim2_source
 + trim3_source int out iref vdd vddl vss
@@ -30,6 +30,9 @@ xtrim1 trim1 trim_h1 trim_hb1 vdd vddl vss havlic_ls_up
 xtrim2 trim2 trim_h2 trim_hb2 vdd vddl vss havlic_ls_up
 xtrim3 trim3 trim_h3 trim_hb3 vdd vddl vss havlic_ls_up
 
+* pump latch
+xpump_latch pump_h pump_hb rst_h pump_on vdd vss havlic_pump_latch
+
 * bias
 * The quench and one-shot blocks load iq and isense with their diodes.
 xbias vbp iq isense vcas vrst vdd vss havlic_bias
@@ -37,11 +40,11 @@ xquench_diode iq iq vss vss sg13_hv_nmos w=0.6u l=20u as=0.204p ad=0.204p ps=1.8
 xsense_diode isense isense vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * core and column buffer
-xcore int iref vbp vcas vrst pump_h rst_h trim_h0 trim_h1 trim_h2 trim_h3 trim_hb0 trim_hb1 trim_hb2 trim_hb3 vdd vss havlic_core
+xcore int iref vbp vcas vrst pump_on rst_h trim_h0 trim_h1 trim_h2 trim_h3 trim_hb0 trim_hb1 trim_hb2 trim_hb3 vdd vss havlic_core
 xbuffer int out vbp rdsel_h rdsel_hb vdd vss havlic_buffer
 
 * wire loads of the top level
-xw_pump_h pump_h vss cparasitic c=4f
+xw_pump_on pump_on vss cparasitic c=4f
 xw_rst_h rst_h vss cparasitic c=6f
 xw_rdsel_h rdsel_h vss cparasitic c=6f
 xw_rdsel_hb rdsel_hb vss cparasitic c=6f
