@@ -16,10 +16,9 @@ xref iref vbp vdd vdd sg13_hv_pmos w=0.3u l=1u m=10 as=0.102p ad=0.102p ps=1.28u
 xstrap iref vbp vss rppd w=2u l=2u b=0    ; about 260 Ohm, no current flows
 
 * pump driver
-* The shifter's rising output is slow, which let the source node's edges hang
-* on its load and so on the trim code. Three inverters on the core's own rail
-* give the switch's gate two sharp edges.
-xfirst_up pump_low pump_h vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u    ; light load on the shifter
+* Three inverters on the core's own rail give the switch's gate two sharp
+* edges, whatever the load of the selected trim groups.
+xfirst_up pump_low pump_h vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u    ; light load on the pump latch
 xfirst_down pump_low pump_h vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsecond_up pump_high pump_low vdd vdd sg13_hv_pmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u    ; taper of three
 xsecond_down pump_high pump_low vss vss sg13_hv_nmos w=0.75u l=0.45u as=0.255p ad=0.255p ps=2.18u pd=2.18u
