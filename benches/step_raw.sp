@@ -28,8 +28,9 @@ vtrim3 trim3_source 0 dc {vddl}
 xcounter pump_source rst_source rdsel_source trim0_source trim1_source trim2_source trim3_source
 + int out iref vdd vddl 0 counter
 
-* Tighten the tolerance, because a step is 1 % of the integrator's swing.
-.option reltol=1e-4
+* Tighten the tolerance, because a step is 1 % of the integrator's swing. A tolerance of 1e-4
+* moved the step by 0.1 % against this one and cost a quarter more.
+.option reltol=3e-4
 
 .control
 set num_threads=1

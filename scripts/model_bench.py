@@ -50,7 +50,7 @@ def whole_deck(work, header, netlist, code):
         blocks.include_line(work, root / "benches/lib/spad.sp"),
         blocks.include_line(work, root / "benches/lib/prescaler_cosim.sp"),
         blocks.include_line(work, root / "benches/lib/rig.sp"),
-        ".option reltol=1e-4",
+        ".option reltol=3e-4",
         "",
         "* photons in an open gate",
         f".param code = {code}",

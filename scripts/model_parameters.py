@@ -231,7 +231,7 @@ def counter_deck(work, header, netlist):
         *block_includes(work, netlist, RIG_BLOCKS),
         include_line(work, ROOT / "benches/lib/counter.sp"),
         ".param t0=0 t1=0 t2=0 t3=0 early=0 late=0",
-        ".option reltol=1e-4",
+        ".option reltol=3e-4",
         "",
         "* pins",
         "vsupply vdd 0 {vdd}",
