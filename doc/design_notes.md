@@ -138,3 +138,17 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 **The column bench found no operating point at ff, 0 C, 3.6 V with 1.32 V.** Gmin stepping, source stepping and the transient operating point all failed. The bench's core, there only to set vbp, holds its reset off, so its integrator floats with nothing but sub-picoampere leakage to define it, and at ff, 0 C ngspice cannot resolve that node. The same deck converges with the core's reset held on (0.00006 step), with 1 TΩ from that integrator to ground (0.00005 step) or with gmin at 1e-15, so the buffer works there. The fix is in the column bench, which should hold that core in reset. Until then column_shared has no figure at this crossing.
 
 **The trim search picked its code at the corner's temperature.** The session sets `option temp=27` before each `reset`, and `reset` restores the deck's own temperature, so every run of the session ran at the corner's temperature. At ss, 70 C the search chose code 12 instead of 11, and at ff, 70 C with 3.0 V and 1.08 V code 4 instead of 3. Setting the temperature after each reset fixes it. With that order the steps at those crossings are 14.61 and 14.52 mV, and at the locked ss_cold and ff_hot 15.41 and 14.33 mV, all inside the limit.
+
+## Column buffer
+
+**A read moved int for good.** The follower's source sat on the column line, which floats between reads. Its 20u × 0.5u gate holds about 48 fF of channel against that source, so a read that pulled the line from vdd down to int's level took that channel's charge off int, and it stayed off. On the former buffer at tt the read bench gave −3.80 steps after a read from a line preset to vdd, −2.38 from 2.4 V and +0.59 from 0 V, which is the 57 mV of the second design review's finding D11. The follower now drives the line through a transmission gate, and between reads its source is parked on vdd with the drain switch open. Each read ends with the follower's terminals where they began, so int comes back to its level, within 0.0003 step at every corner.
+
+**A read select edge kicked vbp.** The 50 bias units hung on vbp through a select pair that closed before it opened, because the shifter's rising output lags its falling one. On the former buffer at tt the read bench gave pumps 0.115 to 0.155 step short within 100 ns after a rising edge, and up to 0.055 step short near a falling edge. The buffer now biases itself from a branch of its own. Four units on vbp feed an NMOS diode through a drain switch, and a tenfold copy sets the PMOS diode that the 50 bias units mirror, so vbp sees only the feed's drain move. The feed switch and the park on nbias each open on a falling shifter output and close on a rising one, so they break before they make at both edges. The bench gives at most 0.0071 step at every corner.
+
+**A single feed unit made the buffer five times noisier.** One 0.1 µA unit copied 50 times raised the buffer's part of the noise row from 0.085 to 0.45 mV at tt, 1.08 mV in all. Four units bring it to 0.27 mV, 1.01 mV in all, and move the pumps near an edge by at most 0.0055 step at tt instead of 0.0038.
+
+**A source parked at ground would bend the count.** With source, drain and well at ground the gate sits in depletion, and its capacitance climbs from 24 fF at 0.2 V to 47 fF at 1.9 V. Charge counted while deselected then reads 0.18 to 0.20 step off a straight line over the swing (a gate ramp on the lone follower at each corner). Parked on vdd the channel stays inverted at 45 to 50 fF, and the count bends by at most 0.011 step. The price is 48 fF from int to vdd between reads, so a change of vdd between reset and read moves the reading by 2.3 % of that change.
+
+**int sits lower while a read lasts.** When the source leaves vdd, the inverted channel's charge leaves the gate, so int lies 57 mV lower near the reset level at tt and 14 to 39 mV lower at full scale over the corners. It returns when rdsel falls. out follows int as before, and the model's buffer shift, out minus int, is taken during a read.
+
+**A read from an empty line takes up to 1 µs.** The line switch shares the line with the follower's source, and from 0 V the 5 µA bias charges the 2 pF line at 2.5 V/µs. With int held at 1.72 V by an initial condition on the counter rig, a read from a line at 0 V settles within 0.05 step 0.90 µs after rdsel rises at ss_cold, 0.74 µs at tt and 0.59 µs at ff_hot, and a read from a line at vdd within 180 ns. Allow 1 µs before you read.
