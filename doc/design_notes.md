@@ -149,6 +149,6 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 
 **A source parked at ground would bend the count.** With source, drain and well at ground the gate sits in depletion, and its capacitance climbs from 24 fF at 0.2 V to 47 fF at 1.9 V. Charge counted while deselected then reads 0.18 to 0.20 step off a straight line over the swing (a gate ramp on the lone follower at each corner). Parked on vdd the channel stays inverted at 45 to 50 fF, and the count bends by at most 0.011 step. The price is 48 fF from int to vdd between reads, so a change of vdd between reset and read moves the reading by 2.3 % of that change.
 
-**int sits lower while a read lasts.** When the source leaves vdd, the inverted channel's charge leaves the gate, so int lies 57 mV lower near the reset level at tt and 14 to 39 mV lower at full scale over the corners. It returns when rdsel falls. out follows int as before, and the model's buffer shift, out minus int, is taken during a read.
+**int sits lower while a read lasts.** When the source leaves vdd, the inverted channel's charge leaves the gate, so int lies 57 mV lower near the reset level at tt and 14 to 39 mV lower at full scale over the corners. It returns when rdsel falls. out follows int as before, and the model's buffer shift, out minus int, is taken during a read. A reset released while rdsel is low therefore reads about 57 mV lower at tt than one released while rdsel is high, and the zero that you read after each reset takes that up.
 
 **A read from an empty line takes up to 1 µs.** The line switch shares the line with the follower's source, and from 0 V the 5 µA bias charges the 2 pF line at 2.5 V/µs. With int held at 1.72 V by an initial condition on the counter rig, a read from a line at 0 V settles within 0.05 step 0.90 µs after rdsel rises at ss_cold, 0.74 µs at tt and 0.59 µs at ff_hot, and a read from a line at vdd within 180 ns. Allow 1 µs before you read.
