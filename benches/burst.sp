@@ -21,6 +21,10 @@ vgate gate_source 0 pwl(0 0 100n 0 100.1n {vddl})
 .param read = 1
 .include $ROOT/benches/lib/pins.sp
 
+* Loosen the relative tolerance to 1e-2. The row counts whole steps, and against the default 1e-3
+* the burst at tt gave the same count with 29 % fewer iterations.
+.option reltol=1e-2
+
 * Cap the step at 0.1 ns. A longer step lets Newton run away at the one-shot's release, and the
 * run stops with 'timestep too small' (design notes, Bench speed).
 .tran 0.1n 2.55u

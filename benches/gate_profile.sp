@@ -34,6 +34,11 @@ vphoton_close photon_mid 0 pulse(0 1 {close_first + width - 0.4n - photon_lag} 2
 * pins
 .include $ROOT/benches/lib/frontend_pins.sp
 
+* Loosen the relative tolerance to 1e-2. The rows count photons against edges swept in 50 ps
+* steps, and against the default 1e-3 the gate profile at tt moved its decisions by 2 ps with a
+* third fewer iterations.
+.option reltol=1e-2
+
 * first pass
 * The control sections run in order, so this one feeds the shared first pass below it.
 .control

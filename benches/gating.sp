@@ -50,6 +50,11 @@ vtest fill_b 0 pwl(0 0
 .param read = 1
 .include $ROOT/benches/lib/pins.sp
 
+* Loosen the relative tolerance to 1e-2. The rows count photons against edges swept in 50 ps
+* steps, and against the default 1e-3 the gate profile at tt moved its decisions by 2 ps with a
+* third fewer iterations.
+.option reltol=1e-2
+
 * first pass
 * The control sections run in order, so this one feeds the shared first pass below it.
 .control

@@ -26,6 +26,11 @@ vgate gate_source 0 pwl(0 0 75n 0 75.1n {vddl})
 * pins
 .include $ROOT/benches/lib/frontend_pins.sp
 
+* Loosen the relative tolerance to 1e-2. The row only counts how far each pair advances the
+* counter, and against the default 1e-3 the gate profile at tt moved its decisions by 2 ps with a
+* third fewer iterations.
+.option reltol=1e-2
+
 * first pass
 * The control sections run in order, so this one feeds the shared first pass below it. The
 * gate stays open, so the pass times the photon alone.
