@@ -636,27 +636,51 @@ def build_model(work):
     return image
 
 
-def run_model(image, parameters_path, log_path, code=None):
-    """Run the procedure bench on the model and return its code steps and chosen code."""
-    command = ["vvp", "-n", str(image), f"+params={parameters_path}"]
-    if code is not None:
-        command.append(f"+code={code}")
+def run_image(image, parameters_path, log_path, plusargs):
+    """Run the procedure bench on the model with its plusargs and return what it printed."""
+    command = ["vvp", "-n", str(image), f"+params={parameters_path}", *plusargs]
     done = subprocess.run(command, capture_output=True, text=True, timeout=600)
     Path(log_path).write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^(FATAL|ERROR)", done.stdout + done.stderr):
         raise ModelError(f"the model stopped, see {log_path}")
-    return parse_model_output(done.stdout, code)
+    return done.stdout
+
+
+def run_model(image, parameters_path, log_path, code):
+    """Inject 64 photons at one code, as the model bench does, and return the code's step."""
+    text = run_image(image, parameters_path, log_path, [f"+code={code}"])
+    return parse_model_output(text, code)
+
+
+def run_procedure(image, parameters_path, log_path, seed):
+    """Run the tester's procedure under the seeded light and return its steps, chosen code and exposures."""
+    text = run_image(image, parameters_path, log_path, [f"+seed={seed}"])
+    steps, chosen = parse_model_output(text)
+    return steps, chosen, parse_exposures(text)
+
+
+# Lines of the procedure bench, one of each a code
+STEP_LINE = re.compile(rf"trim procedure: code (\d+) step ({NUMBER}) mV")
+EXPOSURE_LINE = re.compile(rf"trim procedure: code (\d+) read ({NUMBER}) us apart, (\d+) photons, (\d+) lost in the dead time")
+
+
+def code_lines(text, pattern):
+    """The matches of one kind of code line, checking that every code line is of a known kind."""
+    matches = []
+    for line in text.splitlines():
+        if not line.startswith("trim procedure: code "):
+            continue
+        if not (STEP_LINE.fullmatch(line.strip()) or EXPOSURE_LINE.fullmatch(line.strip())):
+            raise ModelError(f"the procedure printed a garbled code line: {line.strip()}")
+        match = pattern.fullmatch(line.strip())
+        if match:
+            matches.append(match)
+    return matches
 
 
 def parse_model_output(text, code=None):
     """Steps by code and the chosen code that the procedure bench printed."""
-    steps = {}
-    for line in text.splitlines():
-        if line.startswith("trim procedure: code "):
-            match = re.fullmatch(rf"trim procedure: code (\d+) step ({NUMBER}) mV", line.strip())
-            if not match:
-                raise ModelError(f"the procedure printed a garbled step line: {line.strip()}")
-            steps[int(match[1])] = float(match[2])
+    steps = {int(match[1]): float(match[2]) for match in code_lines(text, STEP_LINE)}
     expected = list(range(16)) if code is None else [code]
     if sorted(steps) != expected or not all(math.isfinite(step) for step in steps.values()):
         raise ModelError(f"the procedure printed steps for codes {sorted(steps)}, not {expected}")
@@ -664,6 +688,19 @@ def parse_model_output(text, code=None):
     if code is None and len(chosen) != 1:
         raise ModelError("the procedure printed no chosen code")
     return steps, int(chosen[0]) if code is None else code
+
+
+def parse_exposures(text):
+    """Time between the reads in us, photons sent and photons lost of each code's exposure."""
+    exposures = {}
+    for match in code_lines(text, EXPOSURE_LINE):
+        exposure = {"span_us": float(match[2]), "photons": int(match[3]), "lost": int(match[4])}
+        if not exposure["span_us"] > 0 or exposure["lost"] > exposure["photons"]:
+            raise ModelError(f"the procedure printed an impossible exposure: {match[0]}")
+        exposures[int(match[1])] = exposure
+    if sorted(exposures) != list(range(16)):
+        raise ModelError(f"the procedure printed exposures for codes {sorted(exposures)}, not 0 to 15")
+    return exposures
 
 
 def nearest_code(steps, target=TARGET_MV):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim procedure on the model, checked on the transistors."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -18,38 +19,68 @@ SAME_DIE_MV = 0.001
 # Hold at the middle code, as the droop bench does
 HOLD_CODE = 8
 
+# Light of the procedure
+# The procedure (tests/model/trim_procedure.sv) lights the SPAD at 3 Mcps of Poisson photons from the
+# model's generator with this seed, counts eight wraps of the prescaler with the gate open, and takes
+# each code's height as the difference of the reads before and after them. The rise is then eight
+# steps whatever the light, and the eight wraps take about 22 us.
+LIGHT_SEED = 5
+WRAPS_PER_CODE = 8
+
 # What bears on the chosen code
-# The procedure (tests/model/trim_procedure.sv) resets, reads out, sends 64 photons 25 ns apart and
-# reads out again, and takes each code's height as the difference of the two reads.
+# The block runs' charges bear, as the steps themselves.
 # step_noise_mv bears, because the model adds a draw of it to every step. Its runs need the noise
 # bench's own circuit, so under mismatch that circuit draws devices of its own and is not this die.
-# The draws' size follows the pump current, which mismatch moves by about 3 %.
-# droop_mv_per_us bears, if only by its rate over the 1.8 us between the reads, and is held on this
+# The draws' size follows the pump current, which mismatch moves by about 3 %. They come from the
+# model's seed and not the light's, so every light gives the same draws.
+# droop_mv_per_us bears, if only by its rate over the time between the reads, and is held on this
 # die's counter rig.
 # ktc_mv does not bear. The model draws kTC once as reset ends, before both reads, so it cancels in
 # the height. The model makes that draw whatever ktc_mv is, so the later draws stay the same.
-# dead_ns and pulse_ns do not bear while the pulse is shorter than the dead time and the dead time
-# shorter than the photons' spacing. The model then counts every photon at its anode edge, whatever
-# the two are, and check_not_bearing checks it. They come from the front end's own circuit, which
-# is another die under mismatch.
-PHOTON_SPACING_NS = 25.0
+# dead_ns and pulse_ns decide how many photons the front end loses, and so how long the eight wraps
+# take, not the rise. They bear only through the droop over that time, which check_droop bounds once
+# the procedure has run. The model refuses a pulse that outlasts the dead time, which
+# check_front_end checks first. They come from the front end's own circuit, which is another die
+# under mismatch.
 NOT_BEARING = ("dead_ns", "pulse_ns", "ktc_mv")
+
+# Largest shift of a step by the droop between the reads, a tenth of the smallest code's 0.3 mV
+# The step noise already moves the mean of eight steps by 0.034 mV at tt. The fast die's int rose
+# 0.65 uV/us at 27 C, which moved a step by 0.0022 mV over the longest 27.3 us between the reads.
+DROOP_TOLERANCE_MV = 0.03
 
 
 def say(message):
     print(f"trim: {message}", flush=True)
 
 
-def check_not_bearing(figures, spacing_ns=PHOTON_SPACING_NS):
-    """Check that the front end's figures leave every photon of the procedure counted."""
+def check_front_end(figures):
+    """Check that the front end's figures are durations that the model accepts."""
     for name in ("dead_ns", "pulse_ns"):
         value = figures.get(name)
-        if not isinstance(value, (int, float)) or not 0 < value < spacing_ns:
-            raise blocks.ModelError(f"{name} is {value}, not between 0 and the photons' {spacing_ns:g} ns spacing, "
-                                    "so it would bear on the chosen code")
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or not value > 0:
+            raise blocks.ModelError(f"{name} is {value}, not a duration")
     if figures["pulse_ns"] >= figures["dead_ns"]:
         raise blocks.ModelError(f"the pulse of {figures['pulse_ns']:.3f} ns outlasts the dead time of "
                                 f"{figures['dead_ns']:.3f} ns, which the model refuses")
+
+
+def check_droop(droop_mv_per_us, exposures, tolerance=DROOP_TOLERANCE_MV):
+    """Check that the droop over the longest time between the reads moves no step beyond the tolerance.
+
+    Returns the longest time in us and the largest shift of a step in mV.
+    """
+    if not isinstance(droop_mv_per_us, (int, float)) or not math.isfinite(droop_mv_per_us):
+        raise blocks.ModelError(f"the droop is {droop_mv_per_us}, not a finite rate")
+    if not exposures:
+        raise blocks.ModelError("the procedure gave no exposures")
+    longest = max(exposure["span_us"] for exposure in exposures.values())
+    shift = abs(droop_mv_per_us) * longest / WRAPS_PER_CODE
+    if shift > tolerance:
+        raise blocks.ModelError(f"the droop of {droop_mv_per_us:.3g} mV/us moves a step by {shift:.4f} mV over the "
+                                f"longest {longest:.3f} us between the reads, beyond {tolerance:g} mV, so the light "
+                                "and the front end would bear on the chosen code")
+    return longest, shift
 
 
 def parameter_title(die):
@@ -67,15 +98,20 @@ def measure(sessions, work, header, netlist, celsius, vdd, vddl, die):
     # Block runs, hold, noise and front end at the trim conditions
     session, measured, figures, _ = blocks.measure_die(sessions, work, header, netlist, TRIM_CELSIUS, TRIM_VDD,
                                                        TRIM_VDDL, HOLD_CODE, report=say)
-    check_not_bearing(figures)
+    check_front_end(figures)
 
     # Procedure on the model
     parameters = blocks.extract_parameters(measured, figures, TRIM_VDD, blocks.model_seed())
     parameters_path = work / "trim.params"
     parameters_path.write_text(blocks.parameter_text(parameters, parameter_title(die)))
     start = blocks.child_cpu_seconds()
-    steps, code = blocks.run_model(image, parameters_path, work / "procedure.log")
+    steps, code, exposures = blocks.run_procedure(image, parameters_path, work / "procedure.log", LIGHT_SEED)
     say(f"the procedure took {blocks.child_cpu_seconds() - start:.1f} CPU-seconds on the model")
+    photons = sum(exposure["photons"] for exposure in exposures.values())
+    lost = sum(exposure["lost"] for exposure in exposures.values())
+    say(f"the light sent {photons} photons over the 16 codes, and the dead time lost {lost} of them")
+    longest, shift = check_droop(parameters["droop_mv_per_us"], exposures)
+    say(f"the reads lay at most {longest:.3f} us apart, over which the droop moves a step by {shift:.2g} mV")
     say(f"the procedure on the model chose code {code} at {steps[code]:.4f} mV")
 
     # Check that the bench kept the nearest code
