@@ -8,9 +8,11 @@ source /opt/signoff/sdc.tcl
 # clk sets the pump's width at 100 MHz.
 create_clock -name clk -period 10.0 [get_ports clk]
 
-# fire is the photon pulse from the front end. Its shortest spacing is the dead time, taken as 25 ns,
-# and its shortest high time is the photon pulse's lower limit of 1.5 ns.
-create_clock -name fire -period 25.0 -waveform {0 1.5} [get_ports fire]
+# fire is the photon pulse from the front end, which re-arms after the dead time. Under light its
+# edges come as close as the shortest dead time that the dead-time row allows, 7 ns, though the
+# front end measures 10.2 to 12.6 ns. Its shortest high time is the photon pulse row's lower limit
+# of 1.5 ns.
+create_clock -name fire -period 7.0 -waveform {0 1.5} [get_ports fire]
 
 # Allow for jitter and skew
 set_clock_uncertainty -setup 0.2 [all_clocks]
