@@ -117,7 +117,8 @@ count_rate: prescaler extracted
 # dead time and both gate decisions against the SPAD's junction capacitance and series resistance,
 # at the slow and fast corners on the schematic front end, run outside CI
 # A row missed at some SPAD is a finding of the sweep, so signoff's verdict does not stop the table.
-# The table fails for each run that gave no value.
+# The table reads each run's folder, because values.csv leaves out a row that any run failed, and it
+# fails for each run that gave no value.
 SPAD_CORNERS = ss_cold,ff_hot
 SPAD_JUNCTION = 100f,150f,200f
 SPAD_SERIES = 500,1k,5k
@@ -126,7 +127,7 @@ SPAD_SWEEP = build/spad_sweep
 spad_sweep: prescaler
 	-signoff sim sweeps/integration.toml pulse gate_profile --corner $(SPAD_CORNERS) --samples 0 -j 2 \
 		--at spad_junction=$(SPAD_JUNCTION) --at spad_series=$(SPAD_SERIES) --out $(SPAD_SWEEP)
-	python3 scripts/spad_table.py $(SPAD_SWEEP)/spec/values.csv --config sweeps/integration.toml \
+	python3 scripts/spad_table.py $(SPAD_SWEEP)/spec --config sweeps/integration.toml \
 		--corners $(SPAD_CORNERS) --junction $(SPAD_JUNCTION) --series $(SPAD_SERIES) --out $(SPAD_SWEEP)/spad_table.md
 
 # the edge sampler with the anode held above the sense threshold for 10 us on a fast die at 70 C,

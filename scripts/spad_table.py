@@ -2,7 +2,6 @@
 """SPAD integration table from a sweep."""
 
 import argparse
-import csv
 import math
 import re
 import sys
@@ -34,8 +33,8 @@ def spice_number(text):
     return float(f"{float(match[1]) * SUFFIXES.get(match[2], 1.0):.12g}")
 
 
-def read_limits(config):
-    """Each sweep row's least and greatest value, None where the row has no bound."""
+def read_rows(config):
+    """Each sweep row's bench, figure, least and greatest value, None where the row has no bound."""
     config = Path(config)
     if not config.is_file():
         raise SweepError(f"{config} does not exist")
@@ -43,49 +42,63 @@ def read_limits(config):
     missing = [name for name, _, _ in ROWS if name not in rows]
     if missing:
         raise SweepError(f"{config} has no row {', '.join(missing)}")
-    return {name: (rows[name].get("min"), rows[name].get("max")) for name, _, _ in ROWS}
-
-
-def parse_where(where):
-    """The corner and the parameter settings of a values.csv place such as 'ff_hot spad_junction=150f spad_series=1k'."""
-    words = where.split()
-    if not words or "=" in words[0]:
-        raise SweepError(f"the place {where!r} names no corner")
     settings = {}
-    for word in words[1:]:
-        name, _, value = word.partition("=")
-        if not name or not value:
-            raise SweepError(f"the place {where!r} holds {word!r}, not NAME=VALUE")
-        settings[name] = value
-    return words[0], settings
+    for name, _, _ in ROWS:
+        bench, _, figure = str(rows[name].get("figure", "")).partition(".")
+        if not bench or not figure:
+            raise SweepError(f"{config}: row {name} names no BENCH.FIGURE")
+        settings[name] = {"bench": bench, "figure": figure, "limits": (rows[name].get("min"), rows[name].get("max"))}
+    return settings
 
 
-def read_values(path):
-    """Each (row, corner, junction, series) with its value, from a values.csv that signoff wrote."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path} does not exist")
+def parse_folder(name):
+    """The corner, junction and series of a run folder such as 'ff_hot_spad_junction_150f_spad_series_500.0'."""
+    match = re.fullmatch(rf"(.+?)_{JUNCTION}_([^_]+)_{SERIES}_([^_]+)", name)
+    if not match:
+        raise SweepError(f"the run folder {name!r} names no corner, {JUNCTION} and {SERIES}")
+    return match[1], spice_number(match[2]), spice_number(match[3])
+
+
+def read_run(folder, figure):
+    """The figure that one run printed, or None with the run's reason for giving none."""
+    printed = []
+    reasons = []
+    for log in ("run.log", "post.log"):
+        path = Path(folder) / log
+        if not path.is_file():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = re.fullmatch(rf"\s*{re.escape(figure)}\s*=\s*(\S+)\s*", line)
+            if match:
+                printed.append(match[1])
+            elif re.search(r"\b(failed|error)\b", line, re.I):
+                reasons.append(line.strip())
+    if len(printed) > 1:
+        raise SweepError(f"{folder} printed {figure} {len(printed)} times")
+    if not printed:
+        return None, reasons[-1] if reasons else f"printed no {figure}"
+    try:
+        value = float(printed[0])
+    except ValueError:
+        raise SweepError(f"{folder} printed {figure} = {printed[0]}, which is no number") from None
+    if not math.isfinite(value):
+        raise SweepError(f"{folder} printed {figure} = {value}")
+    return value, None
+
+
+def read_values(runs, rows):
+    """Each (row, corner, junction, series) with its value or the reason that its run gave none."""
+    runs = Path(runs)
+    if not runs.is_dir():
+        raise SweepError(f"{runs} does not exist")
     values = {}
-    with path.open() as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise SweepError(f"{path} is not a signoff values table")
-        for line in reader:
-            if line["row"] not in {name for name, _, _ in ROWS}:
-                continue
-            corner, settings = parse_where(line["where"] or "")
-            if JUNCTION not in settings or SERIES not in settings:
-                raise SweepError(f"{path}: {line['row']} at {line['where']!r} sets no {JUNCTION} and {SERIES}")
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise SweepError(f"{path}: {line['row']} at {line['where']} has no number: {line['value']!r}") from None
-            if not math.isfinite(value):
-                raise SweepError(f"{path}: {line['row']} at {line['where']} is {value}")
-            key = (line["row"], corner, spice_number(settings[JUNCTION]), spice_number(settings[SERIES]))
-            if key in values:
-                raise SweepError(f"{path}: {line['row']} at {line['where']} appears twice")
-            values[key] = value
+    for name, _, _ in ROWS:
+        bench = runs / rows[name]["bench"]
+        if not bench.is_dir():
+            continue
+        for folder in sorted(path for path in bench.iterdir() if path.is_dir()):
+            corner, junction, resistance = parse_folder(folder.name)
+            values[(name, corner, junction, resistance)] = read_run(folder, rows[name]["figure"])
     return values
 
 
@@ -99,8 +112,8 @@ def cell(value, decimals, limits):
     return f"**{text}**" if beyond else text
 
 
-def table(values, limits, corners, junctions, series):
-    """The markdown table, one line for each junction and series, and the grid points with no value."""
+def table(values, rows, corners, junctions, series):
+    """The markdown table, one line for each junction and series, and each failure with its reason."""
     heading = ["Junction (fF)", "Series (kOhm)"]
     for _, title, _ in ROWS:
         heading += [f"{title}, {corner} (ns)" for corner in corners]
@@ -111,10 +124,10 @@ def table(values, limits, corners, junctions, series):
             entries = [f"{junction * 1e15:g}", f"{resistance * 1e-3:g}"]
             for name, _, decimals in ROWS:
                 for corner in corners:
-                    value = values.get((name, corner, junction, resistance))
+                    value, reason = values.get((name, corner, junction, resistance), (None, "no run"))
                     if value is None:
-                        failed.append(f"{name} at {corner}, {junction * 1e15:g} fF, {resistance * 1e-3:g} kOhm")
-                    entries.append(cell(value, decimals, limits[name]))
+                        failed.append(f"{name} at {corner}, {junction * 1e15:g} fF, {resistance * 1e-3:g} kOhm: {reason}")
+                    entries.append(cell(value, decimals, rows[name]["limits"]))
             lines.append("| " + " | ".join(entries) + " |")
     return "\n".join(lines) + "\n", failed
 
@@ -128,12 +141,12 @@ def grid(text, what):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", help="values.csv of the sweep's signoff run")
-    parser.add_argument("--config", default="sweeps/integration.toml", help="the sweep's configuration, for the limits")
+    parser.add_argument("runs", help="the sweep's run folder, spec/ under signoff's --out")
+    parser.add_argument("--config", default="sweeps/integration.toml", help="the sweep's configuration, for its rows")
     parser.add_argument("--corners", required=True, help="corners, with commas between them")
     parser.add_argument("--junction", required=True, help="junction capacitances as given to --at, such as 100f,150f")
     parser.add_argument("--series", required=True, help="series resistances as given to --at, such as 500,1k")
-    parser.add_argument("--out", help="also write the table to this file")
+    parser.add_argument("--out", help="also write the table and its failures to this file")
     options = parser.parse_args(arguments)
 
     try:
@@ -141,21 +154,23 @@ def main(arguments=None):
         if not corners:
             raise SweepError("no corner given")
         junctions, series = grid(options.junction, "junction capacitance"), grid(options.series, "series resistance")
-        limits = read_limits(options.config)
-        values = read_values(options.values)
-        say(f"read {len(values)} values from {options.values}")
-        text, failed = table(values, limits, corners, junctions, series)
+        rows = read_rows(options.config)
+        values = read_values(options.runs, rows)
+        say(f"read {sum(value is not None for value, _ in values.values())} values from {options.runs}")
+        text, failed = table(values, rows, corners, junctions, series)
     except SweepError as problem:
         say(f"failed: {problem}")
         return 1
 
-    # Print the table, and write it where asked, before naming the runs that gave no value
+    # Print the table and its failures, and write them where asked
+    if failed:
+        text += "\nRuns that gave no value:\n\n" + "".join(f"- {failure}\n" for failure in failed)
     print(text, end="")
     if options.out:
         Path(options.out).write_text(text)
         say(f"wrote {options.out}")
     if failed:
-        say(f"{len(failed)} runs gave no value: {'; '.join(failed)}")
+        say(f"{len(failed)} runs gave no value")
         return 1
     return 0
 
