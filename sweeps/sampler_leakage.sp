@@ -87,12 +87,13 @@ if anode_lowest < 1
 end
 
 * report the residue, the false counts and the sampler's drift
-let residue = (residue_0 > half_low) + 2 * (residue_1 > half_low) + 4 * (residue_2 > half_low)
+* A control line takes '>' for an output redirect, so the comparisons are written 'gt'.
+let residue = (residue_0 gt half_low) + 2 * (residue_1 gt half_low) + 4 * (residue_2 gt half_low)
 let false_counts = residue - 1
 let sample_b_drift_v = sample_b_end - sample_b_start
 let sample_x_drift_v = sample_x_end - sample_x_start
 let sample_y_drift_v = sample_y_end - sample_y_start
-let latch_fired = (pulse_highest > half) + (fire_highest > half_low)
+let latch_fired = (pulse_highest gt half) + (fire_highest gt half_low)
 echo "residue = $&residue"
 echo "false_counts = $&false_counts"
 echo "latch_fired = $&latch_fired"
