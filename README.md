@@ -137,7 +137,7 @@ To run the tests, the unit tests of the project's scripts and then `signoff run`
 
     make test
 
-Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or ss_cold, ff_hot). `make logic` and `make flow` run the logic bench and the OpenROAD flow on their own. The crossed corners, which CI does not run, are recorded in `doc/corners.md` and run with `make crossings`. `make trim_sweep` runs every trim code at each locked corner on the extracted core and draws `doc/trim.png`, and `make count_rate` draws the model's counted rate against a Poisson photon rate in `doc/count_rate.png`.
+Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or ss_cold, ff_hot). `make logic` and `make flow` run the logic bench and the OpenROAD flow on their own. The crossed corners, which CI does not run, are recorded in `doc/corners.md` and run with `make crossings`. `make trim_sweep` runs every trim code at each locked corner on the extracted core and draws `doc/trim.png`, and `make count_rate` draws the model's counted rate against a Poisson photon rate in `doc/count_rate.png`. `make spad_sweep` runs the dead time and both gate decisions against the SPAD's junction capacitance and series resistance at ss_cold and ff_hot, and `make sampler_leakage` holds the anode high for 10 µs at ff_hot to see whether the edge sampler fires without a photon. Both run the schematic front end outside CI, and the datasheet's integration section records them.
 
 ## Configurations
 
@@ -148,9 +148,9 @@ Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or 
 
 ## Benches
 
-The whole-circuit benches hold the macro (`circuits/havlic.sp`) in `benches/lib/rig.sp`, with the SPAD model, a kit buffer on the gate pin, the other pins through a buffer's 1.5 kOhm output resistance, the iref sink and the 2 pF column line. The front-end benches (pulse, retrigger, gate_profile) hold the photon path, its bias and the prescaler in `benches/lib/frontend.sp`, because their rows read only the residue. gating, gate_profile and retrigger start with the shared first pass in `benches/lib/first_pass.sp`, which times the gate driver and the photon at the pins so that the main run places its edges and photons where the macro sees them. The counter benches (step_raw, staircase, reset, droop) and the block runs of the trim and model benches hold the control shifters, the bias, the core and the column buffer in `benches/lib/counter.sp`. The prescaler runs as a Verilator library through ngspice's d_cosim in every bench but the power bench, which simulates its gate-level netlist on the kit's cells.
+The whole-circuit benches hold the macro (`circuits/havlic.sp`) in `benches/lib/rig.sp`, with the SPAD model (100 fF junction, 1 kOhm series resistance, the parameters spad_junction and spad_series), a kit buffer on the gate pin, the other pins through a buffer's 1.5 kOhm output resistance, the iref sink and the 2 pF column line. The front-end benches (pulse, retrigger, gate_profile) hold the photon path, its bias and the prescaler in `benches/lib/frontend.sp`, because their rows read only the residue. gating, gate_profile and retrigger start with the shared first pass in `benches/lib/first_pass.sp`, which times the gate driver and the photon at the pins so that the main run places its edges and photons where the macro sees them. The counter benches (step_raw, staircase, reset, droop) and the block runs of the trim and model benches hold the control shifters, the bias, the core and the column buffer in `benches/lib/counter.sp`. The prescaler runs as a Verilator library through ngspice's d_cosim in every bench but the power bench, which simulates its gate-level netlist on the kit's cells.
 
-Four benches are commands. `trim` (scripts/trim_procedure.py) measures the main branch and each trim group in one ngspice session at 27 C and nominal supply, runs the tester's procedure on the model in Icarus, and checks the chosen code on the transistors at the corner's own supply and temperature in the same session, so a mismatch sample stays one die. `model` (scripts/model_bench.py) takes the model's charges from the same block runs, its droop from a 100 µs hold on the counter rig, its step noise and kTC from the noise bench's .noise runs and its dead time and photon pulse from one photon on the front-end rig, all at its own corner, and compares 64 photons on the model with 64 photons through the whole circuit. The trim bench measures the same figures at 27 C and nominal supply for each sample, the droop in its own session and so on the same die, the noise and the front end in a second session. `logic` (scripts/logic_bench.sh) runs the self-checking bench of the prescaler around the model and the reset test in Icarus. `flow` (scripts/prescaler_flow.sh) takes the prescaler through the kit's stock OpenROAD flow and times it at the slow and fast corners with a 5 % derate.
+Four benches are commands. `trim` (scripts/trim_procedure.py) measures the main branch and each trim group in one ngspice session at 27 C and nominal supply, runs the tester's procedure on the model in Icarus, which counts eight prescaler wraps for each code under seeded Poisson light, and checks the chosen code on the transistors at the corner's own supply and temperature in the same session, so a mismatch sample stays one die. `model` (scripts/model_bench.py) takes the model's charges from the same block runs, its droop from a 100 µs hold on the counter rig, its step noise and kTC from the noise bench's .noise runs and its dead time and photon pulse from one photon on the front-end rig, all at its own corner, and compares 64 photons on the model with 64 photons through the whole circuit. The trim bench measures the same figures at 27 C and nominal supply for each sample, the droop in its own session and so on the same die, the noise and the front end in a second session. `logic` (scripts/logic_bench.sh) runs the self-checking bench of the prescaler around the model and the reset test in Icarus. `flow` (scripts/prescaler_flow.sh) takes the prescaler through the kit's stock OpenROAD flow and times it at the slow and fast corners with a 5 % derate.
 
 The benches simulate the drawn core as `make extracted` writes it: Magic's extraction from `signoff extract`, with the units that share all four nets merged into one instance each by scripts/merge_units.py.
 
@@ -162,6 +162,8 @@ The benches simulate the drawn core as `make extracted` writes it: Magic's extra
 - The power row is met with 0.25 µW to spare at tt (39.75 µW against 40 µW). Any later change that adds switching to the pump or the front end must be weighed against it.
 - The park level does not follow the trim code, so the highest codes lose about 1.9 mV, and on a slow die at low supply and 70 C a die three sigma slow would top out near 13.7 mV (review row C10). The ten mismatch samples at ss_cold trim to codes 11 to 13 and meet the row.
 - The photon pulse hangs on the capacitance of the one-shot's ramp node. The one-shot is not drawn, and its drawn version needs a timing capacitor there (design notes, Bench speed).
+- The front end meets its rows only with a SPAD of about 145 fF or less and 1 kΩ or less. A 200 fF junction takes the dead time to 16.6 ns, and 5 kΩ moves the opening decision more than 0.4 ns before the gate pin's edge (`make spad_sweep`, datasheet, SPAD integration).
+- Under a paralysing light the edge sampler's node drifts 0.17 V in 10 µs at ff_hot, 70 C, and neither the sampler nor the pulse latch fires (`make sampler_leakage`). No longer hold has been run.
 - CI's CPU time swings with the machine's load from outside. Four clean-clone runs of CI in one session, each simulating less than the one before, took 145, 148, 156 and 132 CPU-minutes, and one gate-profile run took 41 to 52 CPU-seconds at different hours. The last run, named under Results, left 18 CPU-minutes of the 150 to spare, about as much as that swing.
 - Whole-circuit decks cap the time step at 0.1 ns. A longer step lets Newton run away on the one-shot's small nodes at the sense release, the kit's PSP models return NaN there, and the run stops with 'timestep too small' (design notes, Bench speed).
 
@@ -189,8 +191,8 @@ The drawn core's wiring takes about three codes' worth of charge at every corner
 | layout | the klayout.db script that draws the counter core, and the script that draws its picture |
 | flow | the prescaler's design configuration, constraints and Tcl for the stock OpenROAD flow |
 | crossings | the configuration of the crossed corners, run outside CI |
-| sweeps | the configuration of the trim sweep on the extracted core, run outside CI |
-| scripts | measurement code (`measure.py`, `noise_estimate.py`), the trim, model, logic and flow benches, the extraction merge, the gate-level netlist writer, the plots and the tables of the README and the datasheet |
+| sweeps | the configurations of the trim sweep on the extracted core and of the SPAD integration runs with the sampler leakage deck, run outside CI |
+| scripts | measurement code (`measure.py`, `noise_estimate.py`), the trim, model, logic and flow benches, the extraction merge, the gate-level netlist writer, the plots and the tables of the README, the datasheet and the SPAD sweep |
 | signoff | the locked limits, the project's configurations and the pending list |
 | doc | datasheet, design review table, design notes, crossed corners, plots |
 | tests | unit tests of the scripts with their cases, the logic bench and reset test in `logic/`, the model's SV benches in `model/`, and the planted faults in `faults/` |

@@ -151,15 +151,36 @@ The counter core as drawn by its layout script (`make layout_picture`): the 2 pF
 
 Trim each die once, at 27 C and nominal supply. The code then holds over supply and temperature.
 
-1. Set vdd to 3.3 V, vddl to 1.2 V and the die to 27 C. Run clk at 100 MHz and hold the gate high.
-2. Set trim to 0. Hold rst high for 5 µs, then take it low.
-3. Take rdsel high and read out as the level before the photons.
-4. Inject 64 photons at least 25 ns apart.
-5. Read out again after it settles. The step is the difference over 8.
-6. Repeat steps 2 to 5 for codes 1 to 15.
-7. Choose the code whose step lies nearest 15 mV and store it on the die's trim pins.
+A tester can light the SPAD but can't count the photons it sends, so you count the prescaler's wraps instead. Each falling edge of residue[2] is a wrap, and each wrap pumps exactly one step. Eight edges therefore give eight steps, however many photons the light sent and however many the dead time lost.
 
-Each code moves the step by 0.3 to 0.7 mV, and the codes span about ±25 % around the middle at tt. The trim bench runs this procedure on the model with parameters from block runs on each die's transistors, then checks the chosen code on the extracted core at the corner's own supply and temperature. In the CI run named under Results it chose codes 6 to 8 at tt, 11 to 13 at ss_cold and 2 to 4 at ff_hot over ten mismatch samples each, and every checked step lay between 14.48 and 15.29 mV.
+1. Set vdd to 3.3 V, vddl to 1.2 V and the die to 27 C. Run clk at 100 MHz, hold the gate low and take rdsel high.
+2. Set trim to 0. Hold rst high for 5 µs, then take it low.
+3. Read out as the level before the light.
+4. Light the SPAD at about 3 Mcps and take the gate high.
+5. Count the falling edges of residue[2]. Take the gate low within 100 ns of the eighth edge, and switch the light off.
+6. Wait 100 ns for the last pump, then read out again. The step is the difference over 8.
+7. Repeat steps 2 to 6 for codes 1 to 15.
+8. Choose the code whose step lies nearest 15 mV and store it on the die's trim pins.
+
+| Procedure figure | Value |
+|---|---|
+| Light on the SPAD | 3 Mcps, Poisson |
+| Time between the two reads of a code | 19.4 to 27.3 µs, about 22 µs on average |
+| Photons lost in the dead time | 41 of 1068 over the 16 codes at tt, about 4 % |
+| Gate closing after the eighth edge | within 100 ns |
+| Whole procedure, 16 codes | about 0.45 ms |
+
+The light's level sets only how long the eight wraps take and how many photons the dead time loses. The pump still adds eight steps. Photons that count between the eighth edge and the gate's closing stay in the residue and never reach int, because the next wrap needs eight more, about 2.7 µs at this light. int drifts by its droop over the 20 to 30 µs between the reads, which moved a step by at most 0.0022 mV in the runs below, under a hundredth of a code.
+
+Each code moves the step by 0.3 to 0.7 mV, and the codes span about ±25 % around the middle at tt. The trim bench runs this procedure on the model with parameters from block runs on each die's transistors, under light drawn from the model's own generator at seed 5. It then checks the chosen code on the extracted core at the corner's own supply and temperature. On commit 1c9b1c4, `signoff sim signoff/havlic.toml trim --corner tt,ss_cold,ff_hot` chose these codes:
+
+| Corner | Code | Step on the model (mV) | Step on the extracted core (mV) | Procedure's CPU time (s) |
+|---|---|---|---|---|
+| tt | 8 | 15.24 | 15.27 | 0.5 |
+| ss_cold | 13 | 14.98 | 14.77 | 0.4 |
+| ff_hot | 4 | 15.20 | 15.13 | 0.5 |
+
+The same run trimmed ten fixed-seed mismatch samples at each corner. It chose codes 6 to 8 at tt, 11 to 13 at ss_cold and 2 to 4 at ff_hot, and every checked step lay between 14.48 and 15.30 mV. The procedure took 0.3 to 0.5 CPU-seconds on the model, and a whole trim bench run 54 to 71 CPU-seconds, most of it in the block runs.
 
 ## Reset
 
@@ -179,6 +200,44 @@ The figures come from the block runs of the trim bench at 27 C and nominal suppl
 - Hold rst high for at least 5 µs after power-up and before each exposure that must start from empty.
 - Draw iref out of the pin with a cascoded current sink of 1.0 µA and at least 1 GΩ. The pin sits 0.6 to 0.8 V below vdd.
 - Share the column line among macros. A macro with rdsel low leaves the line alone, and two macros at opposite ends of their swing on one 2 pF line read within 0.1 step of a lone macro.
-- Keep the anode's wiring short. The quench and one-shot expect the SPAD model's junction capacitance and series resistance.
+- Keep the SPAD's junction capacitance at about 145 fF or less and its series resistance at 1 kΩ or less, as the SPAD integration table below shows. The anode's own wiring adds to the junction.
 
 Havlic has no feedback amplifier and no self-biased block. The bias takes its current from iref and the buffer is a source follower, so no stability or start-up figure applies.
+
+### SPAD integration
+
+The front end's dead time and gate decisions depend on the SPAD that you connect. The bench model of the SPAD has a 100 fF junction, 20 fF of anode wiring, a 1 kΩ series resistance, a 12 V breakdown and a 100 µA latching current. The table gives the dead time and both gate decisions with the junction capacitance and the series resistance swept around it, at the slow and fast corners, on the schematic front end with its bias and the prescaler. It comes from `make spad_sweep` on commit 0fb1f61, which runs `signoff sim sweeps/integration.toml pulse gate_profile --corner ss_cold,ff_hot --samples 0 --at spad_junction=100f,150f,200f --at spad_series=500,1k,5k` and writes the table with scripts/spad_table.py. Bold values lie beyond their row (dead time 7 to 15 ns, decisions within ±0.35 ns). The decisions sit on the gate profile's 50 ps grid.
+
+| Junction (fF) | Series (kOhm) | Dead time, ss_cold (ns) | Dead time, ff_hot (ns) | Opening decision, ss_cold (ns) | Opening decision, ff_hot (ns) | Closing decision, ss_cold (ns) | Closing decision, ff_hot (ns) |
+|---|---|---|---|---|---|---|---|
+| 100 | 0.5 | 11.47 | 10.85 | 0.178 | -0.125 | 0.124 | -0.125 |
+| 100 | 1 | 11.40 | 10.90 | 0.077 | -0.175 | 0.075 | -0.175 |
+| 100 | 5 | 11.39 | 10.75 | -0.273 | failed | -0.275 | failed |
+| 150 | 0.5 | 13.92 | 13.50 | 0.126 | -0.125 | 0.126 | -0.176 |
+| 150 | 1 | 14.00 | 13.58 | 0.076 | -0.174 | 0.025 | -0.225 |
+| 150 | 5 | 13.97 | 13.34 | failed | failed | failed | failed |
+| 200 | 0.5 | **16.33** | **16.29** | 0.128 | -0.125 | 0.124 | -0.175 |
+| 200 | 1 | **16.57** | **16.57** | 0.028 | -0.224 | 0.026 | -0.274 |
+| 200 | 5 | **16.44** | **16.30** | failed | failed | failed | failed |
+
+A run marked failed found every photon of the opening sweep counted, so its opening decision lies more than 0.4 ns before the gate pin's edge, beyond the row. Its closing decision is then not reported. This happened at 5 kΩ with 150 and 200 fF at both corners and with 100 fF at ff_hot.
+
+The dead time grows by about 52 ps for each femtofarad of junction, from 11.40 ns at 100 fF to 16.57 ns at 200 fF at ss_cold, and hardly moves with the series resistance. Mismatch adds up to 1.2 ns at 100 fF (12.62 ns at the worst of CI's ten ss_cold samples), so about 45 fF remain over the model's 100 fF before the dead time reaches 15 ns. The series resistance slows the anode's rise, so the sampler sees each avalanche later and both decisions move earlier against the gate pin's edge, by about 0.35 ns from 1 to 5 kΩ. A larger junction moves them the same way at 1 kΩ and less at 0.5 kΩ.
+
+### Sampler under a paralysing light
+
+Light strong enough to paralyse the passive quench keeps the anode above the sense threshold, and the edge sampler's node sample_b floats for as long as it stays there. `make sampler_leakage` on commit 1c9b1c4 runs sweeps/sampler_leakage.sp on the schematic front end with its bias and the prescaler, on a fast die at 70 C (`signoff sim sweeps/integration.toml sampler_leakage --corner ff_hot`). One photon comes 25 ns after the gate opens, its source keeps the SPAD avalanching for 10 µs with the gate open, and then the light ends and the front end re-arms.
+
+| Figure during the 10 µs hold | Value |
+|---|---|
+| Anode, lowest | 2.95 V |
+| sample_b at the start and at the end | 3.725 V, 3.555 V |
+| sample_b's drift | −0.170 V |
+| sample_x's drift | +0.265 V |
+| sample_y's drift | −3.5 nV |
+| Pulse latch, highest | 12 µV |
+| fire, highest | 8 nV |
+| Residue after the front end re-armed | 1 |
+| Counts without a photon | 0 |
+
+Neither the sampler nor the pulse latch fired without a photon. sample_b holds the latch's set device off until it falls a PMOS threshold below vdd. It started 0.13 V above vdd and fell 0.17 V in the 10 µs, so a hold several times longer could bring it there. No longer hold was run.

@@ -14,11 +14,25 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 
 **The clock source was refused.** A PWL repeat time must be one of its own time points. The clock repeats from a point at 0.1 ns.
 
+**The prescaler's constraints clocked fire at 25 ns.** The front end re-arms after the dead time, so under light fire's edges can come as close as the dead-time row's 7 ns. The constraints clock fire at 7 ns with the photon pulse row's 1.5 ns high time. `make flow` still routes with no violation, with 1.40 ns of setup slack on the rst path, 4.27 ns on the fire paths and 0.07 ns of hold slack.
+
 ## Measurement
 
 **A wrap's rise could be missed.** The staircase code reports a rise once out has climbed 6 mV, which can come less than 20 ns after the photon that wrapped the counter. The window in which a wrap's rise must start opens 5 ns after the photon.
 
 **The model's front-end, noise and droop figures were copied by hand.** The counter rig holds neither the front end nor the noise bench's circuit, so the dead time, photon pulse, step noise, kTC and droop were typed into scripts/model_parameters.py from earlier runs of the pulse, noise and droop benches. One of them had gone stale (the step noise at ss), and the droop was the 70 C figure at every corner. The model and trim benches now measure all five in their own runs: a 100 µs hold in the counter session, the noise bench's .noise runs and one photon on the front-end rig in a second session. That photon comes 15 ns into the run, not 400 ns, which cuts its cost sixfold and moved neither figure by more than 2.3 ps against the pulse bench.
+
+**The trim procedure could not run on a tester.** It injected exactly 64 photons 25 ns apart and took the rise over 8. A tester can only light the SPAD, so the count is Poisson, 64 ± 8 or ±1.9 mV on a 15 mV step against a 0.3 to 0.7 mV code, and photons closer than the dead time are lost. The procedure now lights the SPAD at 3 Mcps of seeded Poisson light, counts the falling edges of residue[2] and closes the gate after the eighth, so the rise is eight steps whatever the light. It chose the same codes as before at the three corners and the same range of codes and steps over the ten mismatch samples at each.
+
+**A seed that was no number started the light from an unknown state.** Icarus leaves a `%d` plusarg unknown when its text is no number, and `seed < 1` let the unknown through, so the light sent 13 photons in 100 µs and the exposure ran out. The procedure bench checks the seed for unknown bits.
+
+**The droop bound first lay at a hundredth of a code.** With wraps counted, the two reads of a code lie 20 to 30 µs apart in place of 1.8 µs, so the droop between them grows with them. The fast die's int rose 0.65 µV/µs at 27 C, which moved a step by 0.0022 mV against a bound of 0.003 mV, so a leakier die would have failed the trim bench with its code right. The bound is a tenth of the smallest code, 0.03 mV, below the 0.034 mV that the step noise gives the mean of eight steps.
+
+**signoff refused to sweep the SPAD's series resistance.** The SPAD model's behavioural sources named spad_series bare in their expressions, and signoff sets a parameter only in a deck that writes it in braces. The expressions write `{spad_series}`.
+
+**The SPAD sweep's table read no gate decision.** signoff's values.csv leaves out a whole row once any of its runs gives no value, and five of the 18 gate profile runs failed, so the table held only the dead time. scripts/spad_table.py reads the figure that each run printed in its own folder and lists each run that gave none with its reason.
+
+**The leakage deck's comparisons were read as output redirects.** In a `let` line ngspice takes `>` for a redirect, so the residue and the latch check came out empty and signoff voided the run. The deck writes `gt`.
 
 ## Photon front end
 
@@ -33,6 +47,8 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 **The gate edges decided 0.3 ns apart.** Clocking the sampler's pull-up from the snap node made the closing edge decide later than the opening edge. The pull-down closes on clock_b and the pull-up one inverter later, and a 0.6u/1.8u PMOS holds the anode path back to the gate path's delay.
 
 **The photon pulse was too short at ss.** A 4 µA starved discharge gave 1.23 ns at ss_cold. It was cut to 1.4 µA.
+
+**A slow or large SPAD takes the front end past its rows.** `make spad_sweep` runs the dead time and both gate decisions against the SPAD's junction and series resistance at ss_cold and ff_hot. A 200 fF junction gives a dead time of 16.3 to 16.6 ns, over the row's 15 ns, because the quench recharges more charge. At 5 kΩ the anode charges through the series resistance with a time constant of 0.6 to 1.1 ns, so the sampler sees each avalanche later and the opening decision moves more than 0.4 ns before the gate pin's edge, outside the gate profile's sweep, with 150 and 200 fF at both corners and with 100 fF at ff_hot. The datasheet's SPAD integration table gives the limits that a SPAD must keep.
 
 ## Analog counter
 
