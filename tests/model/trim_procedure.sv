@@ -29,7 +29,7 @@ module havlic_trim_procedure;
     localparam real light_mcps         = 3.0;
     localparam int  wraps_per_code     = 8;
     localparam int  light_width_ps     = 500;
-    localparam real tester_reaction_ns = 100.0;
+    localparam real tester_reaction_ns = 100.0;    // the gate closes this long after the eighth edge
 
     // An exposure that sees no eighth wrap within 100 us fails, which a front end that counts less
     // than a fifth of the light would reach. The 16 exposures then end inside the watchdog.
