@@ -206,7 +206,7 @@ Havlic has no feedback amplifier and no self-biased block. The bias takes its cu
 
 ### SPAD integration
 
-The front end's dead time and gate decisions depend on the SPAD that you connect. The bench model of the SPAD has a 100 fF junction, 20 fF of anode wiring, a 1 kΩ series resistance, a 12 V breakdown and a 100 µA latching current. The table gives the dead time and both gate decisions with the junction capacitance and the series resistance swept around it, at the slow and fast corners, on the schematic front end with its bias and the prescaler. It comes from `make spad_sweep` on commit 0fb1f61, which runs `signoff sim sweeps/integration.toml pulse gate_profile --corner ss_cold,ff_hot --samples 0 --at spad_junction=100f,150f,200f --at spad_series=500,1k,5k` and writes the table with scripts/spad_table.py. Bold values lie beyond their row (dead time 7 to 15 ns, decisions within ±0.35 ns). The decisions sit on the gate profile's 50 ps grid.
+The front end's dead time and gate decisions depend on the SPAD that you connect. The bench model of the SPAD has a 100 fF junction, 20 fF of anode wiring, a 1 kΩ series resistance, a 12 V breakdown and a 100 µA latching current. The table gives the dead time and both gate decisions with the junction capacitance and the series resistance swept around it, at the slow and fast corners, on the schematic front end with its bias and the prescaler. It comes from `make spad_sweep` on commit 6d41653, which runs `signoff sim sweeps/integration.toml pulse gate_profile --corner ss_cold,ff_hot --samples 0 --at spad_junction=100f,150f,200f --at spad_series=500,1k,5k` and writes the table with scripts/spad_table.py, about 11 minutes at two runs at a time. The target ends in an error while any run gave no value. Bold values lie beyond their row (dead time 7 to 15 ns, decisions within ±0.35 ns). The decisions sit on the gate profile's 50 ps grid.
 
 | Junction (fF) | Series (kOhm) | Dead time, ss_cold (ns) | Dead time, ff_hot (ns) | Opening decision, ss_cold (ns) | Opening decision, ff_hot (ns) | Closing decision, ss_cold (ns) | Closing decision, ff_hot (ns) |
 |---|---|---|---|---|---|---|---|
