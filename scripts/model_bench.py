@@ -68,8 +68,8 @@ def whole_run_lines():
     times = {"before_check": ("out", BEFORE_CHECK_NS), "before": ("out", BEFORE_NS),
              "after_check": ("out", AFTER_CHECK_NS), "after": ("out", AFTER_NS),
              "residue0": ("residue0", AFTER_NS), "residue1": ("residue1", AFTER_NS), "residue2": ("residue2", AFTER_NS)}
-    # Cap the step at 0.1 ns, as the burst bench does for the one-shot's release.
-    lines = ["save out residue0 residue1 residue2", f"tran 0.1n {STOP_NS:g}n"]
+    # Cap the step at 0.15 ns, as the burst bench does for the one-shot's release.
+    lines = ["save out residue0 residue1 residue2", f"tran 0.15n {STOP_NS:g}n"]
     lines += blocks.measure_lines(times)
     lines.append(blocks.echo_line("whole", WHOLE_LEVELS))
     return lines
