@@ -113,6 +113,7 @@ PARAMETER_ORDER = (
     "vrst_v", "reset_pedestal_mv", "buffer_shift_v",
 )
 LEVELS = ("reset_int", "before_int", "before_out", "settling_out", "after_int", "after_out")
+RESET_LEVELS = ("reset_int",)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 UNSET = -1000.0
 
@@ -295,6 +296,21 @@ def block_run_lines(code, celsius, vdd, vddl, pulses=BLOCK_PULSES):
     lines += measure_lines(times)
     lines.append(echo_line(f"block {code} {pulses}", LEVELS))
     return lines
+
+
+def reset_run_lines(code, celsius, vdd, vddl):
+    """Control lines that run one code's block run up to its reset read and echo int there."""
+    lines = condition_lines(celsius, vdd, vddl, code_parameters(code, 1, 0))
+    lines.append(f"tran 1n {RESET_END_NS:g}n 0 {MAX_STEP_NS:g}n")
+    lines += measure_lines({"reset_int": ("int", RESET_READ_NS)})
+    lines.append(echo_line(f"reset {code}", RESET_LEVELS))
+    return lines
+
+
+def run_reset_level(session, code, celsius, vdd, vddl):
+    """Run one code up to its reset read and return int there in volts."""
+    text = session.command(reset_run_lines(code, celsius, vdd, vddl), f"running code {code} to its reset read")
+    return parse_levels(text, f"reset {code}", RESET_LEVELS, f"the reset run of code {code}")["reset_int"]
 
 
 def echo_line(tag, names):

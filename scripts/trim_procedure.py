@@ -11,9 +11,10 @@ import model_parameters as blocks
 # Trim conditions
 TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL = blocks.TRIM_CELSIUS, blocks.TRIM_VDD, blocks.TRIM_VDDL
 
-# Largest difference between the two runs of one code that still counts as one die
-# The runs are the same deck on the same draw, so they agree to the solver's last digits. Another
-# die moves a step by about 0.4 mV.
+# Largest difference between two resets of one code that still counts as one die
+# The runs are the same deck on the same draw up to the reset read, so they agree to the solver's
+# last digits. The reset level is a copy of iref in a poly resistor, and another die moves it by
+# about a millivolt.
 SAME_DIE_MV = 0.001
 
 # Hold at the middle code, as the droop bench does
@@ -125,13 +126,15 @@ def measure(sessions, work, header, netlist, celsius, vdd, vddl, die):
     say(f"code {code} steps {check['step_mv']:.4f} mV on the transistors over {blocks.CHECK_PULSES} pulses, "
         f"{session.cpu_seconds() - start:.1f} CPU-seconds")
 
-    # Run the first code again, to show that the session kept one die
-    again = blocks.run_code(session, blocks.BLOCK_CODES[0], TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL)
-    first = measured[blocks.BLOCK_CODES[0]]["step_mv"]
-    say(f"code {blocks.BLOCK_CODES[0]} stepped {first:.6f} mV before the procedure and {again['step_mv']:.6f} mV "
-        "after the check")
-    if abs(again["step_mv"] - first) > SAME_DIE_MV:
-        raise blocks.ModelError("the two runs of one code differ, so the session did not keep one die")
+    # Run the first code again up to its reset read, to show that the session kept one die
+    start = session.cpu_seconds()
+    again = blocks.run_reset_level(session, blocks.BLOCK_CODES[0], TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL)
+    first = measured[blocks.BLOCK_CODES[0]]["reset_int"]
+    say(f"code {blocks.BLOCK_CODES[0]} reset int to {first * 1e3:.6f} mV before the procedure and "
+        f"{again * 1e3:.6f} mV after the check, {session.cpu_seconds() - start:.1f} CPU-seconds")
+    if abs(again - first) * 1e3 > SAME_DIE_MV:
+        raise blocks.ModelError("the two runs of one code reset int to different levels, so the session did not keep "
+                                "one die")
 
     return {
         "code": code,
