@@ -36,6 +36,18 @@ $(PRESCALER)/prescaler_gl.sp: $(PRESCALER)/prescaler.json scripts/gate_spice.py
 		--kit-spice $(STDCELL)/spice/sg13g2_stdcell.spice \
 		--title "Prescaler gate-level view" --source rtl/prescaler.sv
 
+# top level with a meter on each branch's supplies, for the power bench
+METERED = build/power/havlic_metered.sp
+POWER_BRANCHES = bias=xbias photon=xoneshot,xdown gate=xgate pump=xcore,xpump prescaler=xlogic \
+	static=xrst,xrdsel,xtrim0,xtrim1,xtrim2,xtrim3,xbuffer
+.PHONY: metered
+all: metered
+metered: $(METERED)
+
+$(METERED): circuits/havlic.sp scripts/meter_supplies.py Makefile
+	python3 scripts/meter_supplies.py circuits/havlic.sp $@ --subckt havlic --supplies "vdd vddl" \
+		--title "Havlic top level with metered supplies" $(POWER_BRANCHES)
+
 # drawn counter core
 LAYOUT = build/layout
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -113,3 +125,12 @@ flow:
 count_rate: prescaler extracted
 	signoff sim signoff/havlic.toml model --corner tt --samples 0 --out build/count_rate_model
 	python3 scripts/count_rate.py --parameters build/count_rate_model/spec/model/tt/model.params
+
+# photon pulse at ss_cold and ff_hot without and with 3 fF on every inner node of the one-shot, run outside CI
+WIRING = build/oneshot_wiring
+.PHONY: oneshot_wiring
+oneshot_wiring: prescaler
+	python3 scripts/wire_loads.py circuits/havlic_oneshot.sp $(WIRING)/havlic_oneshot.sp --subckt havlic_oneshot \
+		--load 3f --title "Havlic photon one-shot with wire loads"
+	signoff sim signoff/havlic.toml pulse --corner ss_cold,ff_hot --samples 0 -j 2 --out $(WIRING)/bare
+	signoff sim sweeps/oneshot_wiring.toml pulse --corner ss_cold,ff_hot --samples 0 -j 2 --out $(WIRING)/loaded

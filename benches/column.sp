@@ -27,7 +27,7 @@ xbpump pump pump_in vddl 0 sg13g2_buf_1
 xbrst rst rst_in vddl 0 sg13g2_buf_1
 xlpump pump pump_h pump_hb vdd vddl 0 havlic_ls_up
 xlrst rst rst_h rst_hb vdd vddl 0 havlic_ls_up
-xbias vbp iq isense vcas vrst vdd 0 havlic_bias
+xbias vbp iq isense vcas vrst rst_h vdd 0 havlic_bias
 xcore int_core iref vbp vcas vrst pump_h rst_h 0 0 0 0 vdd vdd vdd vdd vdd 0 havlic_core
 xquench_diode iq iq 0 0 sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsense_diode isense isense 0 0 sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u

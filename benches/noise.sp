@@ -20,7 +20,7 @@ xllow low low_h low_hb vdd vddl 0 havlic_ls_up
 
 * Hold int at mid-scale and sense its current. The transresistance of
 * 1 MOhm turns the pump's noise current into volts at sense.
-xbias vbp iq isense vcas vrst vdd 0 havlic_bias
+xbias vbp iq isense vcas vrst low_h vdd 0 havlic_bias
 xcore int iref vbp vcas vrst level_h low_h low_h low_h low_h level_h low_hb low_hb low_hb level_hb vdd 0 havlic_core
 xquench_diode iq iq 0 0 sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsense_diode isense isense 0 0 sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -33,7 +33,7 @@ xbuffer int out vbp level_h level_hb vdd 0 havlic_buffer
 cline out 0 2p
 
 * A second core sits in reset, pump off, so int_reset carries the reset kTC.
-xbias_reset vbp_reset iq_reset isense_reset vcas_reset vrst_reset vdd 0 havlic_bias
+xbias_reset vbp_reset iq_reset isense_reset vcas_reset vrst_reset level_h vdd 0 havlic_bias
 xcore_reset int_reset iref_reset vbp_reset vcas_reset vrst_reset low_h level_h low_h low_h low_h low_h low_hb low_hb low_hb low_hb vdd 0 havlic_core
 xquench_reset iq_reset iq_reset 0 0 sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsense_reset isense_reset isense_reset 0 0 sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u

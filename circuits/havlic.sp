@@ -2,7 +2,7 @@
 .subckt havlic anode gate clk iref rst rdsel trim0 trim1 trim2 trim3 out residue0 residue1 residue2 vdd vddl vss
 
 * bias
-xbias vbp iq isense vcas vrst vdd vss havlic_bias
+xbias vbp iq isense vcas vrst rst_h vdd vss havlic_bias
 
 * photon path
 xquench anode iq vss havlic_quench

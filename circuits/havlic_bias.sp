@@ -1,16 +1,17 @@
 * Havlic bias
-.subckt havlic_bias vbp iq isense vcas vrst vdd vss
+.subckt havlic_bias vbp iq isense vcas vrst rst_h vdd vss
 
 * Every copy is made of the reference's 0.3u x 1u unit, which carries 0.1 uA,
 * because a wider device has another threshold. Two units in series carry
 * about half a unit.
 
 * quench current
-xquench iq vbp vdd vdd sg13_hv_pmos w=0.3u l=1u m=5 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; five units give 0.5 uA
+xquench_top quench_mid vbp vdd vdd sg13_hv_pmos w=0.3u l=1u m=5 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; five stacked pairs give 0.25 uA
+xquench_bottom iq vbp quench_mid vdd sg13_hv_pmos w=0.3u l=1u m=5 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * sense current
-xsense_top sense_mid vbp vdd vdd sg13_hv_pmos w=0.3u l=1u m=5 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; five stacked pairs give 0.25 uA
-xsense_bottom isense vbp sense_mid vdd sg13_hv_pmos w=0.3u l=1u m=5 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsense_top sense_mid vbp vdd vdd sg13_hv_pmos w=0.3u l=1u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; two stacked pairs give 0.1 uA
+xsense_bottom isense vbp sense_mid vdd sg13_hv_pmos w=0.3u l=1u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * cascode bias
 xcascode_top cascode_mid vbp vdd vdd sg13_hv_pmos w=0.3u l=1u m=5 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; five stacked pairs give 0.25 uA
@@ -19,8 +20,12 @@ xstack_top vcas vcas stack vss sg13_hv_nmos w=0.6u l=1.5u as=0.204p ad=0.204p ps
 xstack_bottom stack stack vss vss sg13_hv_nmos w=0.6u l=1.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * reset level
+* Only a reset uses vrst, and the level settles in nanoseconds, so the load's foot opens
+* while rst is low. The copy then lifts vrst to vdd and draws no current, and the core's
+* reset switch sees its integrator as the source, as off as it was against 0.2 V.
 xreset vrst vbp vdd vdd sg13_hv_pmos w=0.3u l=1u m=10 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; ten units give 1.0 uA
-xload vrst vss vss rppd w=0.5u l=38u b=9    ; 765 squares of 260 Ohm give 0.2 V at 1.0 uA
+xload vrst foot vss rppd w=0.5u l=38u b=9    ; 765 squares of 260 Ohm give 0.2 V at 1.0 uA
+xfoot foot rst_h vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; about 1 kOhm on, under 1 mV at 1.0 uA
 
 * wire loads
 xwire_vcas vcas vss cparasitic c=3f

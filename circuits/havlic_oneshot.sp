@@ -2,8 +2,8 @@
 .subckt havlic_oneshot anode gate_t gate_c isense fire_hb vdd vss
 
 * bias from isense
-xsensediode isense isense vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u           ; 0.25 uA in moderate inversion
-xbiascopy bias_p isense vss vss sg13_hv_nmos w=0.5u l=32u as=0.17p ad=0.17p ps=1.68u pd=1.68u            ; an eighth, 31 nA, to keep the static share small
+xsensediode isense isense vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; 0.1 uA in moderate inversion
+xbiascopy bias_p isense vss vss sg13_hv_nmos w=0.5u l=32u as=0.17p ad=0.17p ps=1.68u pd=1.68u            ; 10/32 of it, 31 nA, to keep the static share small
 xbiasdiode bias_p bias_p vdd vdd sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u          ; long, so 31 nA gives the gate voltage of the sense and ramp sources
 
 * hold bias_p still
@@ -77,12 +77,14 @@ xsetp2 pulse clock_b set_x vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p p
 xfiren fire_hb pulse vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u           ; drives ls_down and the one-shot
 xfirep fire_hb pulse vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u           ; twice the NMOS width for equal edges
 xkeepn pulse fire_hb vss vss sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u              ; weak, the set path overrides it
-xclearpulse pulse clear vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u        ; minimum, overrides the weak set path once the sampler has emptied
+xclearpulse pulse clear vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u              ; wide, so pulse falls soon after clear passes its threshold and its wiring counts little
 
 * time the pulse
 * A starved pull-up ramps clear from the start of the pulse, and clear ends it once it passes the threshold of the clear device.
 * The switch sits at the supply side, so no charge waits on the ramp node between photons.
-xtimep timed_x fire_hb vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, starts the ramp
-xstarve clear bias_p timed_x vdd sg13_hv_pmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u          ; 21 times the bias diode's W/L, 0.66 uA sets the pulse width
-xtimen clear fire_hb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, empties the ramp after the pulse
+* The timing capacitor sets the ramp, so the drawn wire on clear moves the pulse by a few percent.
+xtimep timed_x fire_hb vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; wide, its drop would starve the ramp and spread the pulse over the corners
+xstarve clear bias_p timed_x vdd sg13_hv_pmos w=4.5u l=0.45u as=1.53p ad=1.53p ps=9.68u pd=9.68u          ; about 9 uA from bias_p ramps the timing capacitor to the clear threshold in 2.5 ns
+xtiming clear vss cap_cmim w=4u l=4u                                                                     ; 25 fF, over five times the ramp node's own devices, so 1 to 2 fF of drawn wire moves the pulse by under 0.2 ns
+xtimen clear fire_hb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u           ; minimum, empties the ramp after the pulse
 .ends havlic_oneshot

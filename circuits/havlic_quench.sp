@@ -2,7 +2,7 @@
 .subckt havlic_quench anode iq vss
 
 * reference diode
-xdiode iq iq vss vss sg13_hv_nmos w=0.6u l=20u as=0.204p ad=0.204p ps=1.88u pd=1.88u      ; 0.5 uA at 0.6 V overdrive, long for matching
+xdiode iq iq vss vss sg13_hv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u      ; 0.25 uA at the density of 0.5 uA in 0.6u, so the quench keeps its current, long for matching
 
 * quench and recharge
 xquench anode iq vss vss sg13_hv_nmos w=4.2u l=2u as=1.428p ad=1.428p ps=9.08u pd=9.08u    ; 45 uA brings the anode to the sense release in 10 ns, under half the latching current

@@ -13,6 +13,10 @@ hierarchy -check -top prescaler
 # Map onto generic logic
 synth -top prescaler -flatten
 
+# Gate the clock of flip-flops that share an enable
+# The kit marks its clock gate dont_use for the stock flow, so it is named here.
+clockgate -pos sg13g2_lgcp_1 GATE:CLK:GCLK
+
 # Map flip-flops and gates onto the kit's cells
 dfflibmap -liberty $liberty
 abc -liberty $liberty

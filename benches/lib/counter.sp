@@ -32,9 +32,9 @@ xtrim3 trim3 trim_h3 trim_hb3 vdd vddl vss havlic_ls_up
 
 * bias
 * The quench and one-shot blocks load iq and isense with their diodes.
-xbias vbp iq isense vcas vrst vdd vss havlic_bias
-xquench_diode iq iq vss vss sg13_hv_nmos w=0.6u l=20u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xsense_diode isense isense vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbias vbp iq isense vcas vrst rst_h vdd vss havlic_bias
+xquench_diode iq iq vss vss sg13_hv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsense_diode isense isense vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * core and column buffer
 xcore int iref vbp vcas vrst pump_h rst_h trim_h0 trim_h1 trim_h2 trim_h3 trim_hb0 trim_hb1 trim_hb2 trim_hb3 vdd vss havlic_core

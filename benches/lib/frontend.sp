@@ -29,7 +29,8 @@ xreference vbp vbp vdd vdd sg13_hv_pmos w=0.3u l=1u m=10 as=0.102p ad=0.102p ps=
 xload_vbp vbp vdd cparasitic c=90f
 
 * photon path
-xbias vbp iq isense vcas vrst vdd vss havlic_bias
+* The rig holds no core, so the reset level's branch stays off, as it is whenever rst is low.
+xbias vbp iq isense vcas vrst vss vdd vss havlic_bias
 xquench anode iq vss havlic_quench
 xgate gate gate_t gate_c vdd vddl vss havlic_ls_up
 xoneshot anode gate_t gate_c isense fire_hb vdd vss havlic_oneshot

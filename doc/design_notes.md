@@ -34,6 +34,14 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 
 **The photon pulse was too short at ss.** A 4 µA starved discharge gave 1.23 ns at ss_cold. It was cut to 1.4 µA.
 
+**The photon pulse rested on 1.5 fF of junctions at the ramp node.** Each femtofarad of wire on clear would have added about 1 ns to the pulse, and 3 fF on every inner node took it from 2.8 to 8.9 ns at tt. A 4 × 4 µm cap_cmim of 25 fF on clear now sets the ramp, and a starved source of 4.5u/0.45u, 12 times the old one's W/L, ramps it with about 9 µA to the clear device's threshold. The clear device is 2 µm wide, so pulse falls soon after clear passes its threshold. The pulse is 2.59 ns at tt, 3.09 ns at ss_cold and 1.98 ns at ff_hot, and 1.78 to 3.43 ns over the ten mismatch samples at each corner.
+
+**A wide starved source gave a third of its current.** The first scaled ramp, a 20u/1u starved source behind the minimum supply-side switch with 35 fF on clear, gave a 6.5 ns pulse at tt. The switch dropped about 30 mV, the source's gate charge lifted bias_p by 10 mV, and the source, at the bias diode's moderate inversion, lost two thirds of its current to the two. The switch is now 2 µm wide and the source 0.45 µm long, which cuts its gate area fivefold for the same W/L.
+
+**The pulse spreads more over the corners.** With the ramp set by a MIM capacitor, the pulse follows the clear device's threshold, which is high on the slow die and low on the fast one. The nominal pulse spans 1.98 to 3.09 ns over the corners, against 2.47 to 2.76 ns before, and the starved source is sized so that the mismatch samples keep about 0.28 ns to the lower limit and 0.57 ns to the upper one.
+
+**3 fF on every inner node still moves the pulse by 0.4 to 0.7 ns.** `make oneshot_wiring` writes a copy of the one-shot with 3 fF on each of its 22 inner nodes (scripts/wire_loads.py) and runs the pulse bench on it through sweeps/oneshot_wiring.toml at ss_cold and ff_hot. The pulse goes from 3.09 to 3.81 ns at ss_cold and from 1.98 to 2.39 ns at ff_hot, against a goal of 0.3 ns, so at ss_cold it would pass 4 ns with a few femtofarads more. Single-node runs at ss_cold on an earlier sizing (8u/0.45u source, 2 µm clear device) showed where it comes from: 0.29 ns from clear itself, 0.13 ns from pulse and 0.11 ns from set_x, whose charge the clear device must also remove, because the set path's clock device stays on through the dead time. The 2 µm clear device took 0.08 ns off the added width at tt against a 1 µm one. A stronger fire_hb pull-up and an NMOS that empties set_x with clear took off less than 0.05 ns each at ss_cold. Halving the clear node's share takes twice the capacitor and the current, about 1 µW more. The pulse latch's own nodes need a sharper end, for example a ramp that starts from a pedestal just below the clear device's threshold, which would also cut the ramp's charge.
+
 ## Analog counter
 
 **vrst came out at 0.125 V.** The bias copies were single wide devices whose threshold differs from the 0.3 µm reference units, so they gave 40 % less current. Every copy is built from the same unit.
@@ -83,6 +91,28 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 **A slower sense edge cost more than it saved.** Cutting the sense limit while the delay inverter was still there raised the charge per photon, because the slow rise added crowbar current in both inverters on the sense node. Removing the delay inverter fixed it.
 
 **The dead time grew over a train of photons.** The sense and ramp devices kicked their 31 nA bias diode by up to 95 mV at each photon, and the diode recovers from a rise far slower than from a fall, so its level crept up by 22 mV over three pairs of photons and the retrigger sweep counted no second photon. A 0.5 pF capacitor to vdd holds the bias within 0.1 mV.
+
+**The power bench could not tell the branches apart.** ngspice's `.probe` meters only the instances at a deck's top level, and the macro sits two levels down in the rig, while `option savecurrents` gives no currents for the kit's OSDI transistors. The power bench now includes a copy of the top level whose blocks take their supplies through one 0 V meter per branch and rail. scripts/meter_supplies.py writes it from circuits/havlic.sp (`make metered`) and stops on any block that takes a supply but belongs to no branch, so the copy can't drift from the macro. The deck prints each branch from the same transient and fails when the branches miss the rails' total by more than 0.05 µW. They miss it by under 1e-5 µW. The core's reference diode draws the iref pin's current from vdd, which the deck books under bias, as the budget does. The static branch (reset, read select and trim shifters, deselected column buffer) comes out at −0.007 µW, so a failed measure is caught by a start value of 1 A and not by its sign.
+
+**The branches stood at 39.75 µW, 5.75 µW over the 34 µW budget.** The power bench at tt, before and after the repairs below, gives:
+
+| Branch (µW) | Before | After |
+|---|---|---|
+| Bias on vdd, with the iref pin's current | 10.16 | 5.33 |
+| Photon path, the whole one-shot with its gate stage and ls_down | 9.09 | 10.51 |
+| Gate path, the gate's shifter | 3.97 | 3.97 |
+| Pump, the core without iref and the pump's shifter | 5.79 | 5.79 |
+| Prescaler on vddl | 10.75 | 6.58 |
+| Static shifters and the deselected buffer | −0.01 | −0.01 |
+| Sum | 39.75 | 32.16 |
+
+The one-shot holds the gate's set-reset stage too, so its share of the gate path sits in the photon branch. A copy of the deck with a meter on every stage of the one-shot and every cell of the prescaler, run once outside the project, split the 9.09 µW of the photon branch into 2.16 µW for the gate stage, 2.14 µW for the pulse latch, 1.60 µW for the sense stage, 1.30 µW for the gate memory, 1.19 µW for the sampler clock and 0.41 µW for the sampler, and the 10.75 µW of the prescaler into 6.03 µW for the three synchroniser flip-flops, 2.81 µW for the clock's input buffer and 1.41 µW for the counter.
+
+**The reset level's copy drew 3.3 µW between resets.** Its ten units ran 1.0 µA into the rppd load all the time, and only a reset uses vrst. An NMOS at the load's foot, driven by rst_h through a new port of the bias block, opens the load while rst is low. The copy then lifts vrst to vdd and draws no current, and the core's reset switch sees its integrator as its source, with a gate-source voltage of −0.2 V or less as before. A switch at the copy's side would have left vrst at 0 V through the load, and the reset switch at 0 V of gate-source voltage. The reset row gives 0.0071 step at ss_cold, against 0.0067 step before.
+
+**The synchroniser's clock drew 8.8 µW at 100 MHz.** Its three flip-flops and the clock's input buffer took most of the prescaler's share, although the synchroniser moves only when the count's top bit changes. The RTL gives the three flip-flops a synchronous enable, high while any stage differs from the one before it, so it changes no cycle of the logic. The gate-level view's synthesis turns the enable into the kit's clock gate (Yosys `clockgate`, naming sg13g2_lgcp_1, which the kit's Liberty marks dont_use), and the prescaler's share fell by 4.2 µW. The enable rises from the count's top bit, which is not in clk's domain. A late or runt gated edge that this causes can only reach sync_first, the synchroniser's first stage, and flip-flops whose input already equals their state. The stock flow synthesises the RTL on its own and keeps the enable as a multiplexer.
+
+**The quench and sense copies ran at twice the current they need.** The quench diode is half as wide (0.3u/20u), so half the current, 0.25 µA from five stacked pairs of units, sets the same gate voltage. The sense diode is 2.5 times as long (0.5u/10u), so 0.1 µA from two stacked pairs gives bias_p its 31 nA as before. Together they save 1.3 µW. With both changes and the timing capacitor the dead time fell from 11.24 to 10.62 ns at tt, because neither copy scales its current exactly.
 
 ## Layout
 
