@@ -194,3 +194,20 @@ the rows from C9 on from a review of the redrawn counter core. Bench names are t
        charge and the feed alone would give 39.5 µW against the bench's 39.8 µW, a difference
        not traced.
      - power
+   * - D2
+     - The power row stood at 39.75 µW against 40 µW, and a drawn front end adds about 1.3 µW of
+       wiring on the one-shot's full-swing nodes and 0.45 µW for a timing capacitor.
+     - serious
+     - The reset level's branch runs only while rst is high, the quench and sense copies draw half
+       and two fifths of their current, and the prescaler's synchroniser has its clock gated while
+       idle. The power bench prints each branch from one transient, and gives 32.16 µW at tt with
+       the timing capacitor, against the plan's 34 µW on the schematic.
+     - power
+   * - D3
+     - The photon pulse rests on about 1.1 fF at the one-shot's ramp node, so under 1 fF of wiring
+       takes the worst mismatch sample past 4 ns.
+     - serious
+     - A 25 fF cap_cmim on clear, ramped by a starved source scaled to match. 3 fF on every inner
+       node still moves the pulse by 0.72 ns at ss_cold and 0.41 ns at ff_hot, against a goal of
+       0.3 ns, and the pulse latch's own nodes take half of it.
+     - pulse (photon_pulse, photon_pulse_mismatch), make oneshot_wiring

@@ -137,7 +137,7 @@ To run the tests, the unit tests of the project's scripts and then `signoff run`
 
     make test
 
-Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or ss_cold, ff_hot). `make logic` and `make flow` run the logic bench and the OpenROAD flow on their own. The crossed corners, which CI does not run, are recorded in `doc/corners.md` and run with `make crossings`. `make trim_sweep` runs every trim code at each locked corner on the extracted core and draws `doc/trim.png`, and `make count_rate` draws the model's counted rate against a Poisson photon rate in `doc/count_rate.png`.
+Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or ss_cold, ff_hot). `make logic` and `make flow` run the logic bench and the OpenROAD flow on their own. The crossed corners, which CI does not run, are recorded in `doc/corners.md` and run with `make crossings`. `make oneshot_wiring` runs the pulse bench at ss_cold and ff_hot on the one-shot's schematic and on a copy with 3 fF on every inner node. `make trim_sweep` runs every trim code at each locked corner on the extracted core and draws `doc/trim.png`, and `make count_rate` draws the model's counted rate against a Poisson photon rate in `doc/count_rate.png`.
 
 ## Configurations
 
@@ -148,7 +148,7 @@ Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or 
 
 ## Benches
 
-The whole-circuit benches hold the macro (`circuits/havlic.sp`) in `benches/lib/rig.sp`, with the SPAD model, a kit buffer on the gate pin, the other pins through a buffer's 1.5 kOhm output resistance, the iref sink and the 2 pF column line. The front-end benches (pulse, retrigger, gate_profile) hold the photon path, its bias and the prescaler in `benches/lib/frontend.sp`, because their rows read only the residue. gating, gate_profile and retrigger start with the shared first pass in `benches/lib/first_pass.sp`, which times the gate driver and the photon at the pins so that the main run places its edges and photons where the macro sees them. The counter benches (step_raw, staircase, reset, droop) and the block runs of the trim and model benches hold the control shifters, the bias, the core and the column buffer in `benches/lib/counter.sp`. The prescaler runs as a Verilator library through ngspice's d_cosim in every bench but the power bench, which simulates its gate-level netlist on the kit's cells.
+The whole-circuit benches hold the macro (`circuits/havlic.sp`) in `benches/lib/rig.sp`, with the SPAD model, a kit buffer on the gate pin, the other pins through a buffer's 1.5 kOhm output resistance, the iref sink and the 2 pF column line. The front-end benches (pulse, retrigger, gate_profile) hold the photon path, its bias and the prescaler in `benches/lib/frontend.sp`, because their rows read only the residue. gating, gate_profile and retrigger start with the shared first pass in `benches/lib/first_pass.sp`, which times the gate driver and the photon at the pins so that the main run places its edges and photons where the macro sees them. The counter benches (step_raw, staircase, reset, droop) and the block runs of the trim and model benches hold the control shifters, the bias, the core and the column buffer in `benches/lib/counter.sp`. The prescaler runs as a Verilator library through ngspice's d_cosim in every bench but the power bench, which simulates its gate-level netlist on the kit's cells. The power bench takes the top level as `make metered` writes it (scripts/meter_supplies.py), with a 0 V meter on each branch's supplies, and prints each branch of the power budget from its one transient.
 
 Four benches are commands. `trim` (scripts/trim_procedure.py) measures the main branch and each trim group in one ngspice session at 27 C and nominal supply, runs the tester's procedure on the model in Icarus, and checks the chosen code on the transistors at the corner's own supply and temperature in the same session, so a mismatch sample stays one die. `model` (scripts/model_bench.py) takes the model's charges from the same block runs, its droop from a 100 µs hold on the counter rig, its step noise and kTC from the noise bench's .noise runs and its dead time and photon pulse from one photon on the front-end rig, all at its own corner, and compares 64 photons on the model with 64 photons through the whole circuit. The trim bench measures the same figures at 27 C and nominal supply for each sample, the droop in its own session and so on the same die, the noise and the front end in a second session. `logic` (scripts/logic_bench.sh) runs the self-checking bench of the prescaler around the model and the reset test in Icarus. `flow` (scripts/prescaler_flow.sh) takes the prescaler through the kit's stock OpenROAD flow and times it at the slow and fast corners with a 5 % derate.
 
@@ -159,9 +159,9 @@ The benches simulate the drawn core as `make extracted` writes it: Magic's extra
 `signoff/pending` is empty of the specification's rows and parts: every row has a bench and is met in the CI run above, and all four planted faults are caught. What the rows don't cover is written down here and in `doc/design_notes.md`.
 
 - The step after trim drifts by up to 8 % where high supply meets cold or low supply meets heat, because the pump pulse starts on the pump shifter's slow rising edge. At the crossed corners it stays inside 13.5 to 16.5 mV by 0.34 mV (doc/corners.md).
-- The power row is met with 0.25 µW to spare at tt (39.75 µW against 40 µW). Any later change that adds switching to the pump or the front end must be weighed against it.
+- The power row was met with 0.25 µW to spare in the CI run above. The reset level's branch now runs only while rst is high, the quench and sense copies draw less, the prescaler's synchroniser has its clock gated while idle, and the one-shot's ramp has a timing capacitor, and `signoff sim signoff/havlic.toml power --corner tt` gives 32.16 µW with the schematic front end. The power bench prints each branch of the budget (design notes, Power).
 - The park level does not follow the trim code, so the highest codes lose about 1.9 mV, and on a slow die at low supply and 70 C a die three sigma slow would top out near 13.7 mV (review row C10). The ten mismatch samples at ss_cold trim to codes 11 to 13 and meet the row.
-- The photon pulse hangs on the capacitance of the one-shot's ramp node. The one-shot is not drawn, and its drawn version needs a timing capacitor there (design notes, Bench speed).
+- The one-shot's ramp node carries a 25 fF timing capacitor, but 3 fF on every inner node of the one-shot still moves the photon pulse by 0.72 ns at ss_cold and 0.41 ns at ff_hot (`make oneshot_wiring`), against a goal of 0.3 ns. The pulse latch's own nodes take half of it (design notes, Photon front end).
 - CI's CPU time swings with the machine's load from outside. Four clean-clone runs of CI in one session, each simulating less than the one before, took 145, 148, 156 and 132 CPU-minutes, and one gate-profile run took 41 to 52 CPU-seconds at different hours. The last run, named under Results, left 18 CPU-minutes of the 150 to spare, about as much as that swing.
 - Whole-circuit decks cap the time step at 0.1 ns. A longer step lets Newton run away on the one-shot's small nodes at the sense release, the kit's PSP models return NaN there, and the run stops with 'timestep too small' (design notes, Bench speed).
 
@@ -189,8 +189,8 @@ The drawn core's wiring takes about three codes' worth of charge at every corner
 | layout | the klayout.db script that draws the counter core, and the script that draws its picture |
 | flow | the prescaler's design configuration, constraints and Tcl for the stock OpenROAD flow |
 | crossings | the configuration of the crossed corners, run outside CI |
-| sweeps | the configuration of the trim sweep on the extracted core, run outside CI |
-| scripts | measurement code (`measure.py`, `noise_estimate.py`), the trim, model, logic and flow benches, the extraction merge, the gate-level netlist writer, the plots and the tables of the README and the datasheet |
+| sweeps | the configurations of the trim sweep on the extracted core and of the one-shot with wire loads, run outside CI |
+| scripts | measurement code (`measure.py`, `noise_estimate.py`), the trim, model, logic and flow benches, the extraction merge, the gate-level netlist writer, the power bench's supply meters, the wire loads of the one-shot's wiring run, the plots and the tables of the README and the datasheet |
 | signoff | the locked limits, the project's configurations and the pending list |
 | doc | datasheet, design review table, design notes, crossed corners, plots |
 | tests | unit tests of the scripts with their cases, the logic bench and reset test in `logic/`, the model's SV benches in `model/`, and the planted faults in `faults/` |

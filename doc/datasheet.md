@@ -31,9 +31,9 @@ Every figure in this datasheet names the run that made it and says whether it co
 |---|---|
 | quench | NMOS quench and recharge of the anode, dead time near 11 ns |
 | one-shot | flip-flop clocked by the anode's edge samples the gate, and a one-shot of about 2.5 ns clocks the prescaler |
-| prescaler | 3-bit counter, two-stage synchroniser into clk, pump for one clk period on the top bit's falling edge |
+| prescaler | 3-bit counter, two-stage synchroniser into clk whose clock is gated while it has nothing to move, pump for one clk period on the top bit's falling edge |
 | ls_up, ls_down | level shifters between 1.2 V and 3.3 V |
-| bias | quench, sense and cascode currents and the 0.2 V reset level from iref |
+| bias | quench, sense and cascode currents from iref, and the 0.2 V reset level while rst is high |
 | core | 29 unit PMOS devices plus binary trim groups of 2, 4, 8 and 16 units, switched at their sources, a cascode gated off between pulses, a 2 pF integrator and its reset switch, drawn by a layout script |
 | buffer | PMOS source follower with a drain switch, enabled by rdsel |
 
