@@ -34,7 +34,7 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 
 **The photon pulse was too short at ss.** A 4 µA starved discharge gave 1.23 ns at ss_cold. It was cut to 1.4 µA.
 
-**The photon pulse rested on 1.5 fF of junctions at the ramp node.** Each femtofarad of wire on clear would have added about 1 ns to the pulse, and 3 fF on every inner node took it from 2.8 to 8.9 ns at tt. A 4 × 4 µm cap_cmim of 25 fF on clear now sets the ramp, and a starved source of 4.5u/0.45u, 12 times the old one's W/L, ramps it with about 9 µA to the clear device's threshold. The clear device is 2 µm wide, so pulse falls soon after clear passes its threshold. The pulse is 2.59 ns at tt, 3.09 ns at ss_cold and 1.98 ns at ff_hot, and 1.78 to 3.43 ns over the ten mismatch samples at each corner.
+**The photon pulse rested on 1.5 fF of junctions at the ramp node.** Each femtofarad of wire on clear would have added about 1 ns to the pulse, and 3 fF on every inner node took it from 2.8 to 8.9 ns at tt. A 4 × 4 µm cap_cmim of 25 fF on clear now sets the ramp, and a starved source of 4.5u/0.45u, about 12 times the old one's W/L, ramps it with about 9 µA to the clear device's threshold. The clear device is 2 µm wide, so pulse falls soon after clear passes its threshold. The pulse is 2.59 ns at tt, 3.09 ns at ss_cold and 1.98 ns at ff_hot, and 1.78 to 3.43 ns over the ten mismatch samples at each corner.
 
 **A wide starved source gave a third of its current.** The first scaled ramp, a 20u/1u starved source behind the minimum supply-side switch with 35 fF on clear, gave a 6.5 ns pulse at tt. The switch dropped about 30 mV, the source's gate charge lifted bias_p by 10 mV, and the source, at the bias diode's moderate inversion, lost two thirds of its current to the two. The switch is now 2 µm wide and the source 0.45 µm long, which cuts its gate area fivefold for the same W/L.
 
@@ -108,11 +108,13 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 
 The one-shot holds the gate's set-reset stage too, so its share of the gate path sits in the photon branch. A copy of the deck with a meter on every stage of the one-shot and every cell of the prescaler, run once outside the project, split the 9.09 µW of the photon branch into 2.16 µW for the gate stage, 2.14 µW for the pulse latch, 1.60 µW for the sense stage, 1.30 µW for the gate memory, 1.19 µW for the sampler clock and 0.41 µW for the sampler, and the 10.75 µW of the prescaler into 6.03 µW for the three synchroniser flip-flops, 2.81 µW for the clock's input buffer and 1.41 µW for the counter.
 
-**The reset level's copy drew 3.3 µW between resets.** Its ten units ran 1.0 µA into the rppd load all the time, and only a reset uses vrst. An NMOS at the load's foot, driven by rst_h through a new port of the bias block, opens the load while rst is low. The copy then lifts vrst to vdd and draws no current, and the core's reset switch sees its integrator as its source, with a gate-source voltage of −0.2 V or less as before. A switch at the copy's side would have left vrst at 0 V through the load, and the reset switch at 0 V of gate-source voltage. The reset row gives 0.0071 step at ss_cold, against 0.0067 step before.
+**The reset level's copy drew 3.3 µW between resets.** Its ten units ran 1.0 µA into the rppd load all the time, and only a reset uses vrst. The bias block now takes rst_h through a new port, and the copy runs only while rst is high.
+
+**A copy switched at its load's foot made the buffer's reading creep after each reset.** The first cut opened the load's foot while rst was low, so the copy lifted vrst to vdd and fell from saturation to no drain voltage. Its gate charge moved vbp by 0.8 mV at tt, vbp took a microsecond to return, and the column buffer's bias with it, so out crept 0.5 mV after the reset's release. The model bench stopped, because out moved 0.145 mV in the 60 ns before its first read, against 0.05 mV. Lifting vrst with its own switch and cutting the copy's gate off vbp first still left 0.44 mV on vbp while vrst swung 3.1 V. The copy's gate now leaves vbp through a minimum pass switch before a second switch lifts it to vdd, one inverter later, and vrst falls through its load to 0 V. vbp then moves 0.3 mV, about the charge of the pass switch's channel, and out moves 0.03 mV in that 60 ns window at tt, against 0.01 mV with the copy always on (counter rig, outside the project). The core's reset switch sees 0 V on both gate and source while rst is low, in place of −0.2 V of gate-source voltage.
 
 **The synchroniser's clock drew 8.8 µW at 100 MHz.** Its three flip-flops and the clock's input buffer took most of the prescaler's share, although the synchroniser moves only when the count's top bit changes. The RTL gives the three flip-flops a synchronous enable, high while any stage differs from the one before it, so it changes no cycle of the logic. The gate-level view's synthesis turns the enable into the kit's clock gate (Yosys `clockgate`, naming sg13g2_lgcp_1, which the kit's Liberty marks dont_use), and the prescaler's share fell by 4.2 µW. The enable rises from the count's top bit, which is not in clk's domain. A late or runt gated edge that this causes can only reach sync_first, the synchroniser's first stage, and flip-flops whose input already equals their state. The stock flow synthesises the RTL on its own and keeps the enable as a multiplexer.
 
-**The quench and sense copies ran at twice the current they need.** The quench diode is half as wide (0.3u/20u), so half the current, 0.25 µA from five stacked pairs of units, sets the same gate voltage. The sense diode is 2.5 times as long (0.5u/10u), so 0.1 µA from two stacked pairs gives bias_p its 31 nA as before. Together they save 1.3 µW. With both changes and the timing capacitor the dead time fell from 11.24 to 10.62 ns at tt, because neither copy scales its current exactly.
+**The quench and sense copies drew more current than their diodes need.** The quench diode is half as wide (0.3u/20u), so half the current, 0.25 µA from five stacked pairs of units, sets the same gate voltage. The sense diode is 2.5 times as long (0.5u/10u), so 0.1 µA from two stacked pairs gives bias_p its 31 nA as before. Together they save 1.3 µW. With both changes and the timing capacitor the dead time fell from 11.24 to 10.62 ns at tt, because neither copy scales its current exactly.
 
 ## Layout
 
