@@ -34,11 +34,11 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 
 **The photon pulse was too short at ss.** A 4 µA starved discharge gave 1.23 ns at ss_cold. It was cut to 1.4 µA.
 
-**The photon pulse rested on 1.5 fF of junctions at the ramp node.** Each femtofarad of wire on clear would have added about 1 ns to the pulse, and 3 fF on every inner node took it from 2.8 to 8.9 ns at tt. A 4 × 4 µm cap_cmim of 25 fF on clear now sets the ramp, and a starved source of 4.5u/0.45u, about 12 times the old one's W/L, ramps it with about 9 µA to the clear device's threshold. The clear device is 2 µm wide, so pulse falls soon after clear passes its threshold. The pulse is 2.59 ns at tt, 3.09 ns at ss_cold and 1.98 ns at ff_hot, and 1.78 to 3.43 ns over the ten mismatch samples at each corner.
+**The photon pulse rested on 1.5 fF of junctions at the ramp node.** Each femtofarad of wire on clear would have added about 1 ns to the pulse, and 3 fF on every inner node took it from 2.8 to 8.9 ns at tt. A 4 × 4 µm cap_cmim of 25 fF on clear now sets the ramp, and a starved source of 4.5u/0.45u, about 12 times the old one's W/L, ramps it with about 9 µA to the clear device's threshold. The clear device is 2 µm wide, so pulse falls soon after clear passes its threshold. The pulse is 2.59 ns at tt, 3.09 ns at ss_cold and 1.98 ns at ff_hot, and 1.82 to 3.37 ns over the ten mismatch samples at each corner.
 
 **A wide starved source gave a third of its current.** The first scaled ramp, a 20u/1u starved source behind the minimum supply-side switch with 35 fF on clear, gave a 6.5 ns pulse at tt. The switch dropped about 30 mV, the source's gate charge lifted bias_p by 10 mV, and the source, at the bias diode's moderate inversion, lost two thirds of its current to the two. The switch is now 2 µm wide and the source 0.45 µm long, which cuts its gate area fivefold for the same W/L.
 
-**The pulse spreads more over the corners.** With the ramp set by a MIM capacitor, the pulse follows the clear device's threshold, which is high on the slow die and low on the fast one. The nominal pulse spans 1.98 to 3.09 ns over the corners, against 2.47 to 2.76 ns before, and the starved source is sized so that the mismatch samples keep about 0.28 ns to the lower limit and 0.57 ns to the upper one.
+**The pulse spreads more over the corners.** With the ramp set by a MIM capacitor, the pulse follows the clear device's threshold, which is high on the slow die and low on the fast one. The nominal pulse spans 1.98 to 3.09 ns over the corners, against 2.47 to 2.76 ns before, and the starved source is sized so that the mismatch samples keep 0.32 ns to the lower limit and 0.63 ns to the upper one.
 
 **3 fF on every inner node still moves the pulse by 0.4 to 0.7 ns.** `make oneshot_wiring` writes a copy of the one-shot with 3 fF on each of its 22 inner nodes (scripts/wire_loads.py) and runs the pulse bench on it through sweeps/oneshot_wiring.toml at ss_cold and ff_hot. The pulse goes from 3.09 to 3.81 ns at ss_cold and from 1.98 to 2.39 ns at ff_hot, against a goal of 0.3 ns, so at ss_cold it would pass 4 ns with a few femtofarads more. Single-node runs at ss_cold on an earlier sizing (8u/0.45u source, 2 µm clear device) showed where it comes from: 0.29 ns from clear itself, 0.13 ns from pulse and 0.11 ns from set_x, whose charge the clear device must also remove, because the set path's clock device stays on through the dead time. The 2 µm clear device took 0.08 ns off the added width at tt against a 1 µm one. A stronger fire_hb pull-up and an NMOS that empties set_x with clear took off less than 0.05 ns each at ss_cold. Halving the clear node's share takes twice the capacitor and the current, about 1 µW more. The pulse latch's own nodes need a sharper end, for example a ramp that starts from a pedestal just below the clear device's threshold, which would also cut the ramp's charge.
 
@@ -99,7 +99,7 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 | Branch (µW) | Before | After |
 |---|---|---|
 | Bias on vdd, with the iref pin's current | 10.16 | 5.33 |
-| Photon path, the whole one-shot with its gate stage and ls_down | 9.09 | 10.51 |
+| Photon path, the whole one-shot with its gate stage and ls_down | 9.09 | 10.50 |
 | Gate path, the gate's shifter | 3.97 | 3.97 |
 | Pump, the core without iref and the pump's shifter | 5.79 | 5.79 |
 | Prescaler on vddl | 10.75 | 6.58 |
@@ -110,7 +110,7 @@ The one-shot holds the gate's set-reset stage too, so its share of the gate path
 
 **The reset level's copy drew 3.3 µW between resets.** Its ten units ran 1.0 µA into the rppd load all the time, and only a reset uses vrst. The bias block now takes rst_h through a new port, and the copy runs only while rst is high.
 
-**A copy switched at its load's foot made the buffer's reading creep after each reset.** The first cut opened the load's foot while rst was low, so the copy lifted vrst to vdd and fell from saturation to no drain voltage. Its gate charge moved vbp by 0.8 mV at tt, vbp took a microsecond to return, and the column buffer's bias with it, so out crept 0.5 mV after the reset's release. The model bench stopped, because out moved 0.145 mV in the 60 ns before its first read, against 0.05 mV. Lifting vrst with its own switch and cutting the copy's gate off vbp first still left 0.44 mV on vbp while vrst swung 3.1 V. The copy's gate now leaves vbp through a minimum pass switch before a second switch lifts it to vdd, one inverter later, and vrst falls through its load to 0 V. vbp then moves 0.3 mV, about the charge of the pass switch's channel, and out moves 0.03 mV in that 60 ns window at tt, against 0.01 mV with the copy always on (counter rig, outside the project). The core's reset switch sees 0 V on both gate and source while rst is low, in place of −0.2 V of gate-source voltage.
+**A copy switched at its load's foot made the buffer's reading creep after each reset.** The first cut opened the load's foot while rst was low, so the copy lifted vrst to vdd and fell from saturation to no drain voltage. Its gate charge moved vbp by 0.8 mV at tt, vbp took a microsecond to return, and the column buffer's bias with it, so out crept 0.5 mV after the reset's release. The model bench stopped, because out moved 0.145 mV in the 60 ns before its first read, against 0.05 mV. Lifting vrst with its own switch and cutting the copy's gate off vbp first still left 0.44 mV on vbp while vrst swung 3.1 V. The copy's gate now leaves vbp through a minimum pass switch before a second switch lifts it to vdd, one inverter later, and vrst falls through its load to 0 V. vbp then moves 0.3 mV, about the charge of the pass switch's channel, and out moves 0.03 mV in that 60 ns window at tt, against 0.01 mV with the copy always on (counter rig, outside the project). The core's reset switch sees 0 V on both gate and source while rst is low, in place of −0.2 V of gate-source voltage, and the droop row gives 0.19 mV at ff_hot, 70 C, against 0.20 mV before. The reset row gives 0.0067 step at ss_cold, as before, and the reset level at tt is 0.2066 V, as before (noise bench's operating point).
 
 **The synchroniser's clock drew 8.8 µW at 100 MHz.** Its three flip-flops and the clock's input buffer took most of the prescaler's share, although the synchroniser moves only when the count's top bit changes. The RTL gives the three flip-flops a synchronous enable, high while any stage differs from the one before it, so it changes no cycle of the logic. The gate-level view's synthesis turns the enable into the kit's clock gate (Yosys `clockgate`, naming sg13g2_lgcp_1, which the kit's Liberty marks dont_use), and the prescaler's share fell by 4.2 µW. The enable rises from the count's top bit, which is not in clk's domain. A late or runt gated edge that this causes can only reach sync_first, the synchroniser's first stage, and flip-flops whose input already equals their state. The stock flow synthesises the RTL on its own and keeps the enable as a multiplexer.
 
