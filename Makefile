@@ -38,7 +38,7 @@ $(PRESCALER)/prescaler_gl.sp: $(PRESCALER)/prescaler.json scripts/gate_spice.py
 
 # top level with a meter on each branch's supplies, for the power bench
 METERED = build/power/havlic_metered.sp
-POWER_BRANCHES = bias=xbias photon=xoneshot,xdown gate=xgate pump=xcore,xpump prescaler=xlogic \
+POWER_BRANCHES = bias=xbias photon=xoneshot,xdown gate=xgate pump=xcore,xpump,xpump_latch prescaler=xlogic \
 	static=xrst,xrdsel,xtrim0,xtrim1,xtrim2,xtrim3,xbuffer
 .PHONY: metered
 all: metered

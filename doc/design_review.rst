@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 specification and the plan. Each row below is a failing case they showed, with its fix and the
 run that covers it. The rows from R1 to R15 come from the first review, the rows C1 and C2 from a
 second one, the rows from C3 to C8 from the crossed corners and a review of the benches, and
-the rows from C9 on from a review of the redrawn counter core. Bench names are those of ``signoff/havlic.toml``.
+the rows from C9 on from a review of the redrawn counter core. The rows D1 to D11 come from a
+review of the landed macro, with whole-circuit cases run at that review and kept apart from the
+project, and the row G5 from the review of the gate generator's plan, whose CPU budget binds the
+benches that exist today. Bench names are those of ``signoff/havlic.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -194,20 +197,92 @@ the rows from C9 on from a review of the redrawn counter core. Bench names are t
        charge and the feed alone would give 39.5 µW against the bench's 39.8 µW, a difference
        not traced.
      - power
+   * - D1
+     - The trimmed step drifts by −8.5 % from 27 C and 3.3 V to 70 C, 3.0 V and 1.08 V on a fast
+       die and by +7.9 % at 0 C, 3.6 V and 1.32 V on a slow one, because the pump pulse starts on
+       the pump shifter's slow rising edge. Twenty dies of another seed landed at 13.55 to
+       16.30 mV at those two crossings, and one needed the last code.
+     - serious
+     - A pump latch between the shifter and the core sets on the fall of pump_hb and clears on the
+       fall of pump_h, so both ends of the pulse follow a pull-down and the switch is on for the
+       clk period at every corner. The main branch went from 29 to 15 units to bring the codes
+       back to the middle of the range.
+     - trim (step_trimmed_mismatch_cold_high, step_trimmed_mismatch_hot_low,
+       step_trimmed_mismatch), ``make crossings``
    * - D2
-     - The power row stood at 39.75 µW against 40 µW, and a drawn front end adds about 1.3 µW of
-       wiring on the one-shot's full-swing nodes and 0.45 µW for a timing capacitor.
+     - The power row stood at 39.75 µW of 40 µW, and the drawn front end's wiring and timing
+       capacitor add 1.7 to 3 µW.
      - serious
      - The reset level's branch runs only while rst is high, the quench and sense copies draw half
        and two fifths of their current, and the prescaler's synchroniser has its clock gated while
-       idle. The power bench prints each branch from one transient, and gives 32.16 µW at tt with
-       the timing capacitor, against the plan's 34 µW on the schematic.
-     - power
+       idle. The power bench prints each branch of the budget from its one transient.
+     - power (power, power_margin), with each branch's share printed
    * - D3
-     - The photon pulse rests on about 1.1 fF at the one-shot's ramp node, so under 1 fF of wiring
-       takes the worst mismatch sample past 4 ns.
+     - The photon pulse hangs on about 1.1 fF at the one-shot's ramp node, so under 1 fF of wiring
+       breaks the 4 ns row.
      - serious
      - A 25 fF cap_cmim on clear, ramped by a starved source scaled to match. 3 fF on every inner
        node still moves the pulse by 0.72 ns at ss_cold and 0.41 ns at ff_hot, against a goal of
        0.3 ns, and the pulse latch's own nodes take half of it.
-     - pulse (photon_pulse, photon_pulse_mismatch), make oneshot_wiring
+     - pulse (photon_pulse, photon_pulse_mismatch), ``make oneshot_wiring``
+   * - D4
+     - The buffer's bias select pair conducts together for 1 to 2 ns at each read select edge and
+       dumps the bias units' gate charge onto vbp, so a pump within a few hundred ns of the edge
+       comes out 0.15 to 0.4 step short.
+     - serious
+     - The buffer takes its bias from a branch of its own, fed from vbp through a switch that
+       opens on a leading shifter output and closes on a lagging one, so it breaks before it
+       makes.
+     - read (read_pump_change)
+   * - D5
+     - The trim procedure injects exactly 64 photons, which a tester cannot do. Under light the
+       count is Poisson, ±12.5 % at a mean of 64, and photons inside the dead time are lost.
+     - serious
+     - The procedure counts eight falling edges of residue[2] with the gate open under light and
+       then closes the gate, so the rise is eight steps whatever the light.
+     - trim (the procedure on the model under seeded Poisson light)
+   * - D6
+     - With vdd up and vddl absent the shifters latch at random, so the pump can run and several
+       macros can drive one column line.
+     - minor
+     - The datasheet requires a reset after both supplies and iref are up, and the pump latch
+       clears in reset.
+     - datasheet (power-up)
+   * - D7
+     - The sampler floats while the anode stays above the sense threshold, for microseconds under
+       light that paralyses the quench.
+     - minor
+     - LEAKAGE_FIX
+     - ``make sampler_leakage``
+   * - D8
+     - The prescaler's constraints clock fire at 25 ns, but the front end re-arms after the dead
+       time.
+     - minor
+     - fire is clocked at 7 ns, the shortest dead time that the dead-time row allows.
+     - flow (flow_setup_slack, flow_hold_slack)
+   * - D9
+     - rst falls asynchronously to fire, so a photon at the release may be counted or not.
+     - minor
+     - The datasheet states it.
+     - datasheet (reset)
+   * - D10
+     - The datasheet gives no limit on the SPAD's capacitance and series resistance, while the dead
+       time and the closing decision depend on both.
+     - minor
+     - The integration table gives the dead time and both gate decisions for 100 to 200 fF and
+       0.5 to 5 kΩ at ss_cold and ff_hot.
+     - ``make spad_sweep``
+   * - D11
+     - A read moves int by the line's swing through the follower's gate, for good: after 1.7 µs
+       deselected the line leaked to 3.29 V, and the first read took int down 57 mV, 3.8 steps.
+     - serious
+     - The follower drives the line through a transmission gate, and between reads its source is
+       parked on vdd with its drain switch open, so every read ends with the follower's terminals
+       where they started.
+     - read (read_int_change)
+   * - G5
+     - CI used 132 to 182 CPU-minutes of its 150, and the full-scale bench came within three
+       minutes of its 30-minute time-out, before any of the generator's benches.
+     - serious
+     - CI_FIX
+     - the CI run named in the README

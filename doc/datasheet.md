@@ -74,7 +74,7 @@ The corners that sign-off judges are tt (typical die, 27 C, 3.3 V and 1.2 V), ss
 2. Take rst low. int steps by the reset pedestal and the prescaler starts counting.
 3. Open the gate for each time bin. A photon whose avalanche starts while the gate is high counts, a photon that arrives while the gate is low or within the dead time of the last avalanche does not.
 4. Every eighth counted photon, the pump adds one step to int within 45 ns of that photon.
-5. Take rdsel high and read out after it settles. The count in photons is 8 × (out − out after reset) / step + residue.
+5. Take rdsel high and read out 1 µs later, once the line has settled. The count in photons is 8 × (out − out after reset) / step + residue.
 
 Between exposures nothing is reset, so you may accumulate over many gates. clk must run whenever rst is low, because a clock that stops with the pump on leaves the pump on.
 
@@ -196,10 +196,13 @@ The figures come from the block runs of the trim bench at 27 C and nominal suppl
 
 ## Integration
 
+- Power up vdd, vddl and iref, then hold rst high for at least 5 µs with clk running. Until both supplies are up the level shifters can latch either way, so the pump can run and the buffer can drive the column line. vbp needs about 1.4 µs to reach its level, which the 5 µs reset covers.
 - Run clk whenever rst is low.
-- Hold rst high for at least 5 µs after power-up and before each exposure that must start from empty.
+- Hold rst high for at least 5 µs before each exposure that must start from empty.
+- Release rst with the gate low. rst falls at any time against a photon's edge, so a photon within a few nanoseconds of the release may be counted or not.
 - Draw iref out of the pin with a cascoded current sink of 1.0 µA and at least 1 GΩ. The pin sits 0.6 to 0.8 V below vdd.
 - Share the column line among macros. A macro with rdsel low leaves the line alone, and two macros at opposite ends of their swing on one 2 pF line read within 0.1 step of a lone macro.
+- While no macro drives it, the column line floats wherever leakage takes it, anywhere from 0 V to vdd. A read settles it from any level within 1 µs of rdsel rising and leaves the count where it was. int sits lower while a read lasts (by about 57 mV near the reset level and 14 to 39 mV at full scale) and returns when rdsel falls, so take the zero of an exposure with rdsel in the same state as its reads.
 - Keep the SPAD's junction capacitance at about 145 fF or less and its series resistance at 1 kΩ or less, as the SPAD integration table below shows. The anode's own wiring adds to the junction.
 
 Havlic has no feedback amplifier and no self-biased block. The bias takes its current from iref and the buffer is a source follower, so no stability or start-up figure applies.

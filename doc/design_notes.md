@@ -78,6 +78,10 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 
 **The trim steps were uneven.** Code 7 to 8 jumped 1.2 mV, two LSBs, because each selected group's switches cost about one unit of charge. One extra unit in each group (3, 5, 9 and 17 units) brings that step back to 0.5 mV.
 
+**The trimmed step drifted 8 % over supply and temperature.** The pump pulse started on the pump shifter's slow rising output, which a weak cross-coupled load pulls up 2.0 to 2.5 ns after the pin, and ended on its fast falling output. The switch stayed on for 7.4 to 8.0 ns of the 10 ns clk period, and that width followed both supplies and temperature. On the extracted core at code 8, a slow die went from 13.06 mV at 27 C, 3.3 V and 1.2 V to 14.01 mV at 0 C, 3.6 V and 1.32 V (+7.3 %), and a fast die from 17.44 mV to 15.79 mV at 70 C, 3.0 V and 1.08 V (−9.5 %). A pump latch between the shifter and the core now sets on the fall of pump_hb and clears on the fall of pump_h, so both ends of the pulse follow a pull-down. The switch is then on for 10.13 to 10.28 ns at all four conditions, and the same two dies drift by +1.2 % and −1.1 %. The longer pulse raised every step by a quarter, so the main branch went from 29 to 15 units, which puts the chosen codes at 8, 10 and 5 at tt, ss_cold and ff_hot, with the code's step near 0.7 mV.
+
+**The pump latch's first cut doubled the counter rig's cost.** Each edge detector delayed its input through three inverters, and the 27 devices and their sharp edges made the counter rig's runs 47 % slower. One long inverter per edge gives the same 0.5 ns pulse with 23 devices, and the slow edge lifts neither pulse node above 0.15 V at the corners where the edges are fastest and slowest.
+
 ## Whole circuit
 
 **The first whole-circuit runs took 12 minutes for 2.8 µs.** The bench's 50 ps print step also capped the time step, and reltol=1e-4 doubled the cost. The whole-circuit decks use ngspice's default tolerances, and the counter's own decks keep reltol=1e-4.
@@ -99,6 +103,12 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 **The whole-circuit decks idled too.** Their reset also ends at 50 ns now, and burst, full scale, gating and power start 250 ns earlier. The model bench's whole-circuit run first read out 30 and 90 ns after the reset's release and stopped, because out still moved 0.5 mV between the reads. Its photons start at 250 ns, so the reads come 130 and 190 ns after the release as before.
 
 **The photon pulse hangs on the ramp node's own capacitance.** The pulse timer ramps clear from a 0.66 µA source, and clear carries only the junctions of three devices. An estimated 1 fF of wire on each of the one-shot's inner nodes took the pulse from 2.7 to 4.9 ns at tt and to 5.6 ns at ss_cold, past the 4 ns limit. The schematic has no such wire loads yet, so the rows are met, but the drawn one-shot needs a timing capacitor on clear that swamps its wiring.
+
+**CI came near its budget, and the rows of the margins added 23 runs.** A clean clone had taken 129 to 182 CPU-minutes for a budget of 150, the full-scale run 20 to 27 of its 30 minutes, and the two crossed-supply trim rows and the read bench add 23 runs. Three attempts were made, each measured in iterations of one run, because CPU-seconds on a shared machine swing by a third.
+
+1. Tolerances. The counter rig ran at a relative tolerance of 1e-4. At 3e-4 the untrimmed step at tt moved from 15.303 to 15.321 mV with 20 % fewer iterations, and at 1e-3 it moved to 15.393 mV, which is too far. The counting and gate-edge decks ran at the default 1e-3. At 1e-2 the burst at tt counted the same 10 steps with 29 % fewer iterations (86,897 against 122,607), and the gate profile at tt moved its decisions by at most 2 ps with a third fewer (39,183 against 58,799). Both tolerances are in the decks.
+2. Forced time points. A PWL source of no load, repeated every 25 ns, put points 0.1 ns apart only where the one-shot's pulse ends and where its sense stage releases, with a 0.5 ns cap elsewhere. The burst then took 129,845 iterations, more than with the plain cap, because ngspice shortens its step after every forced point. Dropped.
+3. A longer cap. At 1e-2 the points of the cap itself were four fifths of the burst's, so the cap was worth raising where it stays safe. With 0.5 ns and a tolerance of 3e-3 the burst stopped with 'timestep too small' 1.004 µs in. The full-scale deck at tt took 745,264 iterations at 0.1 ns, 622,361 at 0.15 ns and 577,815 at 0.2 ns, all with 100 steps and an empty residue. The counting and gate-edge decks take 0.15 ns, where 100 photons on the front end gave no runaway attempt, and the full-scale deck, which runs only at tt, 0.2 ns.
 
 ## Power
 
