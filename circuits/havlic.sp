@@ -15,7 +15,7 @@ xlogic fire clk rst pump residue0 residue1 residue2 vddl vss prescaler
 
 * control shifters
 xpump pump pump_h pump_hb vdd vddl vss havlic_ls_up
-xpump_latch pump_h pump_hb rst_h pump_on vdd vss havlic_pump_latch
+xpump_latch pump_h pump_hb pump_on vdd vss havlic_pump_latch
 xrst rst rst_h rst_hb vdd vddl vss havlic_ls_up
 xrdsel rdsel rdsel_h rdsel_hb vdd vddl vss havlic_ls_up
 xtrim0 trim0 trim_h0 trim_hb0 vdd vddl vss havlic_ls_up

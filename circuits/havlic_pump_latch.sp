@@ -1,5 +1,5 @@
 * Havlic pump latch
-.subckt havlic_pump_latch pump_h pump_hb rst_h pump_on vdd vss
+.subckt havlic_pump_latch pump_h pump_hb pump_on vdd vss
 
 * The pump shifter's outputs each have one fast falling edge, made by a pull-down, and one slow
 * rising edge, made by a weak load whose delay follows both supplies and temperature. The latch
@@ -38,8 +38,10 @@ xoffp2 on_b set off_x vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.8
 xoffn1 on_b set vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u            ; minimum
 xoffn2 on_b on vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u             ; minimum
 
-* Clear the latch in reset. It can start up set, and a set latch would hold the pump on.
-xreset on rst_h vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u            ; overrides the latch's series pull-up
+* Hold the latch clear while pump_hb is high, between pulses. The latch can start up set, and a
+* set latch would hold the pump on. pump_hb falls before the set pulse rises, so the hold lets go
+* in time at each pulse's start.
+xidle on pump_hb vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u            ; overrides the latch's series pull-up
 
 * output to the core's driver
 xoutp pump_on on_b vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u         ; drives the core's first inverter and 40 um of wire

@@ -11,6 +11,13 @@ import model_parameters as blocks
 # Trim conditions
 TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL = blocks.TRIM_CELSIUS, blocks.TRIM_VDD, blocks.TRIM_VDDL
 
+# Supply range of the specification
+# A die checked at both supplies low is checked again at both high and the other way round, at the
+# same temperature and in the same session, since the step moves furthest where supply and
+# temperature pull the same way.
+VDD_RANGE = (3.0, 3.6)
+VDDL_RANGE = (1.08, 1.32)
+
 # Largest difference between two resets of one code that still counts as one die
 # The runs are the same deck on the same draw up to the reset read, so they agree to the solver's
 # last digits. The reset level is a copy of iref in a poly resistor, and another die moves it by
@@ -84,6 +91,15 @@ def check_droop(droop_mv_per_us, exposures, tolerance=DROOP_TOLERANCE_MV):
     return longest, shift
 
 
+def crossed_supplies(vdd, vddl):
+    """The opposite ends of the supply range from a check at both supplies low or both high, or None."""
+    if vdd < TRIM_VDD and vddl < TRIM_VDDL:
+        return VDD_RANGE[1], VDDL_RANGE[1]
+    if vdd > TRIM_VDD and vddl > TRIM_VDDL:
+        return VDD_RANGE[0], VDDL_RANGE[0]
+    return None
+
+
 def parameter_title(die):
     """Title of the trim's parameter file, which names the figures that do not bear on the code."""
     return (f"Block runs and hold at {die}, {TRIM_CELSIUS:g} C, {TRIM_VDD:g} V, {TRIM_VDDL:g} V. Noise and front end "
@@ -126,6 +142,16 @@ def measure(sessions, work, header, netlist, celsius, vdd, vddl, die):
     say(f"code {code} steps {check['step_mv']:.4f} mV on the transistors over {blocks.CHECK_PULSES} pulses, "
         f"{session.cpu_seconds() - start:.1f} CPU-seconds")
 
+    # Check the chosen code again at the crossed supplies
+    crossed = crossed_supplies(vdd, vddl)
+    figures = {}
+    if crossed:
+        start = session.cpu_seconds()
+        again_crossed = blocks.run_code(session, code, celsius, *crossed, blocks.CHECK_PULSES)
+        figures = {"step_crossed_mv": again_crossed["step_mv"], "crossed_vdd": crossed[0], "crossed_vddl": crossed[1]}
+        say(f"code {code} steps {again_crossed['step_mv']:.4f} mV on the transistors at {celsius:g} C, {crossed[0]:g} V "
+            f"and {crossed[1]:g} V, {session.cpu_seconds() - start:.1f} CPU-seconds")
+
     # Run the first code again up to its reset read, to show that the session kept one die
     start = session.cpu_seconds()
     again = blocks.run_reset_level(session, blocks.BLOCK_CODES[0], TRIM_CELSIUS, TRIM_VDD, TRIM_VDDL)
@@ -140,6 +166,7 @@ def measure(sessions, work, header, netlist, celsius, vdd, vddl, die):
         "code": code,
         "step_model_mv": steps[code],
         "step_mv": check["step_mv"],
+        **figures,
         **{name: parameters[name] for name in blocks.FIGURES},
     }
 

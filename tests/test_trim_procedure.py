@@ -288,3 +288,17 @@ def test_front_end_that_counts_too_little_stops_the_procedure(image, tmp_path):
     with pytest.raises(blocks.ModelError, match="the model stopped"):
         run_edited(image, tmp_path, {"dead_ns": 2000})
     assert "wraps from" in (tmp_path / "edited.log").read_text()
+
+
+# crossed supplies of the check
+
+@pytest.mark.parametrize("vdd, vddl, crossed", [
+    (3.0, 1.08, (3.6, 1.32)),
+    (3.6, 1.32, (3.0, 1.08)),
+    (3.3, 1.2, None),
+    (3.0, 1.32, None),
+    (3.6, 1.08, None),
+])
+def test_crossed_supplies_take_the_opposite_ends(vdd, vddl, crossed):
+    print(f"check at {vdd} V and {vddl} V crosses to {crossed}")
+    assert trim_procedure.crossed_supplies(vdd, vddl) == crossed

@@ -31,7 +31,7 @@ xtrim2 trim2 trim_h2 trim_hb2 vdd vddl vss havlic_ls_up
 xtrim3 trim3 trim_h3 trim_hb3 vdd vddl vss havlic_ls_up
 
 * pump latch
-xpump_latch pump_h pump_hb rst_h pump_on vdd vss havlic_pump_latch
+xpump_latch pump_h pump_hb pump_on vdd vss havlic_pump_latch
 
 * bias
 * The quench and one-shot blocks load iq and isense with their diodes.
