@@ -25,9 +25,9 @@ vgate gate_source 0 pwl(0 0 100n 0 100.1n {vddl})
 * the burst at tt gave the same count with 29 % fewer iterations.
 .option reltol=1e-2
 
-* Cap the step at 0.15 ns. A longer step lets Newton run away at the one-shot's release, and the
+* Cap the step at 0.1 ns. A longer step lets Newton run away at the one-shot's release, and the
 * run stops with 'timestep too small' (design notes, Bench speed).
-.tran 0.15n 2.55u
+.tran 0.1n 2.55u
 
 .control
 set num_threads=1

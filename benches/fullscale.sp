@@ -25,10 +25,9 @@ vgate gate_source 0 pwl(0 0 100n 0 100.1n {vddl})
 * the burst at tt gave the same count with 29 % fewer iterations.
 .option reltol=1e-2
 
-* Cap the step at 0.2 ns. At 0.5 ns this deck stopped with 'timestep too small' 11.1 ns after the
-* 112th photon, where Newton ran away at the one-shot's release. At 0.2 ns it runs all 800 photons
-* at tt, its only corner, with a fifth fewer iterations than at 0.1 ns (design notes, Bench speed).
-.tran 0.2n 20.45u
+* Cap the step at 0.1 ns, as the other whole-circuit decks do. Longer caps let Newton run away at
+* the one-shot's release, and the run stops with 'timestep too small' (design notes, Bench speed).
+.tran 0.1n 20.45u
 
 .control
 set num_threads=1

@@ -55,7 +55,7 @@ let gate_fall_at = 103.9n
 reset
 
 * run the sweep
-tran 0.15n 1.02u
+tran 0.1n 1.02u
 let residue0 = v(residue0)
 let residue1 = v(residue1)
 let residue2 = v(residue2)

@@ -71,7 +71,7 @@ let gate_fall_at = 350n
 reset
 
 * run the schedule
-tran 0.15n 1800n
+tran 0.1n 1800n
 let out = v(out)
 let residue0 = v(residue0)
 let residue1 = v(residue1)

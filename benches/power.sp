@@ -28,6 +28,10 @@ save v.xrig.xdut.vmeter_bias_vdd#branch v.xrig.xdut.vmeter_photon_vdd#branch v.x
 save v.xrig.xdut.vmeter_gate_vdd#branch v.xrig.xdut.vmeter_gate_vddl#branch v.xrig.xdut.vmeter_pump_vdd#branch
 save v.xrig.xdut.vmeter_pump_vddl#branch v.xrig.xdut.vmeter_prescaler_vddl#branch v.xrig.xdut.vmeter_static_vdd#branch
 save v.xrig.xdut.vmeter_static_vddl#branch
+* Put a 1e15 Ohm shunt on every node. Without it the kit's models gave NaN on the way to this deck's
+* operating point, and gmin and source stepping failed after it. The shunts carry 3 fA at vdd.
+option rshunt=1e15
+
 * Cap the step at 0.1 ns. A longer step lets Newton run away at the one-shot's release, and the
 * run stops with 'timestep too small' (design notes, Bench speed).
 tran 0.1n 1.9u

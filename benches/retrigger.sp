@@ -60,7 +60,7 @@ alterparam release = $&dead
 reset
 
 * run the sweep
-tran 0.15n 2.0u
+tran 0.1n 2.0u
 let residue0 = v(residue0)
 let residue1 = v(residue1)
 let residue2 = v(residue2)

@@ -17,16 +17,16 @@ PHOTONS = 64
 
 # Whole-circuit stimulus, in ns, photons spaced as in the burst bench
 # The rig's pins release reset at 50 ns and the gate opens at 100 ns. The two reads before the photons
-# come 130 and 190 ns after the reset's release, where out has settled within 0.05 mV. At 30 and 90 ns
-# after it, out still moved 0.5 mV.
-FIRST_PHOTON_NS = 250.0
+# come 330 and 390 ns after the reset's release, where out has settled within 0.05 mV. At 130 and
+# 190 ns after it, out still moved 0.061 mV at ff_hot, and at 30 and 90 ns 0.5 mV.
+FIRST_PHOTON_NS = 450.0
 PHOTON_SPACING_NS = 25.0
-BEFORE_NS = 240.0
-BEFORE_CHECK_NS = 180.0
+BEFORE_NS = 440.0
+BEFORE_CHECK_NS = 380.0
 # Read out 500 ns after the last pump, as the block runs do, while vbp's hold capacitor recovers.
-AFTER_NS = 2350.0
-AFTER_CHECK_NS = 2290.0
-STOP_NS = 2360.0
+AFTER_NS = 2550.0
+AFTER_CHECK_NS = 2490.0
+STOP_NS = 2560.0
 SETTLED_TOLERANCE_MV = 0.05
 WHOLE_LEVELS = ("before_check", "before", "after_check", "after", "residue0", "residue1", "residue2")
 
@@ -68,8 +68,8 @@ def whole_run_lines():
     times = {"before_check": ("out", BEFORE_CHECK_NS), "before": ("out", BEFORE_NS),
              "after_check": ("out", AFTER_CHECK_NS), "after": ("out", AFTER_NS),
              "residue0": ("residue0", AFTER_NS), "residue1": ("residue1", AFTER_NS), "residue2": ("residue2", AFTER_NS)}
-    # Cap the step at 0.15 ns, as the burst bench does for the one-shot's release.
-    lines = ["save out residue0 residue1 residue2", f"tran 0.15n {STOP_NS:g}n"]
+    # Cap the step at 0.1 ns, as the burst bench does for the one-shot's release.
+    lines = ["save out residue0 residue1 residue2", f"tran 0.1n {STOP_NS:g}n"]
     lines += blocks.measure_lines(times)
     lines.append(blocks.echo_line("whole", WHOLE_LEVELS))
     return lines

@@ -127,6 +127,22 @@ class ModelError(Exception):
     """A run, a measure or a parameter that can't be had."""
 
 
+# Operating point retry
+# Now and then the kit's models give NaN on the way to a run's operating point, and gmin and source
+# stepping fail after it, on one die or corner out of a hundred. A run that finds no operating point
+# runs once more with a shunt on every node, which moves int by under a microvolt.
+OPERATING_POINT_FAILED = re.compile(r"Transient op failed|operating point could not be simulated")
+RETRY_SHUNT_OHM = 1e15
+
+
+def shunted(lines):
+    """The control lines with a shunt on every node set just before their first transient."""
+    at = next((index for index, line in enumerate(lines) if line.startswith("tran ")), None)
+    if at is None:
+        raise ModelError("a run without a transient found no operating point")
+    return [*lines[:at], f"option rshunt={RETRY_SHUNT_OHM:g}", *lines[at:]]
+
+
 class Session:
     """One ngspice process in pipe mode, fed control lines and read back to a marker."""
 
@@ -145,7 +161,7 @@ class Session:
     def __exit__(self, *problem):
         self.close()
 
-    def command(self, lines, what):
+    def command(self, lines, what, retried=False):
         """Send control lines and return what ngspice printed for them."""
         self.marks += 1
         mark = f"session mark {self.marks}"
@@ -166,6 +182,8 @@ class Session:
         self.log.flush()
         text = "".join(printed)
         failed = [line.strip() for line in printed if SPICE_ERROR.search(line)]
+        if failed and not retried and OPERATING_POINT_FAILED.search(text):
+            return self.command(shunted(lines), f"{what} with a {RETRY_SHUNT_OHM:g} Ohm shunt", retried=True)
         if failed:
             raise ModelError(f"ngspice failed while {what}: {failed[0]}")
         return text

@@ -367,3 +367,23 @@ def test_whole_circuit_height():
 def test_broken_whole_run_fails(case, message):
     with pytest.raises(blocks.ModelError, match=message):
         model_bench.parse_whole_run((CASES / case).read_text(), vddl=1.2)
+
+
+# operating point retry
+
+def test_shunt_goes_just_before_the_first_transient():
+    lines = ["alterparam vdd=3.3", "reset", "option temp=27", "tran 1n 300n 0 5n", "tran 1n 10n"]
+    print("shunted lines:", blocks.shunted(lines))
+    assert blocks.shunted(lines) == ["alterparam vdd=3.3", "reset", "option temp=27", "option rshunt=1e+15",
+                                     "tran 1n 300n 0 5n", "tran 1n 10n"]
+
+
+def test_a_run_without_a_transient_cannot_be_retried():
+    with pytest.raises(blocks.ModelError, match="without a transient"):
+        blocks.shunted(["op", "print v(int)"])
+
+
+def test_a_failed_operating_point_is_recognised():
+    assert blocks.OPERATING_POINT_FAILED.search("Error: Transient op failed, timestep too small")
+    assert blocks.OPERATING_POINT_FAILED.search("Error: The operating point could not be simulated successfully.")
+    assert not blocks.OPERATING_POINT_FAILED.search("Error: measure failed")

@@ -15,10 +15,10 @@
 .control
 
 * run the schedule up to the first photon
-* Cap the step at 0.15 ns. A longer step lets Newton run away at the one-shot's release, and the
+* Cap the step at 0.1 ns. A longer step lets Newton run away at the one-shot's release, and the
 * run stops with 'timestep too small' (design notes, Bench speed). The deck's main run takes the
 * same cap.
-tran 0.15n $&first_pass_stop
+tran 0.1n $&first_pass_stop
 
 * time the photon
 let avalanche_start = -1
