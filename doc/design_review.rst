@@ -216,7 +216,7 @@ benches that exist today. Bench names are those of ``signoff/havlic.toml``.
      - The reset level's branch runs only while rst is high, the quench and sense copies draw half
        and two fifths of their current, and the prescaler's synchroniser has its clock gated while
        idle. The power bench prints each branch of the budget from its one transient.
-     - power (power, power_margin), with each branch's share printed
+     - power (power, power_budget), with each branch's share printed
    * - D3
      - The photon pulse hangs on about 1.1 fF at the one-shot's ramp node, so under 1 fF of wiring
        breaks the 4 ns row.
@@ -252,7 +252,8 @@ benches that exist today. Bench names are those of ``signoff/havlic.toml``.
      - The sampler floats while the anode stays above the sense threshold, for microseconds under
        light that paralyses the quench.
      - minor
-     - LEAKAGE_FIX
+     - No change. Held for 10 µs on a fast die at 70 C, sample_b fell 0.17 V, short of the PMOS
+       threshold below vdd where the latch would set, and neither the sampler nor the latch fired.
      - ``make sampler_leakage``
    * - D8
      - The prescaler's constraints clock fire at 25 ns, but the front end re-arms after the dead
@@ -284,5 +285,9 @@ benches that exist today. Bench names are those of ``signoff/havlic.toml``.
      - CI used 132 to 182 CPU-minutes of its 150, and the full-scale bench came within three
        minutes of its 30-minute time-out, before any of the generator's benches.
      - serious
-     - CI_FIX
+     - The counter rig runs at a relative tolerance of 3e-4 and the counting and gate-edge decks
+       at 1e-2, and each slow and fast die is checked at the crossed supplies in its own trim
+       session. Forced time points and caps longer than 0.1 ns did not hold. On this machine CI
+       still takes more than 150 CPU-minutes and the full-scale run more than 15 minutes, which
+       the pending list carries with the figures.
      - the CI run named in the README

@@ -8,28 +8,33 @@ Havlic is a time-gated photon-counting front end for one SPAD pixel column of a 
  ----------->| quench |------>| one-shot: edge   |-------->| ls_down |----->| prescaler |--> residue[2:0]
              +--------+       | flip-flop samples|         +---------+      |   (SV)    |<-- clk, rst
                   ^ iq        | gate_h, one-shot |                          +-----------+
- iref +------+    |           | clears it        |                               | pump
- ---->| bias |----+           +------------------+                               v
-      +------+                       ^ gate_t, gate_c                        +-------+
-         | vcas, vrst, vbp      +-------+                                    | ls_up | x7
-         v                      | ls_up |<-- gate     pump, rst, rdsel, ----->+-------+
-      +------------------------------+  int  +------------------+ trim[3:0]    | pump_h, rst_h,
-      | core: pump switched at its   |------>| buffer: PMOS SF, |--> out       | rdsel_h, trim_h
-      | units' sources, gated        |       | drain switch     |<-------------+
-      | cascode, trim array, 2 pF    |       +------------------+
-      | MIM, reset to vrst           |
-      +------------------------------+
+ iref +------+    |           | clears it, ramp  |                               | pump
+ ---->| bias |----+           | on a 25 fF MIM   |                               v
+      +------+                +------------------+                           +-------+
+         | vcas, vrst, vbp            ^ gate_t, gate_c  pump, rst, rdsel, -->| ls_up | x7
+         |                        +-------+             trim[3:0]            +-------+
+         |                        | ls_up |<-- gate                              | pump_h, pump_hb,
+         v                        +-------+                                      v rst_h, rdsel_h, trim_h
+      +------------------------------+                                    +------------+
+      | core: pump switched at its   |<------------- pump_on -------------| pump latch |
+      | units' sources, gated        |                                    +------------+
+      | cascode, trim array, 2 pF    |  int  +-------------------------+
+      | MIM, reset to vrst           |------>| buffer: PMOS SF, parked |--> out
+      +------------------------------+       | on vdd, line switch     |
+                                             +-------------------------+
 ```
 
 The analog blocks are hand-written SPICE in `circuits/`, with sg13_hv devices on the 3.3 V rail and sg13_lv devices on the 1.2 V rail. The counter core is also drawn, by `layout/havlic_core.py`, and the benches simulate its extracted netlist. The prescaler is SystemVerilog in `rtl/`. Its cosimulation view (Verilator through ngspice's d_cosim) serves the transistor benches, its gate-level view on the kit's standard cells serves the power bench, and the RTL serves the logic bench and the OpenROAD flow. `rtl/havlic_model.sv` is a real-number model of the whole macro, whose parameters come from block runs on the transistors. The datasheet is `doc/datasheet.md`.
 
 ## Operation
 
-A photon fires the SPAD and its anode rises by up to the 3 V excess bias. The quench device, biased from iref, recharges the SPAD within a dead time of about 11 ns. The anode's rising edge clocks a small flip-flop that samples the gate, so only photons whose avalanche starts inside the gate count, and a photon that arrives just before the gate opens gives no edge at all. The flip-flop starts a one-shot whose pulse of about 2.5 ns clocks the prescaler. Every eighth photon wraps the prescaler, which pumps the integrator for exactly one clk period (10 ns at 100 MHz). In the core the pump switches the sources of 29 unit PMOS devices and of the selected trim groups to vdd, and a cascode, turned off by its gate between pulses, passes their current into the integrator while its source node holds its running level. A step is complete within 45 ns of the photon that caused it.
+A photon fires the SPAD and its anode rises by up to the 3 V excess bias. The quench device, biased from iref, recharges the SPAD within a dead time of about 10.6 ns. The anode's rising edge clocks a small flip-flop that samples the gate, so only photons whose avalanche starts inside the gate count, and a photon that arrives just before the gate opens gives no edge at all. The flip-flop starts a one-shot whose pulse of about 2.6 ns, timed by a ramp on a 25 fF MIM capacitor, clocks the prescaler. Every eighth photon wraps the prescaler, which pumps the integrator for exactly one clk period (10 ns at 100 MHz). The pump's level shifter has one fast and one slow edge on each output, so a pump latch sets on the fall of its complement output and clears on the fall of its true output, and the pulse keeps its clk period over supply and temperature. In the core the pump switches the sources of 15 unit PMOS devices and of the selected trim groups to vdd, and a cascode, turned off by its gate between pulses, passes their current into the integrator while its source node holds its running level. A step is complete within 45 ns of the photon that caused it.
+
+The column buffer's follower drives the line through a transmission gate while rdsel is high. Between reads its source is parked on vdd with its drain switch open, so a read leaves the integrator's charge where it was, whatever level the undriven line had leaked to.
 
 ![80 photons through the whole circuit at tt](doc/burst_tt.png)
 
-The plot shows the buffered staircase of 80 photons 25 ns apart through the whole circuit at tt, the counter core extracted and the other blocks as schematics, drawn by scripts/plot_staircase.py from the burst bench of the sign-off run below. Each step is about 15.2 mV at trim code 8.
+The plot shows the buffered staircase of 80 photons 25 ns apart through the whole circuit at tt, the counter core extracted and the other blocks as schematics, drawn by scripts/plot_staircase.py from the burst bench of the sign-off run below. Each step is about 15.3 mV at trim code 8.
 
 The count in photons is eight times the number of steps above the reset level plus the residue that the prescaler still holds. Between exposures nothing is reset, so the integrator and the prescaler keep their charge and state. A reset (rst high for at least 5 µs) clears both and returns the integrator to about 0.2 V. clk must run whenever rst is low, because a clock that stops with pump high leaves the pump on.
 
@@ -43,83 +48,89 @@ The count in photons is eight times the number of steps above the reset level pl
 | iref | in | vdd − 0.6 to vdd − 0.8 V | 1.0 µA drawn out of the pin by a cascoded sink of at least 1 GΩ |
 | rst | in | 1.2 V CMOS | high for at least 5 µs resets the integrator and the prescaler |
 | rdsel | in | 1.2 V CMOS | high enables the column buffer |
-| trim[3:0] | in | 1.2 V CMOS | static step trim, binary and monotonic, 0.3 to 0.7 mV a code (±25 % around the middle at tt) |
-| out | out | about 0.8 to 2.4 V | buffered staircase, high impedance when rdsel is low |
+| trim[3:0] | in | 1.2 V CMOS | static step trim, binary and monotonic, about 0.7 mV a code (−36 % to +36 % around the middle at tt) |
+| out | out | about 0.8 to 2.5 V | buffered staircase through a line switch, high impedance when rdsel is low; settles within 1 µs of rdsel rising |
 | residue[2:0] | out | 1.2 V CMOS | photons not yet pumped |
 | vdd, vddl, vss | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, ground, 0 to 70 C |
 
 ## Results
 
 <!-- results start -->
-The tables below are copied by scripts/readme_results.py from the table that the sign-off run of CI on a clean clone of commit 950496b (`signoff run signoff/havlic.toml` through `make test`, ending SIGNOFF PASS, 25 minutes on 8 cores and 132 CPU-minutes for the whole of `.ci/run`) wrote, and from the times of its run folders. Status says whether each figure comes from the schematic, an extracted layout or the model.
+The tables below are copied by scripts/readme_results.py from the table that the sign-off run of CI on a clean clone of commit f49d383 (`signoff run signoff/havlic.toml` through `make test`, ending SIGNOFF PASS, 42 minutes on 8 cores and 229 CPU-minutes for the whole of `.ci/run`) wrote, and from the times of its run folders. Status says whether each figure comes from the schematic, an extracted layout or the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Step after trim, extracted core with schematic buffer; code picked at 27 C and nominal supply | at least 13.5, at most 16.5 | 15.273 | mV | tt | 14.773 | 15.273 | met |
-| Step after trim in each of 10 fixed-seed mismatch samples at each corner, each die trimmed on its own at 27 C and nominal supply | at least 13.5, at most 16.5 | 14.485 | mV | ss_cold sample 7 | 14.485 | 15.295 | met |
-| Staircase INL at the buffer output over 100 pump pulses, extracted core | at most 0.5 | 0.18075 | step | ff_hot | 0.11267 | 0.18075 | met on the schematic |
-| Step sigma over mean before trim (code 8), over mismatch | at most 0.04 | 0.030341 | ratio | tt, sigma/mean of 30 samples | 0.030341 | 0.030341 | met on the schematic (stretch) |
+| Step after trim, extracted core with schematic buffer; code picked at 27 C and nominal supply | at least 13.5, at most 16.5 | 14.508 | mV | ss_cold | 14.508 | 15.32 | met |
+| Step after trim in each of 10 fixed-seed mismatch samples at each corner, each die trimmed on its own at 27 C and nominal supply | at least 13.5, at most 16.5 | 14.173 | mV | ss_cold sample 3 | 14.173 | 15.631 | met |
+| Staircase INL at the buffer output over 100 pump pulses, extracted core | at most 0.5 | 0.16945 | step | ff_hot | 0.087997 | 0.16945 | met on the schematic |
+| Step sigma over mean before trim (code 8), over mismatch | at most 0.04 | 0.029071 | ratio | tt, sigma/mean of 30 samples | 0.029071 | 0.029071 | met on the schematic (stretch) |
 | 80 photons 25 ns apart give exactly 10 steps and an empty residue, whole circuit on transistors | at least 10, at most 10 | 10 | steps | tt | 10 | 10 | met on the schematic |
 | 800 photons 25 ns apart give exactly 100 steps and an empty residue, whole circuit on transistors | at least 100, at most 100 | 100 | steps | tt | 100 | 100 | met on the schematic |
 | 3.9 ns gate: each test photon, the eighth after seven counted ones, adds a step inside and none outside, 0.5 ns from either edge | at most 0 | 0 | photons | tt | 0 | 0 | met on the schematic |
-| Accumulated noise at 100 steps, reset kTC included, estimated from .noise | at most 2.5 | 0.98041 | mV | tt | 0.96483 | 0.98041 | met on the schematic |
-| Droop at 70 C over a 100 us hold at full scale, extracted core | at most 7.5 | 0.1984 | mV | ff_hot temp=70 | 0.0051 | 0.1984 | met on the schematic |
-| Power from the 3.3 V and 1.2 V rails at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, SPAD bias excluded | at most 40 | 39.746 | uW | tt | 39.746 | 39.746 | met on the schematic |
-| Model staircase height after 64 photons against the transistors, parameters from the same corner | at most 3 | 0.61708 | % | ff_hot | 0.31325 | 0.61708 | met on the schematic |
+| Accumulated noise at 100 steps, reset kTC included, estimated from .noise | at most 2.5 | 0.78438 | mV | tt | 0.77234 | 0.78438 | met on the schematic |
+| Droop at 70 C over a 100 us hold at full scale, extracted core | at most 7.5 | 0.1924 | mV | ff_hot temp=70 | 0.0046 | 0.1924 | met on the schematic |
+| Power from the 3.3 V and 1.2 V rails at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, SPAD bias excluded | at most 40 | 32.515 | uW | tt | 32.515 | 32.515 | met on the schematic |
+| Model staircase height after 64 photons against the transistors, parameters from the same corner | at most 3 | 0.638 | % | ss_cold | 0.31552 | 0.638 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.4012 | ns | tt | 1.4012 | 1.4012 | met |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0716 | ns | tt | 0.0716 | 0.0716 | met |
-| A 5 us reset from full scale and from past full scale ends within 0.1 step of a reset from empty | at most 0.1 | 0.0067467 | step | ss_cold | 0.00051333 | 0.0067467 | met on the schematic |
-| Two macros on one 2 pF column line at opposite ends of the swing read within 0.1 step of a lone macro | at most 0.1 | 0.00026667 | step | ss_cold | 7.3333e-05 | 0.00026667 | met on the schematic |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.4273 | ns | tt | 1.4273 | 1.4273 | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0724 | ns | tt | 0.0724 | 0.0724 | met |
+| A 5 us reset from full scale and from past full scale ends within 0.1 step of a reset from empty | at most 0.1 | 0.0065667 | step | ss_cold | 0.0004 | 0.0065667 | met on the schematic |
+| Two macros on one 2 pF column line at opposite ends of the swing read within 0.1 step of a lone macro | at most 0.1 | 6.6667e-06 | step | ff_hot | 0 | 6.6667e-06 | met on the schematic |
 | A second photon swept in 20 ps steps across the end of the dead time advances the counter by exactly 0 or 1 | at most 0 | 0 | pairs | tt | 0 | 0 | met on the schematic |
-| Where the opening edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | at least -0.35, at most 0.35 | -0.17456 | ns | ff_hot | -0.17456 | 0.077191 | met on the schematic |
-| Where the closing edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | at least -0.35, at most 0.35 | -0.17532 | ns | ff_hot | -0.17532 | 0.075347 | met on the schematic |
+| Where the opening edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | at least -0.35, at most 0.35 | -0.16825 | ns | ff_hot | -0.16825 | 0.082625 | met on the schematic |
+| Where the closing edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | at least -0.35, at most 0.35 | -0.17785 | ns | ff_hot | -0.17785 | 0.12605 | met on the schematic |
 | Every photon of the sweep lies on its side of its edge's decision point | at most 0 | 0 | photons | tt | 0 | 0 | met on the schematic |
+| A read that starts with the line at 0 V, near 2.4 V or at vdd leaves int within 0.05 step | at most 0.05 | 0.00028 | step | ff_hot | 0.00018 | 0.00028 | met on the schematic |
+| A pump within 300 ns before or 50 ns after a read select edge moves its charge by at most 0.05 step | at most 0.05 | 0.0057333 | step | ff_hot | 0.00288 | 0.0057333 | met on the schematic |
 | 80 photons give exactly 10 steps at 3.6 V with 1.08 V on a slow die at 0 C | at least 10, at most 10 | 10 | steps | ss_cold vdd=3.6 vddl=1.08 | 10 | 10 | met on the schematic |
 | 80 photons give exactly 10 steps at 3.0 V with 1.32 V on a fast die at 70 C | at least 10, at most 10 | 10 | steps | ff_hot vdd=3.0 vddl=1.32 | 10 | 10 | met on the schematic |
 | Gate edges at 3.6 V with 1.08 V on a slow die at 0 C | at most 0 | 0 | photons | ss_cold vdd=3.6 vddl=1.08 | 0 | 0 | met on the schematic |
 | Gate edges at 3.0 V with 1.32 V on a fast die at 70 C | at most 0 | 0 | photons | ff_hot vdd=3.0 vddl=1.32 | 0 | 0 | met on the schematic |
-| From the avalanche start to the sense stage release, one photon, front end with its bias and the prescaler | at least 7, at most 15 | 11.405 | ns | ss_cold | 10.905 | 11.405 | met on the schematic |
-| Width of the photon pulse at the prescaler input, at vddl/2, front end with its bias and the prescaler | at least 1.5, at most 4 | 2.4714 | ns | ff_hot | 2.4714 | 2.7633 | met on the schematic |
+| From the avalanche start to the sense stage release, one photon, front end with its bias and the prescaler | at least 7, at most 15 | 10.55 | ns | ss_cold | 10.55 | 10.89 | met on the schematic |
+| Width of the photon pulse at the prescaler input, at vddl/2, front end with its bias and the prescaler | at least 1.5, at most 4 | 1.9828 | ns | ff_hot | 1.9828 | 3.091 | met on the schematic |
 | 17 photons give exactly two pump pulses in the cosimulated prescaler | at least 2, at most 2 | 2 | pulses | tt | 2 | 2 | met on the schematic |
-| Two macros on one 2 pF column line read within 0.1 step of a lone macro on a fast die at 0 C, 3.6 V with 1.32 V | at most 0.1 | 5.3333e-05 | step | ff_hot temp=0 vdd=3.6 vddl=1.32 | 5.3333e-05 | 5.3333e-05 | met on the schematic |
-| Dead time in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | at least 7, at most 15 | 12.62 | ns | ss_cold sample 4 | 10.233 | 12.62 | met on the schematic |
-| Photon pulse width in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | at least 1.5, at most 4 | 2.1682 | ns | ff_hot sample 2 | 2.1682 | 3.2028 | met on the schematic |
-| Opening-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | at least -0.35, at most 0.35 | -0.17456 | ns | ff_hot sample 2 | -0.17456 | 0.12973 | met on the schematic |
-| Closing-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | at least -0.35, at most 0.35 | -0.17564 | ns | ff_hot sample 2 | -0.17564 | 0.076489 | met on the schematic |
-| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | at least -0.35, at most 0.35 | 0.17874 | ns | ss_cold vdd=3.6 vddl=1.08 sample 1 | 0.127 | 0.17874 | met on the schematic |
-| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | at least -0.35, at most 0.35 | 0.22598 | ns | ss_cold vdd=3.6 vddl=1.08 sample 10 | 0.17335 | 0.22598 | met on the schematic |
-| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | at least -0.35, at most 0.35 | -0.22429 | ns | ff_hot vdd=3.0 vddl=1.32 sample 7 | -0.22429 | -0.22378 | met on the schematic |
-| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | at least -0.35, at most 0.35 | -0.22489 | ns | ff_hot vdd=3.0 vddl=1.32 sample 9 | -0.22489 | -0.22454 | met on the schematic |
+| Two macros on one 2 pF column line read within 0.1 step of a lone macro on a fast die at 0 C, 3.6 V with 1.32 V | at most 0.1 | 0 | step | ff_hot temp=0 vdd=3.6 vddl=1.32 | 0 | 0 | met on the schematic |
+| Dead time in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | at least 7, at most 15 | 9.8263 | ns | ss_cold sample 1 | 9.8263 | 11.332 | met on the schematic |
+| Photon pulse width in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | at least 1.5, at most 4 | 1.823 | ns | ff_hot sample 3 | 1.823 | 3.3697 | met on the schematic |
+| Opening-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | at least -0.35, at most 0.35 | -0.16886 | ns | ff_hot sample 5 | -0.16886 | 0.083354 | met on the schematic |
+| Closing-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | at least -0.35, at most 0.35 | -0.17802 | ns | ff_hot sample 10 | -0.17802 | 0.12617 | met on the schematic |
+| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | at least -0.35, at most 0.35 | 0.18288 | ns | ss_cold vdd=3.6 vddl=1.08 sample 6 | 0.13204 | 0.18288 | met on the schematic |
+| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | at least -0.35, at most 0.35 | 0.22531 | ns | ss_cold vdd=3.6 vddl=1.08 sample 7 | 0.17603 | 0.22531 | met on the schematic |
+| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | at least -0.35, at most 0.35 | -0.21699 | ns | ff_hot vdd=3.0 vddl=1.32 sample 2 | -0.21699 | -0.2164 | met on the schematic |
+| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | at least -0.35, at most 0.35 | -0.22613 | ns | ff_hot vdd=3.0 vddl=1.32 sample 5 | -0.22613 | -0.17742 | met on the schematic |
+| Power at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, within the 34 uW that leaves room for the drawn front end and the gate generator | at most 34 | 32.515 | uW | tt | 32.515 | 32.515 | met on the schematic |
+| Step after trim in each of 10 fixed-seed mismatch samples on a slow die at 0 C with 3.6 V and 1.32 V, each die trimmed at 27 C and nominal supply | at least 13.5, at most 16.5 | 15.394 | mV | ss_cold sample 5 | 14.761 | 15.394 | met |
+| Step after trim in each of 10 fixed-seed mismatch samples on a fast die at 70 C with 3.0 V and 1.08 V, each die trimmed at 27 C and nominal supply | at least 13.5, at most 16.5 | 14.436 | mV | ff_hot sample 6 | 14.436 | 15.095 | met |
 
 Each bench's core-minutes add up the time of its runs, from the first file of a run's folder to its last, with every run on a core of its own.
 
 | Bench | Runs | Core-minutes | Rows |
 |---|---|---|---|
-| burst | 5 | 12.3 | burst_80, burst_skew_fast, burst_skew_slow |
-| column | 4 | 0.4 | column_shared, column_shared_fast_cold |
-| droop | 3 | 0.2 | droop |
-| flow | 1 | 1.0 | flow_hold_slack, flow_setup_slack, flow_violations |
-| fullscale | 1 | 20.1 | fullscale_800 |
-| gate_profile | 53 | 32.5 | gate_close_edge, gate_close_edge_mismatch, gate_close_edge_mismatch_skew_fast, gate_close_edge_mismatch_skew_slow, gate_open_edge, gate_open_edge_mismatch, gate_open_edge_mismatch_skew_fast, gate_open_edge_mismatch_skew_slow, gate_profile_clean |
-| gating | 5 | 8.4 | gate_edges, gating_skew_fast, gating_skew_slow |
+| burst | 5 | 20.0 | burst_80, burst_skew_fast, burst_skew_slow |
+| column | 4 | 0.9 | column_shared, column_shared_fast_cold |
+| droop | 3 | 0.6 | droop |
+| flow | 1 | 1.8 | flow_hold_slack, flow_setup_slack, flow_violations |
+| fullscale | 1 | 29.6 | fullscale_800 |
+| gate_profile | 53 | 36.4 | gate_close_edge, gate_close_edge_mismatch, gate_close_edge_mismatch_skew_fast, gate_close_edge_mismatch_skew_slow, gate_open_edge, gate_open_edge_mismatch, gate_open_edge_mismatch_skew_fast, gate_open_edge_mismatch_skew_slow, gate_profile_clean |
+| gating | 5 | 15.6 | gate_edges, gating_skew_fast, gating_skew_slow |
 | logic | 1 | 0.0 | logic_bench, logic_reset |
-| model | 3 | 11.2 | model_agreement |
-| noise | 2 | 0.1 | noise |
-| power | 1 | 3.6 | power |
-| prescaler | 3 | 0.5 | prescaler_pumps |
-| pulse | 33 | 1.7 | dead_time, dead_time_mismatch, photon_pulse, photon_pulse_mismatch |
-| reset | 3 | 4.8 | reset_full_scale |
-| retrigger | 3 | 3.2 | retrigger_whole |
-| staircase | 3 | 4.2 | inl |
-| step_raw | 30 | 4.2 | step_sigma_untrimmed |
-| trim | 33 | 20.8 | step_trimmed, step_trimmed_mismatch |
-| all | | 129.3 | |
+| model | 3 | 22.8 | model_agreement |
+| noise | 2 | 0.3 | noise |
+| power | 1 | 8.5 | power, power_budget |
+| prescaler | 3 | 0.6 | prescaler_pumps |
+| pulse | 33 | 2.8 | dead_time, dead_time_mismatch, photon_pulse, photon_pulse_mismatch |
+| read | 3 | 4.2 | read_int_change, read_pump_change |
+| reset | 3 | 14.2 | reset_full_scale |
+| retrigger | 3 | 3.8 | retrigger_whole |
+| staircase | 3 | 8.6 | inl |
+| step_raw | 30 | 9.3 | step_sigma_untrimmed |
+| trim | 33 | 48.6 | step_trimmed, step_trimmed_mismatch, step_trimmed_mismatch_cold_high, step_trimmed_mismatch_hot_low |
+| all | | 228.7 | |
 <!-- results end -->
 
-Rows whose benches hold the counter core simulate its extracted netlist. signoff writes "on the schematic" wherever any other block of the bench is still a schematic, and plain "met" where the extracted core is the only block that the row names. The same run took `signoff run signoff/havlic_core.toml` to SIGNOFF PASS on the drawn core: no DRC violation, LVS with 38 devices and 17 ports matched, 551 fF of extracted wiring, and the droop row met on the extracted core at every corner (worst 0.20 mV at ff_hot, 70 C, against 7.5 mV). The planted faults were caught in both configurations. `signoff lock` passed on the working tree: the clone had no shared lock beside it, so the run printed lock as not applicable.
+Rows whose benches hold the counter core simulate its extracted netlist. signoff writes "on the schematic" wherever any other block of the bench is still a schematic, and plain "met" where the extracted core is the only block that the row names. The same run took `signoff run signoff/havlic_core.toml` to SIGNOFF PASS on the drawn core: no DRC violation, a matched LVS, the extraction, and the droop row met on the extracted core at every corner (worst 0.19 mV at ff_hot, 70 C, against 7.5 mV), with an area of 6628 µm². The planted faults were caught in both configurations. `signoff lock` passed on the working tree: the clone had no shared lock beside it, so the run printed lock as not applicable.
 
 ## Using it
 
@@ -148,7 +159,7 @@ Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or 
 
 ## Benches
 
-The whole-circuit benches hold the macro (`circuits/havlic.sp`) in `benches/lib/rig.sp`, with the SPAD model (100 fF junction, 1 kOhm series resistance, the parameters spad_junction and spad_series), a kit buffer on the gate pin, the other pins through a buffer's 1.5 kOhm output resistance, the iref sink and the 2 pF column line. The front-end benches (pulse, retrigger, gate_profile) hold the photon path, its bias and the prescaler in `benches/lib/frontend.sp`, because their rows read only the residue. gating, gate_profile and retrigger start with the shared first pass in `benches/lib/first_pass.sp`, which times the gate driver and the photon at the pins so that the main run places its edges and photons where the macro sees them. The counter benches (step_raw, staircase, reset, droop) and the block runs of the trim and model benches hold the control shifters, the bias, the core and the column buffer in `benches/lib/counter.sp`. The prescaler runs as a Verilator library through ngspice's d_cosim in every bench but the power bench, which simulates its gate-level netlist on the kit's cells. The power bench takes the top level as `make metered` writes it (scripts/meter_supplies.py), with a 0 V meter on each branch's supplies, and prints each branch of the power budget from its one transient.
+The whole-circuit benches hold the macro (`circuits/havlic.sp`) in `benches/lib/rig.sp`, with the SPAD model (100 fF junction, 1 kOhm series resistance, the parameters spad_junction and spad_series), a kit buffer on the gate pin, the other pins through a buffer's 1.5 kOhm output resistance, the iref sink and the 2 pF column line. The front-end benches (pulse, retrigger, gate_profile) hold the photon path, its bias and the prescaler in `benches/lib/frontend.sp`, because their rows read only the residue. gating, gate_profile and retrigger start with the shared first pass in `benches/lib/first_pass.sp`, which times the gate driver and the photon at the pins so that the main run places its edges and photons where the macro sees them. The counter benches (step_raw, staircase, reset, droop, read) and the block runs of the trim and model benches hold the control shifters, the pump latch, the bias, the core and the column buffer in `benches/lib/counter.sp`. The read bench presets the column line to vdd, 2.4 V and 0 V before reads and sweeps a read select edge from 300 ns before to 50 ns after a pump pulse. The prescaler runs as a Verilator library through ngspice's d_cosim in every bench but the power bench, which simulates its gate-level netlist on the kit's cells. The power bench takes the top level as `make metered` writes it (scripts/meter_supplies.py), with a 0 V meter on each branch's supplies, and prints each branch of the power budget from its one transient.
 
 Four benches are commands. `trim` (scripts/trim_procedure.py) measures the main branch and each trim group in one ngspice session at 27 C and nominal supply, runs the tester's procedure on the model in Icarus, which counts eight prescaler wraps for each code under seeded Poisson light, and checks the chosen code on the transistors at the corner's own supply and temperature in the same session, so a mismatch sample stays one die. `model` (scripts/model_bench.py) takes the model's charges from the same block runs, its droop from a 100 µs hold on the counter rig, its step noise and kTC from the noise bench's .noise runs and its dead time and photon pulse from one photon on the front-end rig, all at its own corner, and compares 64 photons on the model with 64 photons through the whole circuit. The trim bench measures the same figures at 27 C and nominal supply for each sample, the droop in its own session and so on the same die, the noise and the front end in a second session. `logic` (scripts/logic_bench.sh) runs the self-checking bench of the prescaler around the model and the reset test in Icarus. `flow` (scripts/prescaler_flow.sh) takes the prescaler through the kit's stock OpenROAD flow and times it at the slow and fast corners with a 5 % derate.
 
@@ -156,30 +167,30 @@ The benches simulate the drawn core as `make extracted` writes it: Magic's extra
 
 ## Open items
 
-`signoff/pending` is empty of the specification's rows and parts: every row has a bench and is met in the CI run above, and all four planted faults are caught. What the rows don't cover is written down here and in `doc/design_notes.md`.
+`signoff/pending` holds what is not met yet, each with its figure and reason. Every row of the specification and of the project has a bench and is met in the CI run above, and all four planted faults are caught. What stays open is the CI budget and one goal of the one-shot:
 
-- The step after trim drifts by up to 8 % where high supply meets cold or low supply meets heat, because the pump pulse starts on the pump shifter's slow rising edge. At the crossed corners it stays inside 13.5 to 16.5 mV by 0.34 mV (doc/corners.md).
-- The power row was met with 0.25 µW to spare in the CI run above. The reset level's branch now runs only while rst is high, the quench and sense copies draw less, the prescaler's synchroniser has its clock gated while idle, and the one-shot's ramp has a timing capacitor, and `signoff sim signoff/havlic.toml power --corner tt` gives 32.16 µW with the schematic front end. The power bench prints each branch of the budget (design notes, Power).
-- The park level does not follow the trim code, so the highest codes lose about 1.9 mV, and on a slow die at low supply and 70 C a die three sigma slow would top out near 13.7 mV (review row C10). The ten mismatch samples at ss_cold trim to codes 11 to 13 and meet the row.
-- The one-shot's ramp node carries a 25 fF timing capacitor, but 3 fF on every inner node of the one-shot still moves the photon pulse by 0.72 ns at ss_cold and 0.41 ns at ff_hot (`make oneshot_wiring`), against a goal of 0.3 ns. The pulse latch's own nodes take half of it (design notes, Photon front end).
-- The front end meets its rows only with a SPAD of about 145 fF or less and 1 kΩ or less. A 200 fF junction takes the dead time to 16.6 ns, and 5 kΩ moves the opening decision more than 0.4 ns before the gate pin's edge (`make spad_sweep`, datasheet, SPAD integration).
-- Under a paralysing light the edge sampler's node drifts 0.17 V in 10 µs at ff_hot, 70 C, and neither the sampler nor the pulse latch fires (`make sampler_leakage`). No longer hold has been run.
-- CI's CPU time swings with the machine's load from outside. Four clean-clone runs of CI in one session, each simulating less than the one before, took 145, 148, 156 and 132 CPU-minutes, and one gate-profile run took 41 to 52 CPU-seconds at different hours. The last run, named under Results, left 18 CPU-minutes of the 150 to spare, about as much as that swing.
-- Whole-circuit decks cap the time step at 0.1 ns. A longer step lets Newton run away on the one-shot's small nodes at the sense release, the kit's PSP models return NaN there, and the run stops with 'timestep too small' (design notes, Bench speed).
+- CI took 229 CPU-minutes and 42 minutes on 8 cores on this machine, against 120 CPU-minutes (150 after three recorded attempts) and 30 minutes, and the full-scale run took 29.6 minutes against 15. This machine is slower than the one that measured the last session's 129 CPU-minutes: the landed design's burst deck at tt took 267 CPU-seconds here against about 150 a run there. The attempts and their figures are in the design notes (Bench speed).
+- 3 fF on every inner node of the one-shot moves the photon pulse by 0.72 ns at ss_cold and 0.41 ns at ff_hot (`make oneshot_wiring`), against a goal of 0.3 ns. With the same loads the one-shot before its 25 fF timing capacitor moved by 6.2 ns at tt, and the pulse latch's own nodes carry half of what is left (design notes, Photon front end).
+
+What the rows don't cover is written down here and in `doc/design_notes.md`.
+
+- The park level does not follow the trim code, so the highest codes lose charge (review row C10). With 15 main units the chosen codes lie between 4 and 11 over the CI dies and twenty dies of another seed, two or more from either end.
+- The front end meets its rows only with a SPAD of about 145 fF or less and 1 kΩ or less. A 200 fF junction takes the dead time to 16.6 ns, and 5 kΩ moves the opening decision more than 0.4 ns before the gate pin's edge (`make spad_sweep`, datasheet, SPAD integration). That sweep ran on the one-shot before its timing capacitor, whose dead time was 0.6 ns longer.
+- Under a paralysing light the edge sampler's node drifts 0.17 V in 10 µs at ff_hot, 70 C, and neither the sampler nor the pulse latch fires (`make sampler_leakage`, on the one-shot before its timing capacitor). No longer hold has been run.
+- Whole-circuit and front-end decks cap the time step at 0.1 ns. A longer step lets Newton run away on the one-shot's small nodes at the sense release, the kit's PSP models return NaN there, and the run stops with 'timestep too small' (design notes, Bench speed).
+- Now and then a run finds no operating point, every node NaN. The trim and model sessions run it again with a 1e15 Ohm shunt on every node and the power deck always has one. The other decks have none, and a failure there stops CI (design notes, Bench speed).
 
 ![The drawn counter core](doc/havlic_core_layout.png)
 
 ![Step against trim code on the extracted core](doc/trim.png)
 
-The second plot is the step of every trim code at 27 C and nominal supply on the extracted core, drawn by scripts/plot_trim.py from `make trim_sweep`. The trim bench's choices on the extracted core, from the CI run above, and on the schematic core, from `signoff sim signoff/havlic.toml trim --schematic --corner tt,ss_cold,ff_hot --samples 0` on the same commit, are:
+The second plot is the step of every trim code at 27 C and nominal supply on the extracted core, drawn by scripts/plot_trim.py from `make trim_sweep` on commit f49d383. The trim bench's choices on the extracted core in the CI run above are:
 
-| Corner | Code, extracted | Step after trim, extracted (mV) | Code, schematic | Step after trim, schematic (mV) |
+| Corner | Code | Step on the model at 27 C and nominal supply (mV) | Step after trim at the corner (mV) | Step at the crossed supplies (mV) |
 |---|---|---|---|---|
-| tt | 8 | 15.27 | 5 | 15.38 |
-| ss_cold | 13 | 14.77 | 7 | 14.79 |
-| ff_hot | 4 | 15.13 | 2 | 14.97 |
-
-The drawn core's wiring takes about three codes' worth of charge at every corner, which the trim range covers.
+| tt | 8 | 15.32 | 15.32 | |
+| ss_cold | 10 | 15.03 | 14.51 | 15.16 |
+| ff_hot | 5 | 14.62 | 14.95 | 14.48 |
 
 ## Files
 

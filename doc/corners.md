@@ -41,7 +41,7 @@ The counter chain is judged by the trim bench rather than by step_raw. The only 
 
 ## Results
 
-Every figure below is from one run of `signoff run crossings/havlic_crossings.toml -j 7 --out build/crossings/run`, the command of `make crossings` with seven runs at a time instead of three, on the project as it stands now. It ended SIGNOFF PASS and took 3.5 minutes on seven cores. The photon path's figures are from the schematic, and the counter chain's, the droop's and the reset's are from the extracted core with the other blocks as schematics.
+Every figure below is from one run of `signoff run crossings/havlic_crossings.toml -j 7 --out build/crossings/run`, the command of `make crossings` with seven runs at a time instead of three, on the project before its pump latch, its column buffer with a line switch and its switched reset level, except the counter chain's, which were run again as that section says. It ended SIGNOFF PASS and took 3.5 minutes on seven cores. The photon path's figures are from the schematic, and the counter chain's, the droop's and the reset's are from the extracted core with the other blocks as schematics.
 
 ### Photon path
 
@@ -57,15 +57,17 @@ The longest pulse, 3.33 ns at ss_cold_high, leaves 0.67 ns to the limit. Both ga
 
 ### Counter chain
 
-The trim bench measures the main branch and each trim group at 27 C and nominal supply on the crossing's die, picks the code on the model as the tester would, and checks it on the transistors at the crossing's own temperature and supplies.
+The trim bench measures the main branch and each trim group at 27 C and nominal supply on the crossing's die, picks the code on the model as the tester would, and checks it on the transistors at the crossing's own temperature and supplies. A die at both supplies low or both high is checked once more at the opposite ends of the supply range at the same temperature. These figures are from `signoff sim crossings/havlic_crossings.toml trim -j 2` on commit f49d383, with the pump latch and the 15-unit main branch, extracted core. The other tables below are from the earlier run and were not run again.
 
 | Figure | Limit | ss_cold_high | ss_hot | ff_hot_low | ff_cold_high | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|
-| Code chosen by the procedure | | 13 | 13 | 4 | 4 | 6 | 9 |
-| Step on the model at 27 C and nominal supply (mV) | | 14.98 | 14.98 | 15.20 | 15.20 | 14.99 | 14.90 |
-| Step after trim at the crossing (mV) | 13.5 to 16.5 | 16.16 | 14.02 | 13.91 | 16.10 | 15.07 | 14.94 |
+| Code chosen by the procedure | | 10 | 10 | 5 | 5 | 6 | 9 |
+| Step on the model at 27 C and nominal supply (mV) | | 15.03 | 15.03 | 14.62 | 14.62 | 15.16 | 14.82 |
+| Step after trim at the crossing (mV) | 13.5 to 16.5 | 15.16 | 15.00 | 14.48 | 14.71 | 15.17 | 14.81 |
+| Drift from the model's step | ±5 % | +0.9 % | −0.2 % | −1.0 % | +0.6 % | +0.1 % | −0.1 % |
+| Step at the opposite supplies, same temperature (mV) | 13.5 to 16.5 | 14.51 | | 14.95 | 14.25 | | |
 
-The step rises with supply and falls with temperature, by more than the locked corners show, where the two pull against each other. Where they add, the step moves by 8 % from its trimmed value: 16.16 mV at ss_cold_high leaves 0.34 mV to the limit, and 13.91 mV at ff_hot_low leaves 0.41 mV. The pump pulse starts on the pump shifter's slow rising edge, whose delay follows both, so the pulse width carries most of this drift.
+The pump pulse now keeps its clk period at every crossing, so the step moves by at most 1 % from its trimmed value. Before the pump latch it moved by up to 8 %: 16.16 mV at ss_cold_high and 13.91 mV at ff_hot_low, with the pulse set by the pump shifter's slow rising edge. The largest drift left is the 2.5 % from ff_cold_high to a fast die at 0 C with both supplies low.
 
 ### Integrator droop
 
@@ -103,4 +105,4 @@ The column bench once found no operating point at ff_cold_high, because its own 
 | column_shared could not be simulated | ff_cold_high | no operating point, the bench's extra integrator floated | mended in the column bench, kept as the row column_shared_fast_cold |
 | Trim code picked at the corner's temperature | every corner away from 27 C | the trim search set its temperature before each reset, which restores the deck's own | mended in the trim search, and the trim bench that replaced it sets it after each reset too |
 | Bias copies for the quench and the sense stage | all | the frontend bench feeds them from ideal sources | the pulse bench, which holds the bias block, now judges the dead time and the pulse |
-| Step drifts 8 % where supply and temperature add | ss_cold_high, ff_hot_low | the extracted core's pulse follows the pump shifter's rising edge | met, with 0.34 and 0.41 mV to the limits |
+| Step drifts 8 % where supply and temperature add | ss_cold_high, ff_hot_low | the extracted core's pulse followed the pump shifter's rising edge | mended by the pump latch, the drift is now at most 1 % |

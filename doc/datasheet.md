@@ -14,28 +14,32 @@ Every figure in this datasheet names the run that made it and says whether it co
  ----------->| quench |------>| one-shot: edge   |-------->| ls_down |----->| prescaler |--> residue[2:0]
              +--------+       | flip-flop samples|         +---------+      |   (SV)    |<-- clk, rst
                   ^ iq        | gate_h, one-shot |                          +-----------+
- iref +------+    |           | clears it        |                               | pump
- ---->| bias |----+           +------------------+                               v
-      +------+                       ^ gate_t, gate_c                        +-------+
-         | vcas, vrst, vbp      +-------+                                    | ls_up | x7
-         v                      | ls_up |<-- gate     pump, rst, rdsel, ----->+-------+
-      +------------------------------+  int  +------------------+ trim[3:0]    | pump_h, rst_h,
-      | core: pump switched at its   |------>| buffer: PMOS SF, |--> out       | rdsel_h, trim_h
-      | units' sources, gated        |       | drain switch     |<-------------+
-      | cascode, trim array, 2 pF    |       +------------------+
-      | MIM, reset to vrst           |
-      +------------------------------+
+ iref +------+    |           | clears it, ramp  |                               | pump
+ ---->| bias |----+           | on a 25 fF MIM   |                               v
+      +------+                +------------------+                           +-------+
+         | vcas, vrst, vbp            ^ gate_t, gate_c  pump, rst, rdsel, -->| ls_up | x7
+         |                        +-------+             trim[3:0]            +-------+
+         |                        | ls_up |<-- gate                              | pump_h, pump_hb,
+         v                        +-------+                                      v rst_h, rdsel_h, trim_h
+      +------------------------------+                                    +------------+
+      | core: pump switched at its   |<------------- pump_on -------------| pump latch |
+      | units' sources, gated        |                                    +------------+
+      | cascode, trim array, 2 pF    |  int  +-------------------------+
+      | MIM, reset to vrst           |------>| buffer: PMOS SF, parked |--> out
+      +------------------------------+       | on vdd, line switch     |
+                                             +-------------------------+
 ```
 
 | Block | Function |
 |---|---|
-| quench | NMOS quench and recharge of the anode, dead time near 11 ns |
-| one-shot | flip-flop clocked by the anode's edge samples the gate, and a one-shot of about 2.5 ns clocks the prescaler |
+| quench | NMOS quench and recharge of the anode, dead time near 10.6 ns |
+| one-shot | flip-flop clocked by the anode's edge samples the gate, and a one-shot of about 2.6 ns, timed by a ramp on a 25 fF MIM capacitor, clocks the prescaler |
 | prescaler | 3-bit counter, two-stage synchroniser into clk whose clock is gated while it has nothing to move, pump for one clk period on the top bit's falling edge |
 | ls_up, ls_down | level shifters between 1.2 V and 3.3 V |
+| pump latch | sets on the fall of the pump shifter's complement output and clears on the fall of its true output, so the pump pulse lasts one clk period at every supply and temperature |
 | bias | quench, sense and cascode currents from iref, and the 0.2 V reset level while rst is high |
-| core | 29 unit PMOS devices plus binary trim groups of 2, 4, 8 and 16 units, switched at their sources, a cascode gated off between pulses, a 2 pF integrator and its reset switch, drawn by a layout script |
-| buffer | PMOS source follower with a drain switch, enabled by rdsel |
+| core | 15 unit PMOS devices plus binary trim groups of 2, 4, 8 and 16 units, switched at their sources, a cascode gated off between pulses, a 2 pF integrator and its reset switch, drawn by a layout script |
+| buffer | PMOS source follower with a drain switch and its own bias branch, driving the line through a transmission gate while rdsel is high and parked on vdd between reads |
 
 ## Ports
 
@@ -47,10 +51,10 @@ Every figure in this datasheet names the run that made it and says whether it co
 | iref | in | vdd − 0.6 to vdd − 0.8 V | 1.0 µA drawn out of the pin by a cascoded sink of at least 1 GΩ |
 | rst | in | 1.2 V CMOS | high for at least 5 µs resets the integrator and the prescaler |
 | rdsel | in | 1.2 V CMOS | high enables the column buffer |
-| trim[3:0] | in | 1.2 V CMOS | static step trim, binary, monotonic |
-| out | out | about 0.8 to 2.4 V | buffered staircase, high impedance when rdsel is low |
-| residue[2:0] | out | 1.2 V CMOS | photons counted but not yet pumped |
-| vdd, vddl, vss | supply | | 3.3 V, 1.2 V, ground |
+| trim[3:0] | in | 1.2 V CMOS | static step trim, binary and monotonic, about 0.7 mV a code (−36 % to +36 % around the middle at tt) |
+| out | out | about 0.8 to 2.5 V | buffered staircase through a line switch, high impedance when rdsel is low; settles within 1 µs of rdsel rising |
+| residue[2:0] | out | 1.2 V CMOS | photons not yet pumped |
+| vdd, vddl, vss | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, ground, 0 to 70 C |
 
 ## Operating conditions
 
@@ -81,48 +85,53 @@ Between exposures nothing is reset, so you may accumulate over many gates. clk m
 ## Results
 
 <!-- rows start -->
-The table below is written by scripts/datasheet_table.py from the values that the sign-off run of CI on a clean clone of commit 950496b (`signoff run signoff/havlic.toml` through `make test`, ending SIGNOFF PASS, 25 minutes on 8 cores and 132 CPU-minutes for the whole of `.ci/run`) wrote. Typical is the value at tt, or the median of the tt samples. From says what was simulated: the extracted counter core with the other blocks as schematics, the schematics alone, the model or the logic.
+The table below is written by scripts/datasheet_table.py from the values that the sign-off run of CI on a clean clone of commit f49d383 (`signoff run signoff/havlic.toml` through `make test`, ending SIGNOFF PASS, 42 minutes on 8 cores and 229 CPU-minutes for the whole of `.ci/run`) wrote. Typical is the value at tt, or the median of the tt samples. From says what was simulated: the extracted counter core with the other blocks as schematics, the schematics alone, the model or the logic.
 
 | Row | Limit | Min | Typical | Max | Unit | Over | From |
 |---|---|---|---|---|---|---|---|
-| Step after trim, extracted core with schematic buffer; code picked at 27 C and nominal supply | ≥ 13.5, ≤ 16.5 | 14.77 | 15.27 | 15.27 | mV | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
-| Step after trim in each of 10 fixed-seed mismatch samples at each corner, each die trimmed on its own at 27 C and nominal supply | ≥ 13.5, ≤ 16.5 | 14.48 | 15.12 | 15.29 | mV | ff_hot, ss_cold, tt, 10 samples each | extracted core, other blocks schematic |
-| Staircase INL at the buffer output over 100 pump pulses, extracted core | ≤ 0.5 | 0.1127 | 0.1472 | 0.1808 | step | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
-| Step sigma over mean before trim (code 8), over mismatch | ≤ 0.04 | 0.03034 | 0.03034 | 0.03034 | ratio | tt, 30 samples each, sigma/mean | extracted core, other blocks schematic |
+| Step after trim, extracted core with schematic buffer; code picked at 27 C and nominal supply | ≥ 13.5, ≤ 16.5 | 14.51 | 15.32 | 15.32 | mV | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
+| Step after trim in each of 10 fixed-seed mismatch samples at each corner, each die trimmed on its own at 27 C and nominal supply | ≥ 13.5, ≤ 16.5 | 14.17 | 14.9 | 15.63 | mV | ff_hot, ss_cold, tt, 10 samples each | extracted core, other blocks schematic |
+| Staircase INL at the buffer output over 100 pump pulses, extracted core | ≤ 0.5 | 0.088 | 0.1298 | 0.1695 | step | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
+| Step sigma over mean before trim (code 8), over mismatch | ≤ 0.04 | 0.02907 | 0.02907 | 0.02907 | ratio | tt, 30 samples each, sigma/mean | extracted core, other blocks schematic |
 | 80 photons 25 ns apart give exactly 10 steps and an empty residue, whole circuit on transistors | ≥ 10, ≤ 10 | 10 | 10 | 10 | steps | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
 | 800 photons 25 ns apart give exactly 100 steps and an empty residue, whole circuit on transistors | ≥ 100, ≤ 100 | 100 | 100 | 100 | steps | tt | extracted core, other blocks schematic |
 | 3.9 ns gate: each test photon, the eighth after seven counted ones, adds a step inside and none outside, 0.5 ns from either edge | ≤ 0 | 0 | 0 | 0 | photons | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
-| Accumulated noise at 100 steps, reset kTC included, estimated from .noise | ≤ 2.5 | 0.9648 | 0.9804 | 0.9804 | mV | ss_cold, tt | extracted core, other blocks schematic |
-| Droop at 70 C over a 100 us hold at full scale, extracted core | ≤ 7.5 | 0.0051 | 0.016 | 0.1984 | mV | ff_hot, ss_cold, tt, temp 70 | extracted core, other blocks schematic |
-| Power from the 3.3 V and 1.2 V rails at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, SPAD bias excluded | ≤ 40 | 39.75 | 39.75 | 39.75 | uW | tt | extracted core, other blocks schematic |
-| Model staircase height after 64 photons against the transistors, parameters from the same corner | ≤ 3 | 0.3133 | 0.3133 | 0.6171 | % | ff_hot, ss_cold, tt | model against the whole circuit, extracted core |
+| Accumulated noise at 100 steps, reset kTC included, estimated from .noise | ≤ 2.5 | 0.7723 | 0.7844 | 0.7844 | mV | ss_cold, tt | extracted core, other blocks schematic |
+| Droop at 70 C over a 100 us hold at full scale, extracted core | ≤ 7.5 | 0.0046 | 0.0142 | 0.1924 | mV | ff_hot, ss_cold, tt, temp 70 | extracted core, other blocks schematic |
+| Power from the 3.3 V and 1.2 V rails at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, SPAD bias excluded | ≤ 40 | 32.51 | 32.51 | 32.51 | uW | tt | extracted core, other blocks schematic |
+| Model staircase height after 64 photons against the transistors, parameters from the same corner | ≤ 3 | 0.3155 | 0.3155 | 0.638 | % | ff_hot, ss_cold, tt | model against the whole circuit, extracted core |
 | Self-checking logic bench failures | ≤ 0 | 0 | 0 | 0 | checks | tt | RTL and model, Icarus |
 | Outputs unknown after reset in Icarus | ≤ 0 | 0 | 0 | 0 | outputs | tt | RTL and model, Icarus |
 | Routing and DRC violations after the stock OpenROAD flow | ≤ 0 | 0 | 0 | 0 | violations | tt | routed prescaler, OpenROAD |
-| Worst setup slack at the slow and fast corners, 5% derate | ≥ 0 | 1.401 | 1.401 | 1.401 | ns | tt | routed prescaler, OpenROAD |
-| Worst hold slack at the slow and fast corners, 5% derate | ≥ 0 | 0.0716 | 0.0716 | 0.0716 | ns | tt | routed prescaler, OpenROAD |
-| A 5 us reset from full scale and from past full scale ends within 0.1 step of a reset from empty | ≤ 0.1 | 0.0005133 | 0.001453 | 0.006747 | step | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
-| Two macros on one 2 pF column line at opposite ends of the swing read within 0.1 step of a lone macro | ≤ 0.1 | 7.333e-05 | 7.333e-05 | 0.0002667 | step | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
+| Worst setup slack at the slow and fast corners, 5% derate | ≥ 0 | 1.427 | 1.427 | 1.427 | ns | tt | routed prescaler, OpenROAD |
+| Worst hold slack at the slow and fast corners, 5% derate | ≥ 0 | 0.0724 | 0.0724 | 0.0724 | ns | tt | routed prescaler, OpenROAD |
+| A 5 us reset from full scale and from past full scale ends within 0.1 step of a reset from empty | ≤ 0.1 | 0.0004 | 0.001293 | 0.006567 | step | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
+| Two macros on one 2 pF column line at opposite ends of the swing read within 0.1 step of a lone macro | ≤ 0.1 | 0 | 0 | 6.667e-06 | step | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
 | A second photon swept in 20 ps steps across the end of the dead time advances the counter by exactly 0 or 1 | ≤ 0 | 0 | 0 | 0 | pairs | ff_hot, ss_cold, tt | schematic |
-| Where the opening edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | ≥ -0.35, ≤ 0.35 | -0.1746 | -0.07477 | 0.07719 | ns | ff_hot, ss_cold, tt | schematic |
-| Where the closing edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | ≥ -0.35, ≤ 0.35 | -0.1753 | -0.0764 | 0.07535 | ns | ff_hot, ss_cold, tt | schematic |
+| Where the opening edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | ≥ -0.35, ≤ 0.35 | -0.1682 | -0.07291 | 0.08262 | ns | ff_hot, ss_cold, tt | schematic |
+| Where the closing edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | ≥ -0.35, ≤ 0.35 | -0.1778 | -0.07637 | 0.126 | ns | ff_hot, ss_cold, tt | schematic |
 | Every photon of the sweep lies on its side of its edge's decision point | ≤ 0 | 0 | 0 | 0 | photons | ff_hot, ss_cold, tt | schematic |
+| A read that starts with the line at 0 V, near 2.4 V or at vdd leaves int within 0.05 step | ≤ 0.05 | 0.00018 | 0.0002533 | 0.00028 | step | ff_hot, ss_cold, tt | schematic |
+| A pump within 300 ns before or 50 ns after a read select edge moves its charge by at most 0.05 step | ≤ 0.05 | 0.00288 | 0.0049 | 0.005733 | step | ff_hot, ss_cold, tt | schematic |
 | 80 photons give exactly 10 steps at 3.6 V with 1.08 V on a slow die at 0 C | ≥ 10, ≤ 10 | 10 |  | 10 | steps | ss_cold, vdd 3.6, vddl 1.08 | extracted core, other blocks schematic |
 | 80 photons give exactly 10 steps at 3.0 V with 1.32 V on a fast die at 70 C | ≥ 10, ≤ 10 | 10 |  | 10 | steps | ff_hot, vdd 3.0, vddl 1.32 | extracted core, other blocks schematic |
 | Gate edges at 3.6 V with 1.08 V on a slow die at 0 C | ≤ 0 | 0 |  | 0 | photons | ss_cold, vdd 3.6, vddl 1.08 | extracted core, other blocks schematic |
 | Gate edges at 3.0 V with 1.32 V on a fast die at 70 C | ≤ 0 | 0 |  | 0 | photons | ff_hot, vdd 3.0, vddl 1.32 | extracted core, other blocks schematic |
-| From the avalanche start to the sense stage release, one photon, front end with its bias and the prescaler | ≥ 7, ≤ 15 | 10.9 | 11.24 | 11.4 | ns | ff_hot, ss_cold, tt | schematic |
-| Width of the photon pulse at the prescaler input, at vddl/2, front end with its bias and the prescaler | ≥ 1.5, ≤ 4 | 2.471 | 2.763 | 2.763 | ns | ff_hot, ss_cold, tt | schematic |
+| From the avalanche start to the sense stage release, one photon, front end with its bias and the prescaler | ≥ 7, ≤ 15 | 10.55 | 10.62 | 10.89 | ns | ff_hot, ss_cold, tt | schematic |
+| Width of the photon pulse at the prescaler input, at vddl/2, front end with its bias and the prescaler | ≥ 1.5, ≤ 4 | 1.983 | 2.588 | 3.091 | ns | ff_hot, ss_cold, tt | schematic |
 | 17 photons give exactly two pump pulses in the cosimulated prescaler | ≥ 2, ≤ 2 | 2 | 2 | 2 | pulses | ff_hot, ss_cold, tt | schematic |
-| Two macros on one 2 pF column line read within 0.1 step of a lone macro on a fast die at 0 C, 3.6 V with 1.32 V | ≤ 0.1 | 5.333e-05 |  | 5.333e-05 | step | ff_hot, temp 0, vdd 3.6, vddl 1.32 | extracted core, other blocks schematic |
-| Dead time in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | ≥ 7, ≤ 15 | 10.23 | 11.5 | 12.62 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
-| Photon pulse width in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | ≥ 1.5, ≤ 4 | 2.168 | 2.853 | 3.203 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
-| Opening-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | ≥ -0.35, ≤ 0.35 | -0.1746 | -0.07468 | 0.1297 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
-| Closing-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | ≥ -0.35, ≤ 0.35 | -0.1756 | -0.101 | 0.07649 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
-| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | ≥ -0.35, ≤ 0.35 | 0.127 |  | 0.1787 | ns | ss_cold, 10 samples each, vdd 3.6, vddl 1.08 | schematic |
-| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | ≥ -0.35, ≤ 0.35 | 0.1734 |  | 0.226 | ns | ss_cold, 10 samples each, vdd 3.6, vddl 1.08 | schematic |
-| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | ≥ -0.35, ≤ 0.35 | -0.2243 |  | -0.2238 | ns | ff_hot, 10 samples each, vdd 3.0, vddl 1.32 | schematic |
-| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | ≥ -0.35, ≤ 0.35 | -0.2249 |  | -0.2245 | ns | ff_hot, 10 samples each, vdd 3.0, vddl 1.32 | schematic |
+| Two macros on one 2 pF column line read within 0.1 step of a lone macro on a fast die at 0 C, 3.6 V with 1.32 V | ≤ 0.1 | 0 |  | 0 | step | ff_hot, temp 0, vdd 3.6, vddl 1.32 | extracted core, other blocks schematic |
+| Dead time in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | ≥ 7, ≤ 15 | 9.826 | 10.52 | 11.33 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
+| Photon pulse width in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | ≥ 1.5, ≤ 4 | 1.823 | 2.449 | 3.37 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
+| Opening-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | ≥ -0.35, ≤ 0.35 | -0.1689 | -0.0737 | 0.08335 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
+| Closing-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | ≥ -0.35, ≤ 0.35 | -0.178 | -0.07666 | 0.1262 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
+| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | ≥ -0.35, ≤ 0.35 | 0.132 |  | 0.1829 | ns | ss_cold, 10 samples each, vdd 3.6, vddl 1.08 | schematic |
+| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | ≥ -0.35, ≤ 0.35 | 0.176 |  | 0.2253 | ns | ss_cold, 10 samples each, vdd 3.6, vddl 1.08 | schematic |
+| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | ≥ -0.35, ≤ 0.35 | -0.217 |  | -0.2164 | ns | ff_hot, 10 samples each, vdd 3.0, vddl 1.32 | schematic |
+| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | ≥ -0.35, ≤ 0.35 | -0.2261 |  | -0.1774 | ns | ff_hot, 10 samples each, vdd 3.0, vddl 1.32 | schematic |
+| Power at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, within the 34 uW that leaves room for the drawn front end and the gate generator | ≤ 34 | 32.51 | 32.51 | 32.51 | uW | tt | extracted core, other blocks schematic |
+| Step after trim in each of 10 fixed-seed mismatch samples on a slow die at 0 C with 3.6 V and 1.32 V, each die trimmed at 27 C and nominal supply | ≥ 13.5, ≤ 16.5 | 14.76 |  | 15.39 | mV | ss_cold, 10 samples each | extracted core, other blocks schematic |
+| Step after trim in each of 10 fixed-seed mismatch samples on a fast die at 70 C with 3.0 V and 1.08 V, each die trimmed at 27 C and nominal supply | ≥ 13.5, ≤ 16.5 | 14.44 |  | 15.1 | mV | ff_hot, 10 samples each | extracted core, other blocks schematic |
 <!-- rows end -->
 
 ## Main curves
@@ -133,7 +142,7 @@ The staircase of 80 photons 25 ns apart through the whole circuit at tt, with th
 
 ![Step against trim code at each corner](trim.png)
 
-The step of every trim code at 27 C and nominal supply at each corner's process, on the extracted core, from `make trim_sweep` (scripts/plot_trim.py).
+The step of every trim code at 27 C and nominal supply at each corner's process, on the extracted core, from `make trim_sweep` on commit f49d383 (scripts/plot_trim.py).
 
 ![Counting across the gate's edges](gate_profile.png)
 
@@ -141,7 +150,7 @@ Photons swept in 50 ps steps from 0.4 ns before to 0.4 ns after the gate pin's o
 
 ![Counted rate against the photon rate](count_rate.png)
 
-The counted rate of a Poisson photon stream with the gate held open, from the model with the parameters that the model bench measures at tt (`make count_rate`, dead time 11.24 ns on the schematic front end). Every avalanche restarts the dead time, so the rate peaks at 1/τ, about 89 Mcps of photons, and falls beyond.
+The counted rate of a Poisson photon stream with the gate held open, from the model with the parameters that the model bench measures at tt (`make count_rate` on commit f49d383, dead time 10.62 ns on the schematic front end). Every avalanche restarts the dead time, so the rate peaks at 1/τ, about 94 Mcps of photons, and falls beyond.
 
 ![The drawn counter core](havlic_core_layout.png)
 
@@ -172,15 +181,29 @@ A tester can light the SPAD but can't count the photons it sends, so you count t
 
 The light's level sets only how long the eight wraps take and how many photons the dead time loses. The pump still adds eight steps. Photons that count between the eighth edge and the gate's closing stay in the residue and never reach int, because the next wrap needs eight more, about 2.7 µs at this light. int drifts by its droop over the 20 to 30 µs between the reads, which moved a step by at most 0.0022 mV in the runs below, under a hundredth of a code.
 
-Each code moves the step by 0.3 to 0.7 mV, and the codes span about ±25 % around the middle at tt. The trim bench runs this procedure on the model with parameters from block runs on each die's transistors, under light drawn from the model's own generator at seed 5. It then checks the chosen code on the extracted core at the corner's own supply and temperature. On commit 1c9b1c4, `signoff sim signoff/havlic.toml trim --corner tt,ss_cold,ff_hot` chose these codes:
+Each code moves the step by about 0.7 mV, and the codes span about −36 % to +36 % around the middle at tt. The trim bench runs this procedure on the model with parameters from block runs on each die's transistors, under light drawn from the model's own generator at seed 5. It then checks the chosen code on the extracted core at the corner's own supply and temperature, and a die at both supplies low or both high once more at the opposite ends of the range. In the CI run named under Results it chose these codes:
 
-| Corner | Code | Step on the model (mV) | Step on the extracted core (mV) | Procedure's CPU time (s) |
+| Corner | Code | Step on the model (mV) | Step on the extracted core (mV) | Step at the crossed supplies (mV) |
 |---|---|---|---|---|
-| tt | 8 | 15.24 | 15.27 | 0.5 |
-| ss_cold | 13 | 14.98 | 14.77 | 0.4 |
-| ff_hot | 4 | 15.20 | 15.13 | 0.5 |
+| tt | 8 | 15.32 | 15.32 | |
+| ss_cold | 10 | 15.03 | 14.51 | 15.16 |
+| ff_hot | 5 | 14.62 | 14.95 | 14.48 |
 
-The same run trimmed ten fixed-seed mismatch samples at each corner. It chose codes 6 to 8 at tt, 11 to 13 at ss_cold and 2 to 4 at ff_hot, and every checked step lay between 14.48 and 15.30 mV. The procedure took 0.3 to 0.5 CPU-seconds on the model, and a whole trim bench run 54 to 71 CPU-seconds, most of it in the block runs.
+The same run trimmed ten fixed-seed mismatch samples at each corner. It chose codes 7 to 8 at tt, 9 to 11 at ss_cold and 5 to 6 at ff_hot, every checked step lay between 14.17 and 15.63 mV, and the slow and fast dies at the crossed supplies between 14.44 and 15.39 mV. Twenty dies of another seed, trimmed and checked at the crossed supplies by `signoff sim signoff/havlic.toml trim --seed 4242 --samples 20`, landed at 14.79 to 15.41 mV on the slow die and 14.42 to 15.24 mV on the fast one, with codes 4 to 11.
+
+## Power
+
+The power row runs the whole circuit at tt with 10 Mcps in 3.9 ns gates at 10 MHz and read select low, the prescaler as its gate-level netlist on the kit's cells and the counter core extracted. The power bench meters each branch's supplies in the same transient, so you see where a change's power goes. The figures come from the CI run named under Results, 25.64 µW from vdd and 6.87 µW from vddl. The photon and gate paths share one budget of 10 µW, because the meter books the one-shot's gate stage with the photon path.
+
+| Branch | Power (µW) | Budget (µW) |
+|---|---|---|
+| Bias on vdd, with the iref pin's current | 5.33 | 7 |
+| Photon path at 10 Mcps, one-shot with its gate stage and ls_down | 10.50 | 10 with the gate path |
+| Gate path at 10 MHz, the gate's shifter | 3.97 |  |
+| Pump with its shifter, latch, driver and park feed | 6.15 | 5 |
+| Prescaler and clock on vddl | 6.58 | 13 |
+| Static shifters and the deselected buffer | -0.01 |  |
+| Total | 32.51 | 34 |
 
 ## Reset
 
@@ -189,8 +212,8 @@ While rst is high, the reset switch ties int to vrst, a copy of iref in a poly r
 | Quantity | ss_cold | tt | ff_hot | Unit |
 |---|---|---|---|---|
 | Reset level vrst | 0.227 | 0.207 | 0.186 | V |
-| Pedestal, int's step when rst falls | −1.67 | −1.79 | −1.96 | mV |
-| Buffer shift, out minus int | 0.722 | 0.662 | 0.601 | V |
+| Pedestal, int's step when rst falls | −1.70 | −1.83 | −2.03 | mV |
+| Buffer shift, out minus int | 0.752 | 0.693 | 0.634 | V |
 
 The figures come from the block runs of the trim bench at 27 C and nominal supply on each corner's process, extracted core, in the CI run named under Results. Read out after reset as the zero of each exposure, so the pedestal and the reset level's spread drop out of the count. int resets with a time constant of about 450 ns, as the design review works out in its row C9, and the reset bench finds a 5 µs reset from full scale within 0.01 step of a reset from empty.
 
@@ -209,7 +232,7 @@ Havlic has no feedback amplifier and no self-biased block. The bias takes its cu
 
 ### SPAD integration
 
-The front end's dead time and gate decisions depend on the SPAD that you connect. The bench model of the SPAD has a 100 fF junction, 20 fF of anode wiring, a 1 kΩ series resistance, a 12 V breakdown and a 100 µA latching current. The table gives the dead time and both gate decisions with the junction capacitance and the series resistance swept around it, at the slow and fast corners, on the schematic front end with its bias and the prescaler. It comes from `make spad_sweep` on commit 6d41653, which runs `signoff sim sweeps/integration.toml pulse gate_profile --corner ss_cold,ff_hot --samples 0 --at spad_junction=100f,150f,200f --at spad_series=500,1k,5k` and writes the table with scripts/spad_table.py, about 11 minutes at two runs at a time. The target ends in an error while any run gave no value. Bold values lie beyond their row (dead time 7 to 15 ns, decisions within ±0.35 ns). The decisions sit on the gate profile's 50 ps grid.
+The front end's dead time and gate decisions depend on the SPAD that you connect. The bench model of the SPAD has a 100 fF junction, 20 fF of anode wiring, a 1 kΩ series resistance, a 12 V breakdown and a 100 µA latching current. The table gives the dead time and both gate decisions with the junction capacitance and the series resistance swept around it, at the slow and fast corners, on the schematic front end with its bias and the prescaler. It comes from `make spad_sweep` on commit 6d41653, which runs `signoff sim sweeps/integration.toml pulse gate_profile --corner ss_cold,ff_hot --samples 0 --at spad_junction=100f,150f,200f --at spad_series=500,1k,5k` and writes the table with scripts/spad_table.py, about 11 minutes at two runs at a time. The target ends in an error while any run gave no value. That commit came before the one-shot's timing capacitor and the smaller quench and sense copies, which shortened the dead time at tt from 11.24 to 10.62 ns, and the sweep was not run again. Bold values lie beyond their row (dead time 7 to 15 ns, decisions within ±0.35 ns). The decisions sit on the gate profile's 50 ps grid.
 
 | Junction (fF) | Series (kOhm) | Dead time, ss_cold (ns) | Dead time, ff_hot (ns) | Opening decision, ss_cold (ns) | Opening decision, ff_hot (ns) | Closing decision, ss_cold (ns) | Closing decision, ff_hot (ns) |
 |---|---|---|---|---|---|---|---|
@@ -229,7 +252,7 @@ The dead time grows by about 52 ps for each femtofarad of junction, from 11.40 n
 
 ### Sampler under a paralysing light
 
-Light strong enough to paralyse the passive quench keeps the anode above the sense threshold, and the edge sampler's node sample_b floats for as long as it stays there. `make sampler_leakage` on commit 1c9b1c4 runs sweeps/sampler_leakage.sp on the schematic front end with its bias and the prescaler, on a fast die at 70 C (`signoff sim sweeps/integration.toml sampler_leakage --corner ff_hot`). One photon comes 25 ns after the gate opens, its source keeps the SPAD avalanching for 10 µs with the gate open, and then the light ends and the front end re-arms.
+Light strong enough to paralyse the passive quench keeps the anode above the sense threshold, and the edge sampler's node sample_b floats for as long as it stays there. `make sampler_leakage` on commit 1c9b1c4, before the one-shot's timing capacitor and not run again since, runs sweeps/sampler_leakage.sp on the schematic front end with its bias and the prescaler, on a fast die at 70 C (`signoff sim sweeps/integration.toml sampler_leakage --corner ff_hot`). One photon comes 25 ns after the gate opens, its source keeps the SPAD avalanching for 10 µs with the gate open, and then the light ends and the front end re-arms.
 
 | Figure during the 10 µs hold | Value |
 |---|---|

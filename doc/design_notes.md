@@ -78,9 +78,11 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 
 **The trim steps were uneven.** Code 7 to 8 jumped 1.2 mV, two LSBs, because each selected group's switches cost about one unit of charge. One extra unit in each group (3, 5, 9 and 17 units) brings that step back to 0.5 mV.
 
-**The trimmed step drifted 8 % over supply and temperature.** The pump pulse started on the pump shifter's slow rising output, which a weak cross-coupled load pulls up 2.0 to 2.5 ns after the pin, and ended on its fast falling output. The switch stayed on for 7.4 to 8.0 ns of the 10 ns clk period, and that width followed both supplies and temperature. On the extracted core at code 8, a slow die went from 13.06 mV at 27 C, 3.3 V and 1.2 V to 14.01 mV at 0 C, 3.6 V and 1.32 V (+7.3 %), and a fast die from 17.44 mV to 15.79 mV at 70 C, 3.0 V and 1.08 V (−9.5 %). A pump latch between the shifter and the core now sets on the fall of pump_hb and clears on the fall of pump_h, so both ends of the pulse follow a pull-down. The switch is then on for 10.13 to 10.28 ns at all four conditions, and the same two dies drift by +1.2 % and −1.1 %. The longer pulse raised every step by a quarter, so the main branch went from 29 to 15 units, which puts the chosen codes at 8, 10 and 5 at tt, ss_cold and ff_hot, with the code's step near 0.7 mV.
+**The trimmed step drifted 8 % over supply and temperature.** The pump pulse started on the pump shifter's slow rising output, which a weak cross-coupled load pulls up 2.0 to 2.5 ns after the pin, and ended on its fast falling output. On the extracted core the switch stayed on for 7.4 to 8.0 ns of the 10 ns clk period, and that width followed both supplies and temperature (a diagnostic deck on the counter rig, outside the project). The earlier crossings run in the crossed-corners record found the trimmed step at 16.16 mV on a slow die at 0 C with 3.6 V and 1.32 V and at 13.91 mV on a fast die at 70 C with 3.0 V and 1.08 V, about 8 % from where it was trimmed. A pump latch between the shifter and the core now sets on the fall of pump_hb and clears on the fall of pump_h, so both ends of the pulse follow a pull-down, and the switch is on for 10.12 to 10.15 ns at the crossings where the edges are fastest and slowest. `signoff sim crossings/havlic_crossings.toml trim` now finds the trimmed step within 1 % of the model's step at every crossing. The longer pulse raised every step by a quarter, so the main branch went from 29 to 15 units, which puts the chosen codes at 8, 10 and 5 at tt, ss_cold and ff_hot, with the code's step near 0.7 mV.
 
 **The pump latch's first cut doubled the counter rig's cost.** Each edge detector delayed its input through three inverters, and the 27 devices and their sharp edges made the counter rig's runs 47 % slower. One long inverter per edge gives the same 0.5 ns pulse with 23 devices, and the slow edge lifts neither pulse node above 0.15 V at the corners where the edges are fastest and slowest.
+
+**The pump latch came up set and ran int to the rail.** The first latch was cleared by rst_h alone. The droop bench holds rst low from the start, the latch's operating point came out set, and the pump ran for the whole hold: int reached 1.4 to 1.7 V and the droop row read 1705 mV at ff_hot. The same latch also left the counter rig's operating point unsolved on two ss_cold dies, with every node NaN after gmin and source stepping. The latch is now held clear by pump_hb between pulses. pump_hb falls before the set pulse rises, so the hold lets go in time, and a latch that starts up set clears as soon as the pump is idle. The droop at ff_hot, 70 C is 0.19 mV again, and both dies solve.
 
 ## Whole circuit
 
@@ -108,7 +110,13 @@ Each entry is a failure met while building Havlic, with its cause and its fix.
 
 1. Tolerances. The counter rig ran at a relative tolerance of 1e-4. At 3e-4 the untrimmed step at tt moved from 15.303 to 15.321 mV with 20 % fewer iterations, and at 1e-3 it moved to 15.393 mV, which is too far. The counting and gate-edge decks ran at the default 1e-3. At 1e-2 the burst at tt counted the same 10 steps with 29 % fewer iterations (86,897 against 122,607), and the gate profile at tt moved its decisions by at most 2 ps with a third fewer (39,183 against 58,799). Both tolerances are in the decks.
 2. Forced time points. A PWL source of no load, repeated every 25 ns, put points 0.1 ns apart only where the one-shot's pulse ends and where its sense stage releases, with a 0.5 ns cap elsewhere. The burst then took 129,845 iterations, more than with the plain cap, because ngspice shortens its step after every forced point. Dropped.
-3. A longer cap. At 1e-2 the points of the cap itself were four fifths of the burst's, so the cap was worth raising where it stays safe. With 0.5 ns and a tolerance of 3e-3 the burst stopped with 'timestep too small' 1.004 µs in. The full-scale deck at tt took 745,264 iterations at 0.1 ns, 622,361 at 0.15 ns and 577,815 at 0.2 ns, all with 100 steps and an empty residue. The counting and gate-edge decks take 0.15 ns, where 100 photons on the front end gave no runaway attempt, and the full-scale deck, which runs only at tt, 0.2 ns.
+3. A longer cap. At 1e-2 the points of the cap itself were four fifths of the burst's, so the cap was worth raising where it stays safe. With 0.5 ns and a tolerance of 3e-3 the burst stopped with 'timestep too small' 1.004 µs in. The full-scale deck at tt took 745,264 iterations at 0.1 ns, 622,361 at 0.15 ns and 577,815 at 0.2 ns, all with 100 steps and an empty residue, and stopped at 9.96 µs with 0.3 ns and at 3.16 µs with 0.5 ns. A clean-clone CI with 0.15 ns in the counting and gate-edge decks and 0.2 ns in the full-scale deck passed those decks once, and after a small change to the pump latch the burst at ff_hot stopped with 'timestep too small' 2.01 µs in. The decks are back at 0.1 ns.
+
+The crossed-supply trim rows first ran as twenty runs of their own, each trimming its die again at 27 C and nominal supply. Each ss_cold and ff_hot die is now checked at the opposite ends of the supply range in its own trim session, which adds one check of 8 pulses to those runs and saves twenty runs.
+
+Three clean-clone CI runs on this machine, with an empty HOME, took 197, 218 and 229 CPU-minutes in 31.5, 38 and 42 minutes. The first two failed on the runs below and on the longer caps, and the third, with the 0.1 ns cap back and the retries, ended SIGNOFF PASS in both configurations. Its full-scale run took 29.6 minutes, and the trim bench's 53 runs 52 core-minutes. On this machine the landed design's burst deck at tt took 267 CPU-seconds against about 150 a run in the CI of the last release, so neither 120 nor 150 CPU-minutes was reached, and the pending list carries both figures.
+
+**Runs found no operating point now and then.** In two clean-clone CI runs, four runs of about 250 stopped at t = 0 with every node NaN after direct Newton, gmin stepping and source stepping had failed: two trim dies and the model bench at ss_cold, and the power bench at tt. The same power deck found its point with 500 Newton iterations or with a shunt of 1e13 or 1e15 Ohm on every node, and not with 1e14 Ohm, so the failure hangs on rounding rather than on the circuit. The trim and model sessions now run such a run once more with a 1e15 Ohm shunt, and the power deck always has it. Both move the figures by less than their printed digits.
 
 ## Power
 
