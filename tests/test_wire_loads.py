@@ -72,3 +72,16 @@ def test_command_fails_on_missing_input(tmp_path):
                              "--subckt", "block", "--load", "3f"], capture_output=True, text=True)
     assert result.returncode != 0
     assert not (tmp_path / "out.sp").exists()
+
+
+# shared subcircuit reading
+
+def test_subcircuit_lookup_returns_its_lines_and_ports():
+    import subckt_text
+    lines = ["* title", ".subckt cell a b vss", "x1 a b vss vss sg13_hv_nmos w=1u", ".ends cell"]
+    print("found", subckt_text.find_subckt(lines, "CELL"))
+    assert subckt_text.find_subckt(lines, "CELL") == (1, 3, ["a", "b", "vss"])
+    with pytest.raises(subckt_text.NetlistError, match="defined 0 times"):
+        subckt_text.find_subckt(lines, "other")
+    with pytest.raises(subckt_text.NetlistError, match="no .ends"):
+        subckt_text.find_subckt(lines[:3], "cell")
