@@ -25,14 +25,23 @@ vgate gate_source 0 pwl(0 0 100n 0 100.1n {vddl})
 * the burst at tt gave the same count with 29 % fewer iterations.
 .option reltol=1e-2
 
-* Cap the step at 0.1 ns. A longer step lets Newton run away at the one-shot's release, and the
-* run stops with 'timestep too small' (design notes, Bench speed).
-.tran 0.1n 2.55u
+* Reach the operating point by gmin stepping. At this tolerance direct Newton once stopped on a
+* point that solves nothing, with the quench gate at 4.2 V, and the SPAD never quenched.
+.option noopiter
 
 .control
 set num_threads=1
 save out residue0 residue1 residue2 v.xrig.viref#branch
-run
+* Cap the step at 0.15 ns, and at 0.1 ns if the run stops short. Newton can run away where the
+* one-shot or the pump latch switches within a longer step, and the run then stops with 'timestep
+* too small' (design notes, Bench speed).
+tran 0.15n 2.55u
+let stop_reached = time[length(time) - 1]
+if stop_reached < 2.55u - 1n
+  echo "note: the run stopped at $&stop_reached s with the step capped at 0.15 ns, so it runs again capped at 0.1 ns"
+  reset
+  tran 0.1n 2.55u
+end
 
 * write the staircase for the count
 let out = v(out)

@@ -39,6 +39,10 @@ vphoton_close photon_mid 0 pulse(0 1 {close_first + width - 0.4n - photon_lag} 2
 * third fewer iterations.
 .option reltol=1e-2
 
+* Reach the operating point by gmin stepping. At this tolerance direct Newton once stopped on a
+* point that solves nothing, with the quench gate at 4.2 V, and the SPAD never quenched.
+.option noopiter
+
 * first pass
 * The control sections run in order, so this one feeds the shared first pass below it.
 .control

@@ -6,10 +6,13 @@ vsupply vdd 0 {vdd}
 vlogic vddl 0 {vddl}
 
 * pump, reset and read select
-* 100 pulses 50 ns apart fill int to full scale, and 125 take it past full scale.
-vpump_full pump_source pump_mid pulse(0 {vddl} 6500n 100p 100p 9.9n 50n 100)
-vpump_past pump_mid 0 pulse(0 {vddl} 18500n 100p 100p 9.9n 50n 125)
-vrst rst_source 0 pwl(0 {vddl} 5u {vddl} 5.0001u 0 12u 0 12.0001u {vddl} 17u {vddl} 17.0001u 0 25u 0 25.0001u {vddl} 30u {vddl} 30.0001u 0)
+* Fill int with one long pump pulse rather than a train of short ones. A train of 225 pulses spent
+* two thirds of the run's time points on its edges, while the row asks only where int starts from.
+* The pump on for 1.05 us raises int by 1.5 V at tt, to full scale, and on for 1.3 us takes it past
+* full scale, where the pump runs out of headroom. The deck prints both levels.
+vpump_full pump_source pump_mid pulse(0 {vddl} 6500n 100p 100p 1050n 1 1)
+vpump_past pump_mid 0 pulse(0 {vddl} 14500n 100p 100p 1300n 1 1)
+vrst rst_source 0 pwl(0 {vddl} 5u {vddl} 5.0001u 0 8u 0 8.0001u {vddl} 13u {vddl} 13.0001u 0 16.5u 0 16.5001u {vddl} 21.5u {vddl} 21.5001u 0)
 vrdsel rdsel_source 0 dc {vddl}
 
 * trim code
@@ -25,18 +28,20 @@ xcounter pump_source rst_source rdsel_source trim0_source trim1_source trim2_sou
 .control
 set num_threads=1
 save v(out) v(int) v(iref)
-tran 2n 31.2u
+tran 2n 22.6u
 
 * Read out 1 us after each reset: from empty, from full scale, past full scale.
 let empty = -1
 let full = -1
 let past = -1
+let filled = -1
 let peak = -1
 meas tran empty find v(out) at=6u
-meas tran full find v(out) at=18u
-meas tran past find v(out) at=31u
-meas tran peak find v(int) at=24.9u
-if empty < 0 or full < 0 or past < 0 or peak < 0
+meas tran full find v(out) at=14u
+meas tran past find v(out) at=22.5u
+meas tran filled find v(int) at=7.9u
+meas tran peak find v(int) at=16.4u
+if empty < 0 or full < 0 or past < 0 or filled < 0 or peak < 0
   echo "error: a measure of out failed"
 else
   let error_full = abs(full - empty)
@@ -45,13 +50,14 @@ else
   if error_past > error_full
     let reset_error_step = error_past / 0.015
   end
+  echo "int_full_scale = $&filled"
   echo "int_past_full_scale = $&peak"
   echo "reset_error_step = $&reset_error_step"
 end
 
 * Report the pin current.
 let iref_volts = -1
-meas tran iref_volts find v(iref) at=31u
+meas tran iref_volts find v(iref) at=22.5u
 if iref_volts < 0
   echo "error: the measure of iref failed"
 else

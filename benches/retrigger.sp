@@ -31,6 +31,10 @@ vgate gate_source 0 pwl(0 0 75n 0 75.1n {vddl})
 * third fewer iterations.
 .option reltol=1e-2
 
+* Reach the operating point by gmin stepping. At this tolerance direct Newton once stopped on a
+* point that solves nothing, with the quench gate at 4.2 V, and the SPAD never quenched.
+.option noopiter
+
 * first pass
 * The control sections run in order, so this one feeds the shared first pass below it. The
 * gate stays open, so the pass times the photon alone.

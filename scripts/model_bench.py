@@ -28,6 +28,11 @@ AFTER_NS = 2550.0
 AFTER_CHECK_NS = 2490.0
 STOP_NS = 2560.0
 SETTLED_TOLERANCE_MV = 0.05
+# Cap the step at 0.15 ns, and at 0.1 ns if the run stops short. Newton can run away where the
+# one-shot or the pump latch switches within a longer step, and the run then stops with 'timestep
+# too small' (design notes, Bench speed).
+MAX_STEP_NS = 0.15
+RETRY_MAX_STEP_NS = 0.1
 WHOLE_LEVELS = ("before_check", "before", "after_check", "after", "residue0", "residue1", "residue2")
 
 
@@ -63,16 +68,26 @@ def whole_deck(work, header, netlist, code):
     return "\n".join(lines) + "\n"
 
 
-def whole_run_lines():
-    """Control lines that run the photons and echo the levels around them."""
+def whole_run_lines(max_step_ns):
+    """Control lines that run the photons with a capped step and echo the levels around them."""
     times = {"before_check": ("out", BEFORE_CHECK_NS), "before": ("out", BEFORE_NS),
              "after_check": ("out", AFTER_CHECK_NS), "after": ("out", AFTER_NS),
              "residue0": ("residue0", AFTER_NS), "residue1": ("residue1", AFTER_NS), "residue2": ("residue2", AFTER_NS)}
-    # Cap the step at 0.1 ns, as the burst bench does for the one-shot's release.
-    lines = ["save out residue0 residue1 residue2", f"tran 0.1n {STOP_NS:g}n"]
+    lines = ["save out residue0 residue1 residue2", f"tran {max_step_ns:g}n {STOP_NS:g}n"]
     lines += blocks.measure_lines(times)
     lines.append(blocks.echo_line("whole", WHOLE_LEVELS))
     return lines
+
+
+def run_whole(session):
+    """Run the whole circuit capped at the longer step, and at the shorter one if that run stops short."""
+    try:
+        return session.command(whole_run_lines(MAX_STEP_NS), "running the whole circuit")
+    except blocks.ModelError as problem:
+        if "timestep too small" not in str(problem).lower():
+            raise
+    say(f"the run stopped with the step capped at {MAX_STEP_NS:g} ns, so it runs again capped at {RETRY_MAX_STEP_NS:g} ns")
+    return session.command(whole_run_lines(RETRY_MAX_STEP_NS), "running the whole circuit again")
 
 
 def parse_whole_run(text, vddl):
@@ -126,7 +141,7 @@ def measure(sessions, work, header, netlist, celsius, vdd, vddl):
     session.command(["source whole.sp"], "loading the whole circuit")
     say("running the whole circuit")
     start = session.cpu_seconds()
-    text = session.command(whole_run_lines(), "running the whole circuit")
+    text = run_whole(session)
     whole_cpu = session.cpu_seconds() - start
     transistor_mv = parse_whole_run(text, vddl)
     say(f"the whole circuit rises {transistor_mv:.4f} mV over {PHOTONS} photons")

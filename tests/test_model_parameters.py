@@ -369,6 +369,49 @@ def test_broken_whole_run_fails(case, message):
         model_bench.parse_whole_run((CASES / case).read_text(), vddl=1.2)
 
 
+# whole run retry
+
+class ScriptedSession:
+    """A session that fails its first runs with the given messages and then prints a run."""
+
+    def __init__(self, *failures):
+        self.failures = list(failures)
+        self.sent = []
+
+    def command(self, lines, what):
+        self.sent.append(lines)
+        if self.failures:
+            raise blocks.ModelError(f"ngspice failed while {what}: {self.failures.pop(0)}")
+        return "whole run printed"
+
+
+def test_whole_run_keeps_the_longer_cap_when_it_runs_through():
+    session = ScriptedSession()
+    assert model_bench.run_whole(session) == "whole run printed"
+    print("sent:", session.sent)
+    assert len(session.sent) == 1
+    assert session.sent[0][1] == f"tran 0.15n {model_bench.STOP_NS:g}n"
+
+
+def test_whole_run_that_stops_short_runs_again_at_the_shorter_cap():
+    session = ScriptedSession("doAnalyses: TRAN:  Timestep too small; time = 1.1407e-06, timestep = 2.5e-22")
+    assert model_bench.run_whole(session) == "whole run printed"
+    print("sent:", session.sent)
+    assert [lines[1] for lines in session.sent] == [f"tran 0.15n {model_bench.STOP_NS:g}n",
+                                                    f"tran 0.1n {model_bench.STOP_NS:g}n"]
+
+
+@pytest.mark.parametrize("failures", [
+    ("error: no such vector out",),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-06", "doAnalyses: TRAN:  Timestep too small; time = 2e-06"),
+])
+def test_whole_run_fails_on_other_errors_and_on_a_second_stop(failures):
+    session = ScriptedSession(*failures)
+    with pytest.raises(blocks.ModelError):
+        model_bench.run_whole(session)
+    assert len(session.sent) == len(failures)
+
+
 # operating point retry
 
 def test_shunt_goes_just_before_the_first_transient():

@@ -10,7 +10,11 @@ vdrive vdrive 0 {vddl}
 
 * clock, reset and read select
 * Reset ends at 50 ns, and the decks open the gate 50 ns later.
-vclk clk_source 0 pulse(0 {vddl} 0 100p 100p 4.9n 10n)
+* The clock is a smooth wave with no corners. A pulse source's corners are breakpoints, and each one
+* cut the step to a few picoseconds, which cost a whole-circuit run a sixth of its time points. Its
+* edges take 90 ps from 10 to 90 %, and it crosses half the swing 50 ps into each period, as the
+* pulse source did.
+bclk clk_source 0 v = {vddl} / 2 * (1 + tanh(40 * sin(6.283185307e8 * (time - 5e-11))))
 vrst rst_source 0 pwl(0 {vddl} 50n {vddl} 50.1n 0)
 vrdsel rdsel_source 0 {vddl * read}
 
