@@ -156,3 +156,18 @@ oneshot_wiring: prescaler
 		--load 3f --title "Havlic photon one-shot with wire loads"
 	signoff sim signoff/havlic.toml pulse --corner ss_cold,ff_hot --samples 0 -j 2 --out $(WIRING)/bare
 	signoff sim sweeps/oneshot_wiring.toml pulse --corner ss_cold,ff_hot --samples 0 -j 2 --out $(WIRING)/loaded
+
+# drawn quench and level shifter down (havlic_quench, havlic_ls_down)
+QUENCH_DOWN_LAYOUTS = $(LAYOUT)/havlic_quench.gds $(LAYOUT)/havlic_ls_down.gds
+QUENCH_DOWN_PICTURES = doc/havlic_quench_layout.png doc/havlic_ls_down_layout.png
+layout: $(QUENCH_DOWN_LAYOUTS)
+
+$(QUENCH_DOWN_LAYOUTS): $(LAYOUT)/%.gds: layout/%.py
+	mkdir -p $(LAYOUT)
+	$(KLAYOUT) -r $< -rd output=$@
+
+# pictures of both cells for the documents, committed in doc/
+layout_picture: $(QUENCH_DOWN_PICTURES)
+
+$(QUENCH_DOWN_PICTURES): doc/%_layout.png: $(LAYOUT)/%.gds layout/havlic_core_png.py
+	$(KLAYOUT) -r layout/havlic_core_png.py -rd cell=$* -rd gds=$< -rd output=$@

@@ -1,15 +1,22 @@
-# Havlic counter core picture
+# Havlic layout pictures
 
-# The script draws the core's GDS into a PNG for the documents. Run it as
+# The script draws a drawn cell's GDS into a PNG for the documents. Run it as
 # `make layout_picture`, or with the kit's KLayout set-up:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/havlic_core_png.py \
-#       -rd gds=build/layout/havlic_core.gds -rd output=doc/havlic_core_layout.png
+#       -rd cell=havlic_quench
+# The cell defaults to havlic_core, and gds and output to the cell's GDS under
+# build/layout and its picture in doc/.
 
 import pya
 
 # inputs
-gds = globals().get("gds") or "build/layout/havlic_core.gds"
-output = globals().get("output") or "doc/havlic_core_layout.png"
+cell = globals().get("cell") or "havlic_core"
+gds = globals().get("gds") or f"build/layout/{cell}.gds"
+output = globals().get("output") or f"doc/{cell}_layout.png"
+
+# largest picture, whose shape suits the core
+MAXIMUM_WIDTH = 1400
+MAXIMUM_HEIGHT = 760
 
 # layers shown, bottom first: name, GDS layer, colour, stipple
 SHOWN = [
@@ -44,6 +51,10 @@ view.set_config("text-visible", "true")
 view.max_hier()
 view.zoom_fit()
 
-# Write a picture small enough for the repository.
-view.save_image_with_options(output, 1400, 760, 0, 0, 0, pya.DBox(), False)
+# Write a picture small enough for the repository, shaped like the cell.
+box = view.cellview(index).layout().top_cell().dbbox()
+scale = min(MAXIMUM_WIDTH / box.width(), MAXIMUM_HEIGHT / box.height())
+width = min(MAXIMUM_WIDTH, round(box.width() * scale * 1.05))
+height = min(MAXIMUM_HEIGHT, round(box.height() * scale * 1.05))
+view.save_image_with_options(output, width, height, 0, 0, 0, pya.DBox(), False)
 print(f"picture: wrote {output}, generated from {gds}")
