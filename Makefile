@@ -73,6 +73,22 @@ $(EXTRACTED)/havlic_core_merged.spice: $(LAYOUT)/havlic_core.gds circuits/havlic
 layout_picture: $(LAYOUT)/havlic_core.gds
 	$(KLAYOUT) -r layout/havlic_core_png.py -rd gds=$< -rd output=doc/havlic_core_layout.png
 
+# havlic_ls_up: the drawn level shifter up, its extraction and its picture
+.PHONY: ls_up ls_up_picture
+all: ls_up
+ls_up: $(LAYOUT)/havlic_ls_up.gds $(EXTRACTED)/havlic_ls_up.spice
+
+$(LAYOUT)/havlic_ls_up.gds: layout/havlic_ls_up.py
+	mkdir -p $(LAYOUT)
+	$(KLAYOUT) -r layout/havlic_ls_up.py -rd output=$@
+
+$(EXTRACTED)/havlic_ls_up.spice: $(LAYOUT)/havlic_ls_up.gds circuits/havlic_ls_up.sp
+	signoff extract signoff/havlic_ls_up.toml havlic_ls_up
+
+# picture of the drawn shifter for the documents, committed as doc/havlic_ls_up_layout.png
+ls_up_picture: $(LAYOUT)/havlic_ls_up.gds
+	$(KLAYOUT) -r layout/havlic_ls_up_png.py -rd gds=$< -rd output=doc/havlic_ls_up_layout.png
+
 # unit tests of the measurement code
 unit:
 	python3 -m pytest -v tests
