@@ -48,16 +48,18 @@ $(METERED): circuits/havlic.sp scripts/meter_supplies.py Makefile
 	python3 scripts/meter_supplies.py circuits/havlic.sp $@ --subckt havlic --supplies "vdd vddl" \
 		--title "Havlic top level with metered supplies" $(POWER_BRANCHES)
 
-# drawn counter core
+# drawn cells
+# Each drawn cell has its own klayout.db script in layout/ and its picture in doc/.
 LAYOUT = build/layout
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN = havlic_core havlic_quench havlic_ls_down havlic_ls_up
 .PHONY: layout layout_picture
 all: layout
-layout: $(LAYOUT)/havlic_core.gds
+layout: $(DRAWN:%=$(LAYOUT)/%.gds)
 
-$(LAYOUT)/havlic_core.gds: layout/havlic_core.py
+$(LAYOUT)/%.gds: layout/%.py
 	mkdir -p $(LAYOUT)
-	$(KLAYOUT) -r layout/havlic_core.py -rd output=$@
+	$(KLAYOUT) -r $< -rd output=$@
 
 # Magic's extraction of the drawn core, with its parallel units merged for the benches
 EXTRACTED = build/extracted
@@ -69,25 +71,11 @@ $(EXTRACTED)/havlic_core_merged.spice: $(LAYOUT)/havlic_core.gds circuits/havlic
 	signoff extract signoff/havlic_core.toml havlic_core
 	python3 scripts/merge_units.py $(EXTRACTED)/havlic_core.spice $@
 
-# picture of the drawn core for the documents, committed as doc/havlic_core_layout.png
-layout_picture: $(LAYOUT)/havlic_core.gds
-	$(KLAYOUT) -r layout/havlic_core_png.py -rd gds=$< -rd output=doc/havlic_core_layout.png
+# pictures of the drawn cells for the documents, committed in doc/
+layout_picture: $(DRAWN:%=doc/%_layout.png)
 
-# havlic_ls_up: the drawn level shifter up, its extraction and its picture
-.PHONY: ls_up ls_up_picture
-all: ls_up
-ls_up: $(LAYOUT)/havlic_ls_up.gds $(EXTRACTED)/havlic_ls_up.spice
-
-$(LAYOUT)/havlic_ls_up.gds: layout/havlic_ls_up.py
-	mkdir -p $(LAYOUT)
-	$(KLAYOUT) -r layout/havlic_ls_up.py -rd output=$@
-
-$(EXTRACTED)/havlic_ls_up.spice: $(LAYOUT)/havlic_ls_up.gds circuits/havlic_ls_up.sp
-	signoff extract signoff/havlic_ls_up.toml havlic_ls_up
-
-# picture of the drawn shifter for the documents, committed as doc/havlic_ls_up_layout.png
-ls_up_picture: $(LAYOUT)/havlic_ls_up.gds
-	$(KLAYOUT) -r layout/havlic_ls_up_png.py -rd gds=$< -rd output=doc/havlic_ls_up_layout.png
+doc/%_layout.png: $(LAYOUT)/%.gds layout/havlic_core_png.py
+	$(KLAYOUT) -r layout/havlic_core_png.py -rd cell=$* -rd gds=$< -rd output=$@
 
 # unit tests of the measurement code
 unit:
@@ -172,18 +160,3 @@ oneshot_wiring: prescaler
 		--load 3f --title "Havlic photon one-shot with wire loads"
 	signoff sim signoff/havlic.toml pulse --corner ss_cold,ff_hot --samples 0 -j 2 --out $(WIRING)/bare
 	signoff sim sweeps/oneshot_wiring.toml pulse --corner ss_cold,ff_hot --samples 0 -j 2 --out $(WIRING)/loaded
-
-# drawn quench and level shifter down (havlic_quench, havlic_ls_down)
-QUENCH_DOWN_LAYOUTS = $(LAYOUT)/havlic_quench.gds $(LAYOUT)/havlic_ls_down.gds
-QUENCH_DOWN_PICTURES = doc/havlic_quench_layout.png doc/havlic_ls_down_layout.png
-layout: $(QUENCH_DOWN_LAYOUTS)
-
-$(QUENCH_DOWN_LAYOUTS): $(LAYOUT)/%.gds: layout/%.py
-	mkdir -p $(LAYOUT)
-	$(KLAYOUT) -r $< -rd output=$@
-
-# pictures of both cells for the documents, committed in doc/
-layout_picture: $(QUENCH_DOWN_PICTURES)
-
-$(QUENCH_DOWN_PICTURES): doc/%_layout.png: $(LAYOUT)/%.gds layout/havlic_core_png.py
-	$(KLAYOUT) -r layout/havlic_core_png.py -rd cell=$* -rd gds=$< -rd output=$@

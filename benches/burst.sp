@@ -32,6 +32,10 @@ vgate gate_source 0 pwl(0 0 100n 0 100.1n {vddl})
 .control
 set num_threads=1
 save out residue0 residue1 residue2 v.xrig.viref#branch
+* Keep trtol at 7, where ngspice would cut it to 1 for the prescaler's XSPICE devices. The row
+* counts whole steps, and the run takes 6 % fewer points. Decks that time an edge keep 1, since 7
+* moved the gate profile's decisions by up to 0.1 ns.
+set xtrtol=7
 * Cap the step at 0.15 ns, and at 0.1 ns if the run stops short. Newton can run away where the
 * one-shot or the pump latch switches within a longer step, and the run then stops with 'timestep
 * too small' (design notes, Bench speed).
