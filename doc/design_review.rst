@@ -8,7 +8,9 @@ second one, the rows from C3 to C8 from the crossed corners and a review of the 
 the rows from C9 on from a review of the redrawn counter core. The rows D1 to D11 come from a
 review of the landed macro, with whole-circuit cases run at that review and kept apart from the
 project, and the row G5 from the review of the gate generator's plan, whose CPU budget binds the
-benches that exist today. Bench names are those of ``signoff/havlic.toml``.
+benches that exist today. The rows from F1 on come from the sign-off runs of the drawn front-end
+cells, each on its own configuration. Bench names are those of ``signoff/havlic.toml`` unless a
+row names another configuration.
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +293,25 @@ benches that exist today. Bench names are those of ``signoff/havlic.toml``.
        still takes more than 150 CPU-minutes and the full-scale run more than 15 minutes, which
        the pending list carries with the figures.
      - the CI run named in the README
+   * - F1
+     - The down shifter's two edges differ by 0.29 to 0.64 ns: its PMOS pull-up sees only vddl of
+       gate drive and rises fire in 0.30 to 0.67 ns, while the NMOS drops it in 0.01 to 0.03 ns.
+       Every nanosecond of that difference comes off the photon pulse at the prescaler input.
+     - minor
+     - No change. The difference is in the schematic too, and the photon pulse rows are judged
+       at the prescaler input, where it is already counted. The drawn cell adds about 0.01 ns.
+     - ``signoff/havlic_ls_down.toml`` (ls_down_delay), pulse (photon_pulse_mismatch)
+   * - F2
+     - The up shifter's true output, which passes the input inverter, falls 16 to 32 ps after
+       its complement, so the closing edge of the gate trails the opening edge by that much.
+     - minor
+     - No change. The delay is in the schematic too, and the gate rows judge both decisions
+       against the gate pin. The up shifter's own row bounds only the later edge.
+     - ``signoff/havlic_ls_up.toml`` (ls_up_delay), gate_profile
+   * - F3
+     - The quench's anode strap, 3 µm of Metal1, is sized at 1 µm a milliampere for the 3 mA
+       avalanche peak. The kit's current-density table was not read, so the figure is not
+       checked.
+     - minor
+     - Open.
+     - none
