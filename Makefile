@@ -61,11 +61,16 @@ $(LAYOUT)/%.gds: layout/%.py
 	mkdir -p $(LAYOUT)
 	$(KLAYOUT) -r $< -rd output=$@
 
-# Magic's extraction of the drawn core, with its parallel units merged for the benches
+# Magic's extraction of the drawn cells, the core's with its parallel units merged for the benches
+# The macro's configuration names these files, so its benches start without waiting for an extraction.
 EXTRACTED = build/extracted
+FRONT_END = havlic_quench havlic_ls_down havlic_ls_up
 .PHONY: extracted
 all: extracted
-extracted: $(EXTRACTED)/havlic_core_merged.spice
+extracted: $(EXTRACTED)/havlic_core_merged.spice $(FRONT_END:%=$(EXTRACTED)/%.spice)
+
+$(FRONT_END:%=$(EXTRACTED)/%.spice): $(EXTRACTED)/%.spice: $(LAYOUT)/%.gds circuits/%.sp
+	signoff extract signoff/$*.toml $*
 
 $(EXTRACTED)/havlic_core_merged.spice: $(LAYOUT)/havlic_core.gds circuits/havlic_core.sp scripts/merge_units.py
 	signoff extract signoff/havlic_core.toml havlic_core

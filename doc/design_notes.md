@@ -208,6 +208,14 @@ The one-shot holds the gate's set-reset stage too, so its share of the gate path
 
 **The droop row on the core alone was judged on the schematic.** signoff takes a row as met only on the schematic while its bench holds a listed cell with no layout, and the bias block and the level shifters have none. The core's own configuration lists the core alone, and the droop deck brings the bias block and the shifters in as schematics, so the row is judged on the extracted core with its neighbours as part of the bench.
 
+**The up shifter's two outputs carried unequal wire.** The first extraction gave out 0.17 fF more to vss than outb, because the vdd well stopped at the lower crossing track and out's Metal1 ran 1 µm longer. The well now runs up under both crossing tracks and the vdd rail, and both nets rise to the upper track on Metal1 of the same length. The upper Metal2 track still carries about 0.09 fF more, and outb, the earlier edge, takes it, which brought the extracted difference between the falling delays from 28 to 25 ps at ss_cold with 3.6 V and 1.08 V.
+
+**The down shifter's pins sat on Metal1 that only the tie cells held.** The kit's deck flagged two Pin.e errors, since the vddl and vss pin shapes lay over metal inside the tie PCells. The script now draws Metal1 in the top cell under every pin.
+
+**The one-shot's first extraction gave a dead time of 14.7 ns.** sensed took 1.6 fF from the anode and 1.2 fF from snap, and each femtofarad on sensed adds about 1 ns. Empty tracks beside sensed and clear, series nodes joined by Metal1 bars inside the rows, one anode column shared by the sense device and xholdp2, and a direct bias_p riser brought it to 11.7 to 11.9 ns. The schematic gives 10.7 to 10.9 ns.
+
+**The one-shot's schematic wire loads failed LVS.** The ideal capacitors on clock, clock_b and gate_h have no drawn counterpart, so the schematic dropped them once the extraction carried the cell's wiring. Without them the schematic's opening decision at ff_hot moved from −0.168 to −0.130 ns.
+
 ## Crossed corners
 
 **The column bench found no operating point at ff, 0 C, 3.6 V with 1.32 V.** Gmin stepping, source stepping and the transient operating point all failed. The bench's core, there only to set vbp, holds its reset off, so its integrator floats with nothing but sub-picoampere leakage to define it, and at ff, 0 C ngspice cannot resolve that node. The same deck converges with the core's reset held on (0.00006 step), with 1 TΩ from that integrator to ground (0.00005 step) or with gmin at 1e-15, so the buffer works there. The fix is in the column bench, which should hold that core in reset. Until then column_shared has no figure at this crossing.
