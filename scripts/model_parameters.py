@@ -234,9 +234,16 @@ def pump_source():
     points = ["0 0"]
     for index in range(CHECK_PULSES):
         start = FIRST_PULSE_NS + index * PULSE_SPACING_NS
-        level = "{vddl*early}" if index < BLOCK_PULSES else "{vddl*late}"
-        points.append(f"{start:g}n 0 {start + PULSE_EDGE_NS:g}n {level} {start + PULSE_WIDTH_NS:g}n {level} "
-                      f"{start + PULSE_WIDTH_NS + PULSE_EDGE_NS:g}n 0")
+        corners = (start, start + PULSE_EDGE_NS, start + PULSE_WIDTH_NS, start + PULSE_WIDTH_NS + PULSE_EDGE_NS)
+        if index < BLOCK_PULSES:
+            times = [f"{corner:g}n" for corner in corners]
+            level = "{vddl*early}"
+        else:
+            # Move the late pulses 1 ms on while late is 0. Their corners cut the step even at zero
+            # height, which cost a block run a tenth of its time points.
+            times = [f"{{{corner:g}e-9 + (1 - late) * 1e-3}}" for corner in corners]
+            level = "{vddl*late}"
+        points.append(f"{times[0]} 0 {times[1]} {level} {times[2]} {level} {times[3]} 0")
     return "pwl(" + " ".join(points) + ")"
 
 

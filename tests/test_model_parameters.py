@@ -160,6 +160,14 @@ def test_pump_pulses_follow_early_and_late():
     assert "{vddl}" not in source
 
 
+def test_late_pulses_move_past_the_run_while_off():
+    source = blocks.pump_source()
+    print("pump source:", source)
+    assert source.count("(1 - late) * 1e-3}") == 4 * (blocks.CHECK_PULSES - blocks.BLOCK_PULSES)
+    assert "{900e-9 + (1 - late) * 1e-3}" in source
+    assert "500n 0 500.1n {vddl*early}" in source
+
+
 def test_code_outside_the_trim_fails():
     with pytest.raises(blocks.ModelError, match="16 is not a trim code"):
         blocks.hold_run_lines(16, 27, 3.3, 1.2)
