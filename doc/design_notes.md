@@ -122,6 +122,7 @@ Three clean-clone CI runs on this machine, with an empty HOME, took 197, 218 and
 2. trtol. ngspice cuts its truncation-error factor trtol from 7 to 1 in any deck with an XSPICE device, here the prescaler's bridges. Set back to 7 (`set xtrtol=7`), with the clock above, the burst's first 0.6 µs took 17,418 iterations, 13 % fewer than before. It also moved the gate profile's decisions: on a slow die at 0 C with 3.6 V and 1.08 V (mismatch sample 4) the opening and closing decisions lay at 0.221 and 0.328 ns with trtol at 7 and a 0.15 ns cap, against 0.171 and 0.230 ns with trtol at 1 and a 0.05 ns cap at a tolerance of 1e-3. With trtol at 1, caps of 0.1 and 0.15 ns gave 0.168 and 0.173 ns, and 0.230 ns for both. Only the burst and the full-scale deck, which count whole steps in an open gate, set trtol to 7.
 3. A 0.15 ns cap with a rerun. With the clock above, the full-scale deck at tt took 636,856 iterations at 0.1 ns and 493,019 at 0.15 ns, with 100 steps and an empty residue, against 745,264 before at 0.1 ns. It stopped with 'timestep too small' at 1.14 µs with 0.2 ns, where the pump latch sets on the fall of pump_hb and the fast edge pulls its delayed copy 0.58 V below ground, at 2.15 µs with 0.3 ns and at 3.16 µs with 0.5 ns, at the sense release. A limit on Newton's iterations (itl4 of 3, 5, 20 or 100) did not move the point where it stopped. The burst, full-scale, gating and gate-profile decks and the model bench's whole-circuit run now cap the step at 0.15 ns and run again at 0.1 ns when a run stops short, so a stop costs time and not the row. The pulse and retrigger decks, which time one photon's release to a few picoseconds, and the power deck keep 0.1 ns.
 4. The reset bench filled int with 225 pump pulses and spent two thirds of its points on their edges. One long pump pulse now fills it, on for 1.05 µs to reach full scale and for 1.3 µs to go past it, and the run takes 48 CPU-seconds in place of about 280. The reset row moved from 0.0066 to 0.0070 step at ss_cold.
+5. The trim and model benches' block runs carried the zero-height late pump pulses of the checks, whose corners still cut the step. The late pulses now lie 1 ms on while they are off, and a block run at tt takes 1,100 time points in place of 1,204.
 
 **Direct Newton stopped on a false operating point.** With the clock above, one mismatch sample of the gate profile at tt counted no photon of its opening sweep, because the SPAD never quenched: the transient started with the quench gate iq at 4.18 V, above vdd, and the anode stopped at 2.5 V. At the decks' relative tolerance of 1e-2, direct Newton had taken a point where successive iterates moved by under 1 % as converged, though it solves nothing. At 1e-3, or reached by gmin stepping, the same deck starts with iq at 1.24 V and counts all 34 photons. The decks at 1e-2 now reach their operating point by gmin stepping (`.option noopiter`).
 
