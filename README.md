@@ -24,7 +24,7 @@ Havlic is a time-gated photon-counting front end for one SPAD pixel column of a 
                                              +-------------------------+
 ```
 
-The analog blocks are hand-written SPICE in `circuits/`, with sg13_hv devices on the 3.3 V rail and sg13_lv devices on the 1.2 V rail. The counter core and the photon front end's quench, one-shot and level shifters are also drawn, each by its own klayout.db script in `layout/`, and the benches simulate their extracted netlists. The bias block, the pump latch and the column buffer are still schematics. The prescaler is SystemVerilog in `rtl/`. Its cosimulation view (Verilator through ngspice's d_cosim) serves the transistor benches, its gate-level view on the kit's standard cells serves the power bench, and the RTL serves the logic bench and the OpenROAD flow. `rtl/havlic_model.sv` is a real-number model of the whole macro, whose parameters come from block runs on the transistors. The datasheet is `doc/datasheet.md`.
+The analog blocks are hand-written SPICE in `circuits/`, with sg13_hv devices on the 3.3 V rail and sg13_lv devices on the 1.2 V rail. The counter core and the photon front end's quench and level shifters are also drawn, each by its own klayout.db script in `layout/`, and the benches simulate their extracted netlists. The one-shot, the bias block, the pump latch and the column buffer are still schematics. The prescaler is SystemVerilog in `rtl/`. Its cosimulation view (Verilator through ngspice's d_cosim) serves the transistor benches, its gate-level view on the kit's standard cells serves the power bench, and the RTL serves the logic bench and the OpenROAD flow. `rtl/havlic_model.sv` is a real-number model of the whole macro, whose parameters come from block runs on the transistors. The datasheet is `doc/datasheet.md`.
 
 ## Operation
 
@@ -157,7 +157,6 @@ Single benches run with `signoff sim signoff/havlic.toml BENCH --corner tt` (or 
 | `signoff/havlic.toml` | models | every row of the specification and the project's own rows, on the whole circuit, the front end, the counter chain, the prescaler, the model and the logic, with the drawn core and front-end cells as extracted |
 | `signoff/havlic_core.toml` | analog | the drawn counter core: DRC, LVS, extraction, and the droop row on the extracted core |
 | `signoff/havlic_quench.toml` | analog | the drawn quench: DRC, LVS, extraction, and the dead-time row on the extracted quench |
-| `signoff/havlic_oneshot.toml` | analog | the drawn one-shot: DRC, LVS, extraction, and the photon pulse row on the extracted one-shot |
 | `signoff/havlic_ls_up.toml` | analog | the drawn up shifter: DRC, LVS, extraction, and its later falling output at 3.6 V with 1.08 V on a slow die at 0 C |
 | `signoff/havlic_ls_down.toml` | analog | the drawn down shifter: DRC, LVS, extraction, and the later of its two edges into one prescaler input |
 
@@ -167,7 +166,7 @@ The whole-circuit benches hold the macro (`circuits/havlic.sp`) in `benches/lib/
 
 Four benches are commands. `trim` (scripts/trim_procedure.py) measures the main branch and each trim group in one ngspice session at 27 C and nominal supply, runs the tester's procedure on the model in Icarus, which counts eight prescaler wraps for each code under seeded Poisson light, and checks the chosen code on the transistors at the corner's own supply and temperature in the same session, so a mismatch sample stays one die. `model` (scripts/model_bench.py) takes the model's charges from the same block runs, its droop from a 100 µs hold on the counter rig, its step noise and kTC from the noise bench's .noise runs and its dead time and photon pulse from one photon on the front-end rig, all at its own corner, and compares 64 photons on the model with 64 photons through the whole circuit. The trim bench measures the same figures at 27 C and nominal supply for each sample, the droop in its own session and so on the same die, the noise and the front end in a second session. `logic` (scripts/logic_bench.sh) runs the self-checking bench of the prescaler around the model and the reset test in Icarus. `flow` (scripts/prescaler_flow.sh) takes the prescaler through the kit's stock OpenROAD flow and times it at the slow and fast corners with a 5 % derate.
 
-The benches simulate the drawn core as `make extracted` writes it: Magic's extraction from `signoff extract`, with the units that share all four nets merged into one instance each by scripts/merge_units.py. The drawn front-end cells are simulated as signoff extracts them. Each drawn cell's own configuration has one bench on that cell alone: the pulse bench with the other front-end blocks as schematics for the quench (`benches/quench_pulse.sp`) and the one-shot (`benches/oneshot_pulse.sp`), and a delay bench for each shifter (`benches/ls_up.sp`, `benches/ls_down.sp`), which drives it as the macro does and loads it with its next stage.
+The benches simulate the drawn core as `make extracted` writes it: Magic's extraction from `signoff extract`, with the units that share all four nets merged into one instance each by scripts/merge_units.py. The drawn front-end cells are simulated as signoff extracts them. Each drawn cell's own configuration has one bench on that cell alone: the pulse bench with the other front-end blocks as schematics for the quench (`benches/quench_pulse.sp`), and a delay bench for each shifter (`benches/ls_up.sp`, `benches/ls_down.sp`), which drives it as the macro does and loads it with its next stage.
 
 The pins give the clock as a smooth wave with 90 ps edges, because a pulse source's corners cut ngspice's step at every edge. The burst, full-scale, gating and gate-profile decks and the model bench's whole-circuit run cap the step at 0.15 ns and run again at 0.1 ns if a run stops short, and the pulse, retrigger and power decks cap it at 0.1 ns (design notes, Bench speed).
 
@@ -205,7 +204,7 @@ The second plot is the step of every trim code at 27 C and nominal supply on the
 | circuits | one block a file, and the top level `havlic.sp` |
 | rtl | the prescaler, its cosimulation wrapper and the real-number model of the macro |
 | benches | ngspice decks, one for each deck bench in `signoff/havlic.toml`, and `lib/` with the SPAD model, the three rigs and the prescaler's cosimulation view |
-| layout | one klayout.db script for each drawn cell (counter core, quench, one-shot, up and down level shifters), and the script that draws a cell's picture |
+| layout | one klayout.db script for each drawn cell (counter core, quench, up and down level shifters), and the script that draws a cell's picture |
 | flow | the prescaler's design configuration, constraints and Tcl for the stock OpenROAD flow |
 | crossings | the configuration of the crossed corners, run outside CI |
 | sweeps | the configurations of the trim sweep on the extracted core, of the one-shot with wire loads and of the SPAD integration runs with the sampler leakage deck, run outside CI |

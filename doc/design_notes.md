@@ -217,6 +217,8 @@ The one-shot holds the gate's set-reset stage too, so its share of the gate path
 
 **The one-shot's schematic wire loads failed LVS.** The ideal capacitors on clock, clock_b and gate_h have no drawn counterpart, so the schematic dropped them once the extraction carried the cell's wiring. Without them the schematic's opening decision at ff_hot moved from −0.168 to −0.130 ns.
 
+**The first one-shot layout moved the gate decisions early and cost 7 µW.** On its extraction (68 fF of wiring in 36.0 × 23.7 µm), the anode path is slower than the gate path: the opening decision lies at −0.280 ns at tt, −0.075 ns at ss_cold and −0.379 ns at ff_hot, against −0.083, +0.078 and −0.130 ns on the schematic without wire loads, and the closing decision 0.1 to 0.15 ns earlier than on the schematic. snap carries 3.1 fF and clock_b 5.0 fF, and each femtofarad on snap moves the ff_hot opening decision by about 0.13 ns. The power bench at tt gives 40.8 µW with this one-shot drawn as well, against 33.6 µW with only the quench and the shifters drawn: the photon branch rises from 10.6 to 16.0 µW, about 50 fF more switched at each photon, and the gate branch from 4.6 to 6.3 µW. The macro therefore keeps the schematic one-shot, with its estimated wire loads, until a layout meets the gate rows and the power budget (`signoff sim signoff/havlic.toml power` and `gate_profile` with the one-shot's layout listed as a drawn cell).
+
 ## Crossed corners
 
 **The column bench found no operating point at ff, 0 C, 3.6 V with 1.32 V.** Gmin stepping, source stepping and the transient operating point all failed. The bench's core, there only to set vbp, holds its reset off, so its integrator floats with nothing but sub-picoampere leakage to define it, and at ff, 0 C ngspice cannot resolve that node. The same deck converges with the core's reset held on (0.00006 step), with 1 TΩ from that integrator to ground (0.00005 step) or with gmin at 1e-15, so the buffer works there. The fix is in the column bench, which should hold that core in reset. Until then column_shared has no figure at this crossing.
