@@ -36,16 +36,10 @@ save out residue0 residue1 residue2 v.xrig.viref#branch
 * counts whole steps, and the run takes 6 % fewer points. Decks that time an edge keep 1, since 7
 * moved the gate profile's decisions by up to 0.1 ns.
 set xtrtol=7
-* Cap the step at 0.15 ns, and at 0.1 ns if the run stops short. Newton can run away where the
-* one-shot or the pump latch switches within a longer step, and the run then stops with 'timestep
-* too small' (design notes, Bench speed).
-tran 0.15n 20.45u
-let stop_reached = time[length(time) - 1]
-if stop_reached < 20.45u - 1n
-  echo "note: the run stopped at $&stop_reached s with the step capped at 0.15 ns, so it runs again capped at 0.1 ns"
-  reset
-  tran 0.1n 20.45u
-end
+
+* Cap the step at 0.1 ns. Newton can run away where the one-shot or the pump latch switches within
+* a longer step, and the run then stops with 'timestep too small' (design notes, Bench speed).
+tran 0.1n 20.45u
 
 * write the staircase for the count
 let out = v(out)

@@ -59,17 +59,9 @@ let gate_fall_at = 103.9n
 reset
 
 * run the sweep
-* Cap the step at 0.15 ns, and at 0.1 ns if the run stops short. Newton can run away where the
-* one-shot switches within a longer step, and the run then stops with 'timestep too small' (design
-* notes, Bench speed). Against 0.05 ns and a tolerance of 1e-3, 0.15 ns moved the decisions of a
-* slow die at 0 C with 3.6 V and 1.08 V by 1.4 ps.
-tran 0.15n 1.02u
-let stop_reached = time[length(time) - 1]
-if stop_reached < 1.02u - 1n
-  echo "note: the run stopped at $&stop_reached s with the step capped at 0.15 ns, so it runs again capped at 0.1 ns"
-  reset
-  tran 0.1n 1.02u
-end
+* Cap the step at 0.1 ns. Newton can run away where the one-shot or the pump latch switches within
+* a longer step, and the run then stops with 'timestep too small' (design notes, Bench speed).
+tran 0.1n 1.02u
 let residue0 = v(residue0)
 let residue1 = v(residue1)
 let residue2 = v(residue2)

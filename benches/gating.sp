@@ -75,16 +75,9 @@ let gate_fall_at = 350n
 reset
 
 * run the schedule
-* Cap the step at 0.15 ns, and at 0.1 ns if the run stops short. Newton can run away where the
-* one-shot or the pump latch switches within a longer step, and the run then stops with 'timestep
-* too small' (design notes, Bench speed).
-tran 0.15n 1800n
-let stop_reached = time[length(time) - 1]
-if stop_reached < 1800n - 1n
-  echo "note: the run stopped at $&stop_reached s with the step capped at 0.15 ns, so it runs again capped at 0.1 ns"
-  reset
-  tran 0.1n 1800n
-end
+* Cap the step at 0.1 ns. Newton can run away where the one-shot or the pump latch switches within
+* a longer step, and the run then stops with 'timestep too small' (design notes, Bench speed).
+tran 0.1n 1800n
 let out = v(out)
 let residue0 = v(residue0)
 let residue1 = v(residue1)

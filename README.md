@@ -168,7 +168,7 @@ Four benches are commands. `trim` (scripts/trim_procedure.py) measures the main 
 
 The benches simulate the drawn core as `make extracted` writes it: Magic's extraction from `signoff extract`, with the units that share all four nets merged into one instance each by scripts/merge_units.py. The drawn front-end cells are simulated as signoff extracts them. Each drawn cell's own configuration has one bench on that cell alone: the pulse bench with the other front-end blocks as schematics for the quench (`benches/quench_pulse.sp`), and a delay bench for each shifter (`benches/ls_up.sp`, `benches/ls_down.sp`), which drives it as the macro does and loads it with its next stage.
 
-The pins give the clock as a smooth wave with 90 ps edges, because a pulse source's corners cut ngspice's step at every edge. The burst, full-scale, gating and gate-profile decks and the model bench's whole-circuit run cap the step at 0.15 ns and run again at 0.1 ns if a run stops short, and the pulse, retrigger and power decks cap it at 0.1 ns (design notes, Bench speed).
+The pins give the clock as a smooth wave with 90 ps edges, because a pulse source's corners cut ngspice's step at every edge. The whole-circuit and front-end decks cap the step at 0.1 ns, and the model bench's whole-circuit run at 0.15 ns, with a second run at 0.1 ns if the first stops short (design notes, Bench speed).
 
 ## Open items
 

@@ -116,11 +116,11 @@ The crossed-supply trim rows first ran as twenty runs of their own, each trimmin
 
 Three clean-clone CI runs on this machine, with an empty HOME, took 197, 218 and 229 CPU-minutes in 31.5, 38 and 42 minutes. The first two failed on the runs below and on the longer caps, and the third, with the 0.1 ns cap back and the retries, ended SIGNOFF PASS in both configurations. Its full-scale run took 29.6 minutes, and the trim bench's 53 runs 52 core-minutes. On this machine the landed design's burst deck at tt took 267 CPU-seconds against about 150 a run in the CI of the last release, so neither 120 nor 150 CPU-minutes was reached, and the pending list carries both figures.
 
-**A fourth attempt took the counting decks to a 0.15 ns cap.** Each figure below is from a run on this machine with other simulations beside it, so only iterations and time points compare from run to run.
+**A fourth attempt made the clock, the tolerances and the reset bench cheaper.** Each figure below is from a run on this machine with other simulations beside it, so only iterations and time points compare from run to run.
 
 1. A clock with no corners. At the 0.1 ns cap the burst at tt spent 15 % of its time points within half a nanosecond of a clock edge. A pulse source's corners are breakpoints, and after each one ngspice cuts the step to a tenth of the gap to the next, a few picoseconds at the end of a 100 ps edge, and then takes eight steps to grow back. The pins now give the clock as a smooth wave, vddl/2 (1 + tanh(40 sin(2 pi f (t − 50 ps)))), whose edges take 90 ps from 10 to 90 % and cross half the swing where the pulse source's did. The burst's first 0.6 µs took 18,942 iterations in place of 20,100. The power bench keeps the same clock, and its prescaler branch rose from 6.58 to 6.85 µW at tt, the whole from 32.52 to 32.79 µW. That rise was not traced further.
 2. trtol. ngspice cuts its truncation-error factor trtol from 7 to 1 in any deck with an XSPICE device, here the prescaler's bridges. Set back to 7 (`set xtrtol=7`), with the clock above, the burst's first 0.6 µs took 17,418 iterations, 13 % fewer than before. It also moved the gate profile's decisions: on a slow die at 0 C with 3.6 V and 1.08 V (mismatch sample 4) the opening and closing decisions lay at 0.221 and 0.328 ns with trtol at 7 and a 0.15 ns cap, against 0.171 and 0.230 ns with trtol at 1 and a 0.05 ns cap at a tolerance of 1e-3. With trtol at 1, caps of 0.1 and 0.15 ns gave 0.168 and 0.173 ns, and 0.230 ns for both. Only the burst and the full-scale deck, which count whole steps in an open gate, set trtol to 7.
-3. A 0.15 ns cap with a rerun. With the clock above, the full-scale deck at tt took 636,856 iterations at 0.1 ns and 493,019 at 0.15 ns, with 100 steps and an empty residue, against 745,264 before at 0.1 ns. It stopped with 'timestep too small' at 1.14 µs with 0.2 ns, where the pump latch sets on the fall of pump_hb and the fast edge pulls its delayed copy 0.58 V below ground, at 2.15 µs with 0.3 ns and at 3.16 µs with 0.5 ns, at the sense release. A limit on Newton's iterations (itl4 of 3, 5, 20 or 100) did not move the point where it stopped. The burst, full-scale, gating and gate-profile decks and the model bench's whole-circuit run now cap the step at 0.15 ns and run again at 0.1 ns when a run stops short, so a stop costs time and not the row. The pulse and retrigger decks, which time one photon's release to a few picoseconds, and the power deck keep 0.1 ns.
+3. A 0.15 ns cap with a rerun. With the clock above, the full-scale deck at tt took 636,856 iterations at 0.1 ns and 493,019 at 0.15 ns, with 100 steps and an empty residue, against 745,264 before at 0.1 ns. It stopped with 'timestep too small' at 1.14 µs with 0.2 ns, where the pump latch sets on the fall of pump_hb and the fast edge pulls its delayed copy 0.58 V below ground, at 2.15 µs with 0.3 ns and at 3.16 µs with 0.5 ns, at the sense release. A limit on Newton's iterations (itl4 of 3, 5, 20 or 100) did not move the point where it stopped. The counting and gate-edge decks then capped the step at 0.15 ns and ran again at 0.1 ns when a run stopped short. signoff voids a deck's run whose log holds 'timestep too small', though, even when the deck's second run went through, and one schematic gate-profile sample (ff_hot, sample 2, with the one-shot's wire loads dropped) stopped at 0.15 ns and so lost its row's value. Every deck is back at 0.1 ns. Only the model bench's whole-circuit run, which reruns within its own session and prints that it did, keeps 0.15 ns.
 4. The reset bench filled int with 225 pump pulses and spent two thirds of its points on their edges. One long pump pulse now fills it, on for 1.05 µs to reach full scale and for 1.3 µs to go past it, and the run takes 48 CPU-seconds in place of about 280. The reset row moved from 0.0066 to 0.0070 step at ss_cold.
 5. The trim and model benches' block runs carried the zero-height late pump pulses of the checks, whose corners still cut the step. The late pulses now lie 1 ms on while they are off, and a block run at tt takes 1,100 time points in place of 1,204.
 
