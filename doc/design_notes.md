@@ -217,7 +217,7 @@ The one-shot holds the gate's set-reset stage too, so its share of the gate path
 
 **The one-shot's schematic wire loads failed LVS.** The ideal capacitors on clock, clock_b and gate_h have no drawn counterpart, so the schematic dropped them once the extraction carried the cell's wiring. Without them the schematic's opening decision at ff_hot moved from −0.168 to −0.130 ns.
 
-**The first one-shot layout moved the gate decisions early and cost 7 µW.** On its extraction (68 fF of wiring in 36.0 × 23.7 µm), the anode path is slower than the gate path: the opening decision lies at −0.280 ns at tt, −0.075 ns at ss_cold and −0.379 ns at ff_hot, against −0.083, +0.078 and −0.130 ns on the schematic without wire loads, and the closing decision 0.1 to 0.15 ns earlier than on the schematic. snap carries 3.1 fF and clock_b 5.0 fF, and each femtofarad on snap moves the ff_hot opening decision by about 0.13 ns. The power bench at tt gives 40.8 µW with this one-shot drawn as well, against 33.6 µW with only the quench and the shifters drawn: the photon branch rises from 10.6 to 16.0 µW, about 50 fF more switched at each photon, and the gate branch from 4.6 to 6.3 µW. The macro therefore keeps the schematic one-shot, with its estimated wire loads, until a layout meets the gate rows and the power budget (`signoff sim signoff/havlic.toml power` and `gate_profile` with the one-shot's layout listed as a drawn cell).
+**The first one-shot layout moved the gate decisions early and cost 7 µW.** On its extraction (68 fF of wiring in 36.0 × 23.7 µm), the anode path is slower than the gate path: the opening decision lies at −0.280 ns at tt, −0.075 ns at ss_cold and −0.379 ns at ff_hot, against −0.083, +0.078 and −0.130 ns on the schematic without wire loads, and the closing decision 0.1 to 0.15 ns earlier than on the schematic. snap carries 3.1 fF and clock_b 5.0 fF, and each femtofarad on snap moves the ff_hot opening decision by about 0.13 ns. The power bench at tt gives 40.8 µW with this one-shot drawn as well, against 33.6 µW with only the quench and the shifters drawn: the photon branch rises from 10.6 to 16.0 µW, about 50 fF more switched at each photon, and the gate branch from 4.6 to 6.3 µW. A second layout puts the NMOS and PMOS of the timed stages (close stage, gate inverter, sampler, clock inverters, snap and sense stages) face to face across a 1.4 µm gap that holds no track, with their shared nets on Metal1 in the gap, xholdp1 beside the clock_b inverter so snap stays clear of sensed, and clock_b on Metal3 straight to xsetp2. snap falls to 1.12 fF, clock_b to 2.61 fF, gate_hb to 1.10 fF and the cell to 59.1 fF. Every gate decision then lies within one 50 ps sweep step of the schematic's, the dead time at 10.2 to 11.7 ns over mismatch, and the closing decision on a slow die at 0 C with 3.6 V and 1.08 V at 0.273 to 0.326 ns, 0.05 ns later than on the schematic, most of it from gate_t's 12 µm run to the gate memory's NOR (3.9 fF). The power row with it reads 37.6 µW at tt, the photon branch 13.65 µW and the gate branch 5.48 µW, still over the 34 µW budget row. The macro therefore keeps the schematic one-shot, with its estimated wire loads, until a layout meets the gate rows and the power budget (`signoff sim signoff/havlic.toml power` and `gate_profile` with the one-shot's layout listed as a drawn cell). Both layouts stay on the branch draw_oneshot.
 
 ## Crossed corners
 
