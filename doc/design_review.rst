@@ -289,9 +289,11 @@ row names another configuration.
      - serious
      - The counter rig runs at a relative tolerance of 3e-4 and the counting and gate-edge decks
        at 1e-2, and each slow and fast die is checked at the crossed supplies in its own trim
-       session. Forced time points and caps longer than 0.1 ns did not hold. On this machine CI
-       still takes more than 150 CPU-minutes and the full-scale run more than 15 minutes, which
-       the pending list carries with the figures.
+       session. The benches' clock is a smooth wave, whose edges cost no breakpoints, the burst
+       and full-scale decks keep trtol at 7, the decks at 1e-2 reach their operating point by gmin
+       stepping, and the reset bench fills int with one long pump pulse. Forced time points and
+       caps longer than 0.1 ns did not hold. On this machine CI took 197 CPU-minutes in 40
+       minutes and the full-scale run 25.3 minutes, which the pending list carries.
      - the CI run named in the README
    * - F1
      - The down shifter's two edges differ by 0.29 to 0.64 ns: its PMOS pull-up sees only vddl of

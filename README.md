@@ -34,7 +34,7 @@ The column buffer's follower drives the line through a transmission gate while r
 
 ![80 photons through the whole circuit at tt](doc/burst_tt.png)
 
-The plot shows the buffered staircase of 80 photons 25 ns apart through the whole circuit at tt, the counter core extracted and the other blocks as schematics, drawn by scripts/plot_staircase.py from the burst bench of the sign-off run below. Each step is about 15.3 mV at trim code 8.
+The plot shows the buffered staircase of 80 photons 25 ns apart through the whole circuit at tt, the counter core, the quench and both shifters extracted and the other blocks as schematics, drawn by scripts/plot_staircase.py from the burst bench of the sign-off run below. Each step is about 15.3 mV at trim code 8.
 
 The count in photons is eight times the number of steps above the reset level plus the residue that the prescaler still holds. Between exposures nothing is reset, so the integrator and the prescaler keep their charge and state. A reset (rst high for at least 5 µs) clears both and returns the integrator to about 0.2 V. clk must run whenever rst is low, because a clock that stops with pump high leaves the pump on.
 
@@ -56,51 +56,51 @@ The count in photons is eight times the number of steps above the reset level pl
 ## Results
 
 <!-- results start -->
-The tables below are copied by scripts/readme_results.py from the table that the sign-off run of CI on a clean clone of commit f49d383 (`signoff run signoff/havlic.toml` through `make test`, ending SIGNOFF PASS, 42 minutes on 8 cores and 229 CPU-minutes for the whole of `.ci/run`) wrote, and from the times of its run folders. Status says whether each figure comes from the schematic, an extracted layout or the model.
+The tables below are copied by scripts/readme_results.py from the table that the sign-off run of CI on a clean clone of commit 16f2f2f (`signoff run signoff/havlic.toml` through `make test`, ending SIGNOFF PASS, 40 minutes on 8 cores and 197 CPU-minutes for the whole of `.ci/run`) wrote, and from the times of its run folders. Status says whether each figure comes from the schematic, an extracted layout or the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Step after trim, extracted core with schematic buffer; code picked at 27 C and nominal supply | at least 13.5, at most 16.5 | 14.508 | mV | ss_cold | 14.508 | 15.32 | met |
 | Step after trim in each of 10 fixed-seed mismatch samples at each corner, each die trimmed on its own at 27 C and nominal supply | at least 13.5, at most 16.5 | 14.173 | mV | ss_cold sample 3 | 14.173 | 15.631 | met |
-| Staircase INL at the buffer output over 100 pump pulses, extracted core | at most 0.5 | 0.16945 | step | ff_hot | 0.087997 | 0.16945 | met on the schematic |
-| Step sigma over mean before trim (code 8), over mismatch | at most 0.04 | 0.029071 | ratio | tt, sigma/mean of 30 samples | 0.029071 | 0.029071 | met on the schematic (stretch) |
+| Staircase INL at the buffer output over 100 pump pulses, extracted core | at most 0.5 | 0.16948 | step | ff_hot | 0.088459 | 0.16948 | met on the schematic |
+| Step sigma over mean before trim (code 8), over mismatch | at most 0.04 | 0.031695 | ratio | tt, sigma/mean of 30 samples | 0.031695 | 0.031695 | met on the schematic (stretch) |
 | 80 photons 25 ns apart give exactly 10 steps and an empty residue, whole circuit on transistors | at least 10, at most 10 | 10 | steps | tt | 10 | 10 | met on the schematic |
 | 800 photons 25 ns apart give exactly 100 steps and an empty residue, whole circuit on transistors | at least 100, at most 100 | 100 | steps | tt | 100 | 100 | met on the schematic |
 | 3.9 ns gate: each test photon, the eighth after seven counted ones, adds a step inside and none outside, 0.5 ns from either edge | at most 0 | 0 | photons | tt | 0 | 0 | met on the schematic |
 | Accumulated noise at 100 steps, reset kTC included, estimated from .noise | at most 2.5 | 0.78438 | mV | tt | 0.77234 | 0.78438 | met on the schematic |
 | Droop at 70 C over a 100 us hold at full scale, extracted core | at most 7.5 | 0.1924 | mV | ff_hot temp=70 | 0.0046 | 0.1924 | met on the schematic |
-| Power from the 3.3 V and 1.2 V rails at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, SPAD bias excluded | at most 40 | 32.515 | uW | tt | 32.515 | 32.515 | met on the schematic |
-| Model staircase height after 64 photons against the transistors, parameters from the same corner | at most 3 | 0.638 | % | ss_cold | 0.31552 | 0.638 | met on the schematic |
+| Power from the 3.3 V and 1.2 V rails at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, SPAD bias excluded | at most 40 | 33.641 | uW | tt | 33.641 | 33.641 | met on the schematic |
+| Model staircase height after 64 photons against the transistors, parameters from the same corner | at most 3 | 0.5759 | % | ss_cold | 0.19849 | 0.5759 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.4273 | ns | tt | 1.4273 | 1.4273 | met |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.0724 | ns | tt | 0.0724 | 0.0724 | met |
-| A 5 us reset from full scale and from past full scale ends within 0.1 step of a reset from empty | at most 0.1 | 0.0065667 | step | ss_cold | 0.0004 | 0.0065667 | met on the schematic |
+| A 5 us reset from full scale and from past full scale ends within 0.1 step of a reset from empty | at most 0.1 | 0.00696 | step | ss_cold | 0.00036667 | 0.00696 | met on the schematic |
 | Two macros on one 2 pF column line at opposite ends of the swing read within 0.1 step of a lone macro | at most 0.1 | 6.6667e-06 | step | ff_hot | 0 | 6.6667e-06 | met on the schematic |
 | A second photon swept in 20 ps steps across the end of the dead time advances the counter by exactly 0 or 1 | at most 0 | 0 | pairs | tt | 0 | 0 | met on the schematic |
-| Where the opening edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | at least -0.35, at most 0.35 | -0.16825 | ns | ff_hot | -0.16825 | 0.082625 | met on the schematic |
-| Where the closing edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | at least -0.35, at most 0.35 | -0.17785 | ns | ff_hot | -0.17785 | 0.12605 | met on the schematic |
+| Where the opening edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | at least -0.35, at most 0.35 | -0.13289 | ns | ff_hot | -0.13289 | 0.073302 | met on the schematic |
+| Where the closing edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | at least -0.35, at most 0.35 | -0.17718 | ns | ff_hot | -0.17718 | 0.074762 | met on the schematic |
 | Every photon of the sweep lies on its side of its edge's decision point | at most 0 | 0 | photons | tt | 0 | 0 | met on the schematic |
-| A read that starts with the line at 0 V, near 2.4 V or at vdd leaves int within 0.05 step | at most 0.05 | 0.00028 | step | ff_hot | 0.00018 | 0.00028 | met on the schematic |
-| A pump within 300 ns before or 50 ns after a read select edge moves its charge by at most 0.05 step | at most 0.05 | 0.0057333 | step | ff_hot | 0.00288 | 0.0057333 | met on the schematic |
+| A read that starts with the line at 0 V, near 2.4 V or at vdd leaves int within 0.05 step | at most 0.05 | 0.00029333 | step | ff_hot | 0.00021333 | 0.00029333 | met on the schematic |
+| A pump within 300 ns before or 50 ns after a read select edge moves its charge by at most 0.05 step | at most 0.05 | 0.00607 | step | ff_hot | 0.0029367 | 0.00607 | met on the schematic |
 | 80 photons give exactly 10 steps at 3.6 V with 1.08 V on a slow die at 0 C | at least 10, at most 10 | 10 | steps | ss_cold vdd=3.6 vddl=1.08 | 10 | 10 | met on the schematic |
 | 80 photons give exactly 10 steps at 3.0 V with 1.32 V on a fast die at 70 C | at least 10, at most 10 | 10 | steps | ff_hot vdd=3.0 vddl=1.32 | 10 | 10 | met on the schematic |
 | Gate edges at 3.6 V with 1.08 V on a slow die at 0 C | at most 0 | 0 | photons | ss_cold vdd=3.6 vddl=1.08 | 0 | 0 | met on the schematic |
 | Gate edges at 3.0 V with 1.32 V on a fast die at 70 C | at most 0 | 0 | photons | ff_hot vdd=3.0 vddl=1.32 | 0 | 0 | met on the schematic |
-| From the avalanche start to the sense stage release, one photon, front end with its bias and the prescaler | at least 7, at most 15 | 10.55 | ns | ss_cold | 10.55 | 10.89 | met on the schematic |
-| Width of the photon pulse at the prescaler input, at vddl/2, front end with its bias and the prescaler | at least 1.5, at most 4 | 1.9828 | ns | ff_hot | 1.9828 | 3.091 | met on the schematic |
+| From the avalanche start to the sense stage release, one photon, front end with its bias and the prescaler | at least 7, at most 15 | 10.649 | ns | ss_cold | 10.649 | 10.973 | met on the schematic |
+| Width of the photon pulse at the prescaler input, at vddl/2, front end with its bias and the prescaler | at least 1.5, at most 4 | 1.9805 | ns | ff_hot | 1.9805 | 3.0818 | met on the schematic |
 | 17 photons give exactly two pump pulses in the cosimulated prescaler | at least 2, at most 2 | 2 | pulses | tt | 2 | 2 | met on the schematic |
 | Two macros on one 2 pF column line read within 0.1 step of a lone macro on a fast die at 0 C, 3.6 V with 1.32 V | at most 0.1 | 0 | step | ff_hot temp=0 vdd=3.6 vddl=1.32 | 0 | 0 | met on the schematic |
-| Dead time in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | at least 7, at most 15 | 9.8263 | ns | ss_cold sample 1 | 9.8263 | 11.332 | met on the schematic |
-| Photon pulse width in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | at least 1.5, at most 4 | 1.823 | ns | ff_hot sample 3 | 1.823 | 3.3697 | met on the schematic |
-| Opening-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | at least -0.35, at most 0.35 | -0.16886 | ns | ff_hot sample 5 | -0.16886 | 0.083354 | met on the schematic |
-| Closing-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | at least -0.35, at most 0.35 | -0.17802 | ns | ff_hot sample 10 | -0.17802 | 0.12617 | met on the schematic |
-| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | at least -0.35, at most 0.35 | 0.18288 | ns | ss_cold vdd=3.6 vddl=1.08 sample 6 | 0.13204 | 0.18288 | met on the schematic |
-| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | at least -0.35, at most 0.35 | 0.22531 | ns | ss_cold vdd=3.6 vddl=1.08 sample 7 | 0.17603 | 0.22531 | met on the schematic |
-| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | at least -0.35, at most 0.35 | -0.21699 | ns | ff_hot vdd=3.0 vddl=1.32 sample 2 | -0.21699 | -0.2164 | met on the schematic |
-| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | at least -0.35, at most 0.35 | -0.22613 | ns | ff_hot vdd=3.0 vddl=1.32 sample 5 | -0.22613 | -0.17742 | met on the schematic |
-| Power at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, within the 34 uW that leaves room for the drawn front end and the gate generator | at most 34 | 32.515 | uW | tt | 32.515 | 32.515 | met on the schematic |
+| Dead time in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | at least 7, at most 15 | 9.8717 | ns | ss_cold sample 8 | 9.8717 | 11.383 | met on the schematic |
+| Photon pulse width in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | at least 1.5, at most 4 | 3.7091 | ns | ss_cold sample 5 | 1.8637 | 3.7091 | met on the schematic |
+| Opening-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | at least -0.35, at most 0.35 | -0.17844 | ns | ff_hot sample 6 | -0.17844 | 0.073657 | met on the schematic |
+| Closing-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | at least -0.35, at most 0.35 | -0.17803 | ns | ff_hot sample 10 | -0.17803 | 0.12801 | met on the schematic |
+| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | at least -0.35, at most 0.35 | 0.17892 | ns | ss_cold vdd=3.6 vddl=1.08 sample 8 | 0.12266 | 0.17892 | met on the schematic |
+| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | at least -0.35, at most 0.35 | 0.22503 | ns | ss_cold vdd=3.6 vddl=1.08 sample 7 | 0.17799 | 0.22503 | met on the schematic |
+| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | at least -0.35, at most 0.35 | -0.22492 | ns | ff_hot vdd=3.0 vddl=1.32 sample 9 | -0.22492 | -0.22448 | met on the schematic |
+| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | at least -0.35, at most 0.35 | -0.22624 | ns | ff_hot vdd=3.0 vddl=1.32 sample 8 | -0.22624 | -0.17794 | met on the schematic |
+| Power at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, within the 34 uW that leaves room for the drawn front end and the gate generator | at most 34 | 33.641 | uW | tt | 33.641 | 33.641 | met on the schematic |
 | Step after trim in each of 10 fixed-seed mismatch samples on a slow die at 0 C with 3.6 V and 1.32 V, each die trimmed at 27 C and nominal supply | at least 13.5, at most 16.5 | 15.394 | mV | ss_cold sample 5 | 14.761 | 15.394 | met |
 | Step after trim in each of 10 fixed-seed mismatch samples on a fast die at 70 C with 3.0 V and 1.08 V, each die trimmed at 27 C and nominal supply | at least 13.5, at most 16.5 | 14.436 | mV | ff_hot sample 6 | 14.436 | 15.095 | met |
 
@@ -108,29 +108,38 @@ Each bench's core-minutes add up the time of its runs, from the first file of a 
 
 | Bench | Runs | Core-minutes | Rows |
 |---|---|---|---|
-| burst | 5 | 20.0 | burst_80, burst_skew_fast, burst_skew_slow |
-| column | 4 | 0.9 | column_shared, column_shared_fast_cold |
-| droop | 3 | 0.6 | droop |
-| flow | 1 | 1.8 | flow_hold_slack, flow_setup_slack, flow_violations |
-| fullscale | 1 | 29.6 | fullscale_800 |
-| gate_profile | 53 | 36.4 | gate_close_edge, gate_close_edge_mismatch, gate_close_edge_mismatch_skew_fast, gate_close_edge_mismatch_skew_slow, gate_open_edge, gate_open_edge_mismatch, gate_open_edge_mismatch_skew_fast, gate_open_edge_mismatch_skew_slow, gate_profile_clean |
-| gating | 5 | 15.6 | gate_edges, gating_skew_fast, gating_skew_slow |
+| burst | 5 | 17.3 | burst_80, burst_skew_fast, burst_skew_slow |
+| column | 4 | 1.0 | column_shared, column_shared_fast_cold |
+| droop | 3 | 0.5 | droop |
+| flow | 1 | 1.6 | flow_hold_slack, flow_setup_slack, flow_violations |
+| fullscale | 1 | 25.3 | fullscale_800 |
+| gate_profile | 53 | 33.4 | gate_close_edge, gate_close_edge_mismatch, gate_close_edge_mismatch_skew_fast, gate_close_edge_mismatch_skew_slow, gate_open_edge, gate_open_edge_mismatch, gate_open_edge_mismatch_skew_fast, gate_open_edge_mismatch_skew_slow, gate_profile_clean |
+| gating | 5 | 14.3 | gate_edges, gating_skew_fast, gating_skew_slow |
 | logic | 1 | 0.0 | logic_bench, logic_reset |
-| model | 3 | 22.8 | model_agreement |
-| noise | 2 | 0.3 | noise |
-| power | 1 | 8.5 | power, power_budget |
+| model | 3 | 20.6 | model_agreement |
+| noise | 2 | 0.2 | noise |
+| power | 1 | 6.7 | power, power_budget |
 | prescaler | 3 | 0.6 | prescaler_pumps |
 | pulse | 33 | 2.8 | dead_time, dead_time_mismatch, photon_pulse, photon_pulse_mismatch |
-| read | 3 | 4.2 | read_int_change, read_pump_change |
-| reset | 3 | 14.2 | reset_full_scale |
-| retrigger | 3 | 3.8 | retrigger_whole |
-| staircase | 3 | 8.6 | inl |
-| step_raw | 30 | 9.3 | step_sigma_untrimmed |
-| trim | 33 | 48.6 | step_trimmed, step_trimmed_mismatch, step_trimmed_mismatch_cold_high, step_trimmed_mismatch_hot_low |
-| all | | 228.7 | |
+| read | 3 | 4.3 | read_int_change, read_pump_change |
+| reset | 3 | 2.4 | reset_full_scale |
+| retrigger | 3 | 3.7 | retrigger_whole |
+| staircase | 3 | 8.1 | inl |
+| step_raw | 30 | 9.2 | step_sigma_untrimmed |
+| trim | 33 | 59.7 | step_trimmed, step_trimmed_mismatch, step_trimmed_mismatch_cold_high, step_trimmed_mismatch_hot_low |
+| all | | 211.7 | |
 <!-- results end -->
 
-Rows whose benches hold the counter core simulate its extracted netlist. signoff writes "on the schematic" wherever any other block of the bench is still a schematic, and plain "met" where the extracted core is the only block that the row names. The same run took `signoff run signoff/havlic_core.toml` to SIGNOFF PASS on the drawn core: no DRC violation, a matched LVS, the extraction, and the droop row met on the extracted core at every corner (worst 0.19 mV at ff_hot, 70 C, against 7.5 mV), with an area of 6628 µm². The planted faults were caught in both configurations. `signoff lock` passed on the working tree: the clone had no shared lock beside it, so the run printed lock as not applicable.
+Rows whose benches hold a drawn cell simulate its extracted netlist. signoff writes "on the schematic" wherever any other block of the bench is still a schematic, and plain "met" where the drawn cells are the only blocks that the row names. The same run took every drawn cell's own configuration to SIGNOFF PASS, each with no DRC violation, a matched LVS and its row met on its extraction:
+
+| Configuration | Area (µm²) | Row on the extraction | Worst |
+|---|---|---|---|
+| `signoff/havlic_core.toml` | 6628 | droop at 70 C over a 100 µs hold, at most 7.5 mV | 0.19 mV at ff_hot |
+| `signoff/havlic_quench.toml` | 466 | dead time, 7 to 15 ns | 10.65 ns |
+| `signoff/havlic_ls_up.toml` | 138 | later falling output at 3.6 V with 1.08 V on a slow die at 0 C, at most 0.4 ns | 0.328 ns |
+| `signoff/havlic_ls_down.toml` | 20 | later edge into one prescaler input, at most 0.75 ns | 0.667 ns at ss_cold |
+
+Every planted fault was caught: three in the macro's configuration and one each in the core's, the quench's and the up shifter's. `signoff lock` passed on the working tree: the clone had no shared lock beside it, so the run printed lock as not applicable.
 
 ## Using it
 
@@ -172,24 +181,29 @@ The pins give the clock as a smooth wave with 90 ps edges, because a pulse sourc
 
 ## Open items
 
-`signoff/pending` holds what is not met yet, each with its figure and reason. Every row of the specification and of the project has a bench and is met in the CI run above, and all four planted faults are caught. What stays open is the CI budget and one goal of the one-shot:
+`signoff/pending` holds what is not met yet, each with its figure and reason. Every row of the specification and of the project has a bench and is met in the CI run above, and every planted fault is caught. What stays open:
 
-- CI took 229 CPU-minutes and 42 minutes on 8 cores on this machine, against 120 CPU-minutes (150 after three recorded attempts) and 30 minutes, and the full-scale run took 29.6 minutes against 15. This machine is slower than the one that measured the last session's 129 CPU-minutes: the landed design's burst deck at tt took 267 CPU-seconds here against about 150 a run there. The attempts and their figures are in the design notes (Bench speed).
-- 3 fF on every inner node of the one-shot moves the photon pulse by 0.72 ns at ss_cold and 0.41 ns at ff_hot (`make oneshot_wiring`), against a goal of 0.3 ns. With the same loads the one-shot before its 25 fF timing capacitor moved by 6.2 ns at tt, and the pulse latch's own nodes carry half of what is left (design notes, Photon front end).
+- CI took 197 CPU-minutes and 40 minutes on 8 cores on this machine, against 120 CPU-minutes (150 after three recorded attempts) and 30 minutes, and the full-scale run took 25.3 minutes against 15. The run before this issue's fourth attempt took 229 CPU-minutes and 42 minutes. The attempts and their figures are in the design notes (Bench speed).
+- The one-shot is not drawn in the macro yet. Two layouts sign off on their own, and the second keeps every gate row within one 50 ps sweep step of the schematic's, but with it the power row reads 37.6 µW at tt, over the 34 µW budget row and the 36 µW that the whole drawn front end may take. The macro keeps the schematic one-shot with its estimated wire loads (design notes, Layout).
+- 3 fF on every inner node of the one-shot moves the photon pulse by 0.72 ns at ss_cold and 0.41 ns at ff_hot (`make oneshot_wiring`), against a goal of 0.3 ns. The second one-shot layout's extraction moves it by 0.08 to 0.18 ns against the schematic without wire loads (design notes, Photon front end and Layout).
+- The quench's anode strap is not checked against the kit's current-density table (design review F3).
+- The per-column gate generator is not built yet.
 
 What the rows don't cover is written down here and in `doc/design_notes.md`.
 
 - The park level does not follow the trim code, so the highest codes lose charge (review row C10). With 15 main units the chosen codes lie between 4 and 11 over the CI dies and twenty dies of another seed, two or more from either end.
 - The front end meets its rows only with a SPAD of about 145 fF or less and 1 kΩ or less. A 200 fF junction takes the dead time to 16.6 ns, and 5 kΩ moves the opening decision more than 0.4 ns before the gate pin's edge (`make spad_sweep`, datasheet, SPAD integration). That sweep ran on the one-shot before its timing capacitor, whose dead time was 0.6 ns longer.
 - Under a paralysing light the edge sampler's node drifts 0.17 V in 10 µs at ff_hot, 70 C, and neither the sampler nor the pulse latch fires (`make sampler_leakage`, on the one-shot before its timing capacitor). No longer hold has been run.
-- Whole-circuit and front-end decks cap the time step at 0.1 ns. A longer step lets Newton run away on the one-shot's small nodes at the sense release, the kit's PSP models return NaN there, and the run stops with 'timestep too small' (design notes, Bench speed).
+- Whole-circuit and front-end decks cap the time step at 0.1 ns. A longer step lets Newton run away where the one-shot or the pump latch switches, the kit's PSP models return NaN there, and the run stops with 'timestep too small' (design notes, Bench speed).
 - Now and then a run finds no operating point, every node NaN. The trim and model sessions run it again with a 1e15 Ohm shunt on every node and the power deck always has one. The other decks have none, and a failure there stops CI (design notes, Bench speed).
 
 ![The drawn counter core](doc/havlic_core_layout.png)
 
+![The drawn quench](doc/havlic_quench_layout.png) ![The drawn up shifter](doc/havlic_ls_up_layout.png) ![The drawn down shifter](doc/havlic_ls_down_layout.png)
+
 ![Step against trim code on the extracted core](doc/trim.png)
 
-The second plot is the step of every trim code at 27 C and nominal supply on the extracted core, drawn by scripts/plot_trim.py from `make trim_sweep` on commit f49d383. The trim bench's choices on the extracted core in the CI run above are:
+The second plot is the step of every trim code at 27 C and nominal supply on the extracted core, drawn by scripts/plot_trim.py from `make trim_sweep` on commit f49d383, before the shifters were drawn. The trim bench's choices on the extracted core in the CI run above are:
 
 | Corner | Code | Step on the model at 27 C and nominal supply (mV) | Step after trim at the corner (mV) | Step at the crossed supplies (mV) |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@ Havlic is a time-gated photon-counting front end for one SPAD pixel column of a 
 
 Havlic is a hybrid counter. Only photons whose avalanche starts inside the gate count. A 3-bit prescaler divides them by eight, and each carry pumps one trimmed 15 mV step of charge onto a 2 pF MIM integrator, so 100 steps across 1.5 V hold 800 photons. A PMOS source follower drives the staircase onto the column line while read select is high.
 
-Every figure in this datasheet names the run that made it and says whether it comes from the schematic, the extracted layout of the counter core or the real-number model.
+Every figure in this datasheet names the run that made it and says whether it comes from the schematic, the extracted layout of a drawn cell (the counter core, the quench and the two level shifters) or the real-number model.
 
 ## Block diagram
 
@@ -85,51 +85,51 @@ Between exposures nothing is reset, so you may accumulate over many gates. clk m
 ## Results
 
 <!-- rows start -->
-The table below is written by scripts/datasheet_table.py from the values that the sign-off run of CI on a clean clone of commit f49d383 (`signoff run signoff/havlic.toml` through `make test`, ending SIGNOFF PASS, 42 minutes on 8 cores and 229 CPU-minutes for the whole of `.ci/run`) wrote. Typical is the value at tt, or the median of the tt samples. From says what was simulated: the extracted counter core with the other blocks as schematics, the schematics alone, the model or the logic.
+The table below is written by scripts/datasheet_table.py from the values that the sign-off run of CI on a clean clone of commit 16f2f2f (`signoff run signoff/havlic.toml` through `make test`, ending SIGNOFF PASS, 40 minutes on 8 cores and 197 CPU-minutes for the whole of `.ci/run`) wrote. Typical is the value at tt, or the median of the tt samples. From says what was simulated: the extracted counter core with the other blocks as schematics, the schematics alone, the model or the logic.
 
 | Row | Limit | Min | Typical | Max | Unit | Over | From |
 |---|---|---|---|---|---|---|---|
 | Step after trim, extracted core with schematic buffer; code picked at 27 C and nominal supply | ≥ 13.5, ≤ 16.5 | 14.51 | 15.32 | 15.32 | mV | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
 | Step after trim in each of 10 fixed-seed mismatch samples at each corner, each die trimmed on its own at 27 C and nominal supply | ≥ 13.5, ≤ 16.5 | 14.17 | 14.9 | 15.63 | mV | ff_hot, ss_cold, tt, 10 samples each | extracted core, other blocks schematic |
-| Staircase INL at the buffer output over 100 pump pulses, extracted core | ≤ 0.5 | 0.088 | 0.1298 | 0.1695 | step | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
-| Step sigma over mean before trim (code 8), over mismatch | ≤ 0.04 | 0.02907 | 0.02907 | 0.02907 | ratio | tt, 30 samples each, sigma/mean | extracted core, other blocks schematic |
+| Staircase INL at the buffer output over 100 pump pulses, extracted core | ≤ 0.5 | 0.08846 | 0.1268 | 0.1695 | step | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
+| Step sigma over mean before trim (code 8), over mismatch | ≤ 0.04 | 0.03169 | 0.03169 | 0.03169 | ratio | tt, 30 samples each, sigma/mean | extracted core, other blocks schematic |
 | 80 photons 25 ns apart give exactly 10 steps and an empty residue, whole circuit on transistors | ≥ 10, ≤ 10 | 10 | 10 | 10 | steps | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
 | 800 photons 25 ns apart give exactly 100 steps and an empty residue, whole circuit on transistors | ≥ 100, ≤ 100 | 100 | 100 | 100 | steps | tt | extracted core, other blocks schematic |
 | 3.9 ns gate: each test photon, the eighth after seven counted ones, adds a step inside and none outside, 0.5 ns from either edge | ≤ 0 | 0 | 0 | 0 | photons | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
 | Accumulated noise at 100 steps, reset kTC included, estimated from .noise | ≤ 2.5 | 0.7723 | 0.7844 | 0.7844 | mV | ss_cold, tt | extracted core, other blocks schematic |
 | Droop at 70 C over a 100 us hold at full scale, extracted core | ≤ 7.5 | 0.0046 | 0.0142 | 0.1924 | mV | ff_hot, ss_cold, tt, temp 70 | extracted core, other blocks schematic |
-| Power from the 3.3 V and 1.2 V rails at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, SPAD bias excluded | ≤ 40 | 32.51 | 32.51 | 32.51 | uW | tt | extracted core, other blocks schematic |
-| Model staircase height after 64 photons against the transistors, parameters from the same corner | ≤ 3 | 0.3155 | 0.3155 | 0.638 | % | ff_hot, ss_cold, tt | model against the whole circuit, extracted core |
+| Power from the 3.3 V and 1.2 V rails at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, SPAD bias excluded | ≤ 40 | 33.64 | 33.64 | 33.64 | uW | tt | extracted core, other blocks schematic |
+| Model staircase height after 64 photons against the transistors, parameters from the same corner | ≤ 3 | 0.1985 | 0.1985 | 0.5759 | % | ff_hot, ss_cold, tt | model against the whole circuit, extracted core |
 | Self-checking logic bench failures | ≤ 0 | 0 | 0 | 0 | checks | tt | RTL and model, Icarus |
 | Outputs unknown after reset in Icarus | ≤ 0 | 0 | 0 | 0 | outputs | tt | RTL and model, Icarus |
 | Routing and DRC violations after the stock OpenROAD flow | ≤ 0 | 0 | 0 | 0 | violations | tt | routed prescaler, OpenROAD |
 | Worst setup slack at the slow and fast corners, 5% derate | ≥ 0 | 1.427 | 1.427 | 1.427 | ns | tt | routed prescaler, OpenROAD |
 | Worst hold slack at the slow and fast corners, 5% derate | ≥ 0 | 0.0724 | 0.0724 | 0.0724 | ns | tt | routed prescaler, OpenROAD |
-| A 5 us reset from full scale and from past full scale ends within 0.1 step of a reset from empty | ≤ 0.1 | 0.0004 | 0.001293 | 0.006567 | step | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
+| A 5 us reset from full scale and from past full scale ends within 0.1 step of a reset from empty | ≤ 0.1 | 0.0003667 | 0.00132 | 0.00696 | step | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
 | Two macros on one 2 pF column line at opposite ends of the swing read within 0.1 step of a lone macro | ≤ 0.1 | 0 | 0 | 6.667e-06 | step | ff_hot, ss_cold, tt | extracted core, other blocks schematic |
 | A second photon swept in 20 ps steps across the end of the dead time advances the counter by exactly 0 or 1 | ≤ 0 | 0 | 0 | 0 | pairs | ff_hot, ss_cold, tt | schematic |
-| Where the opening edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | ≥ -0.35, ≤ 0.35 | -0.1682 | -0.07291 | 0.08262 | ns | ff_hot, ss_cold, tt | schematic |
-| Where the closing edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | ≥ -0.35, ≤ 0.35 | -0.1778 | -0.07637 | 0.126 | ns | ff_hot, ss_cold, tt | schematic |
+| Where the opening edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | ≥ -0.35, ≤ 0.35 | -0.1329 | -0.08534 | 0.0733 | ns | ff_hot, ss_cold, tt | schematic |
+| Where the closing edge decides against the gate pin's edge, gate and anode paths plus the flip-flop's window | ≥ -0.35, ≤ 0.35 | -0.1772 | -0.07626 | 0.07476 | ns | ff_hot, ss_cold, tt | schematic |
 | Every photon of the sweep lies on its side of its edge's decision point | ≤ 0 | 0 | 0 | 0 | photons | ff_hot, ss_cold, tt | schematic |
-| A read that starts with the line at 0 V, near 2.4 V or at vdd leaves int within 0.05 step | ≤ 0.05 | 0.00018 | 0.0002533 | 0.00028 | step | ff_hot, ss_cold, tt | schematic |
-| A pump within 300 ns before or 50 ns after a read select edge moves its charge by at most 0.05 step | ≤ 0.05 | 0.00288 | 0.0049 | 0.005733 | step | ff_hot, ss_cold, tt | schematic |
+| A read that starts with the line at 0 V, near 2.4 V or at vdd leaves int within 0.05 step | ≤ 0.05 | 0.0002133 | 0.0002533 | 0.0002933 | step | ff_hot, ss_cold, tt | schematic |
+| A pump within 300 ns before or 50 ns after a read select edge moves its charge by at most 0.05 step | ≤ 0.05 | 0.002937 | 0.004803 | 0.00607 | step | ff_hot, ss_cold, tt | schematic |
 | 80 photons give exactly 10 steps at 3.6 V with 1.08 V on a slow die at 0 C | ≥ 10, ≤ 10 | 10 |  | 10 | steps | ss_cold, vdd 3.6, vddl 1.08 | extracted core, other blocks schematic |
 | 80 photons give exactly 10 steps at 3.0 V with 1.32 V on a fast die at 70 C | ≥ 10, ≤ 10 | 10 |  | 10 | steps | ff_hot, vdd 3.0, vddl 1.32 | extracted core, other blocks schematic |
 | Gate edges at 3.6 V with 1.08 V on a slow die at 0 C | ≤ 0 | 0 |  | 0 | photons | ss_cold, vdd 3.6, vddl 1.08 | extracted core, other blocks schematic |
 | Gate edges at 3.0 V with 1.32 V on a fast die at 70 C | ≤ 0 | 0 |  | 0 | photons | ff_hot, vdd 3.0, vddl 1.32 | extracted core, other blocks schematic |
-| From the avalanche start to the sense stage release, one photon, front end with its bias and the prescaler | ≥ 7, ≤ 15 | 10.55 | 10.62 | 10.89 | ns | ff_hot, ss_cold, tt | schematic |
-| Width of the photon pulse at the prescaler input, at vddl/2, front end with its bias and the prescaler | ≥ 1.5, ≤ 4 | 1.983 | 2.588 | 3.091 | ns | ff_hot, ss_cold, tt | schematic |
+| From the avalanche start to the sense stage release, one photon, front end with its bias and the prescaler | ≥ 7, ≤ 15 | 10.65 | 10.76 | 10.97 | ns | ff_hot, ss_cold, tt | schematic |
+| Width of the photon pulse at the prescaler input, at vddl/2, front end with its bias and the prescaler | ≥ 1.5, ≤ 4 | 1.98 | 2.585 | 3.082 | ns | ff_hot, ss_cold, tt | schematic |
 | 17 photons give exactly two pump pulses in the cosimulated prescaler | ≥ 2, ≤ 2 | 2 | 2 | 2 | pulses | ff_hot, ss_cold, tt | schematic |
 | Two macros on one 2 pF column line read within 0.1 step of a lone macro on a fast die at 0 C, 3.6 V with 1.32 V | ≤ 0.1 | 0 |  | 0 | step | ff_hot, temp 0, vdd 3.6, vddl 1.32 | extracted core, other blocks schematic |
-| Dead time in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | ≥ 7, ≤ 15 | 9.826 | 10.52 | 11.33 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
-| Photon pulse width in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | ≥ 1.5, ≤ 4 | 1.823 | 2.449 | 3.37 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
-| Opening-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | ≥ -0.35, ≤ 0.35 | -0.1689 | -0.0737 | 0.08335 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
-| Closing-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | ≥ -0.35, ≤ 0.35 | -0.178 | -0.07666 | 0.1262 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
-| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | ≥ -0.35, ≤ 0.35 | 0.132 |  | 0.1829 | ns | ss_cold, 10 samples each, vdd 3.6, vddl 1.08 | schematic |
-| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | ≥ -0.35, ≤ 0.35 | 0.176 |  | 0.2253 | ns | ss_cold, 10 samples each, vdd 3.6, vddl 1.08 | schematic |
-| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | ≥ -0.35, ≤ 0.35 | -0.217 |  | -0.2164 | ns | ff_hot, 10 samples each, vdd 3.0, vddl 1.32 | schematic |
-| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | ≥ -0.35, ≤ 0.35 | -0.2261 |  | -0.1774 | ns | ff_hot, 10 samples each, vdd 3.0, vddl 1.32 | schematic |
-| Power at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, within the 34 uW that leaves room for the drawn front end and the gate generator | ≤ 34 | 32.51 | 32.51 | 32.51 | uW | tt | extracted core, other blocks schematic |
+| Dead time in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | ≥ 7, ≤ 15 | 9.872 | 10.52 | 11.38 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
+| Photon pulse width in each of 10 fixed-seed mismatch samples at each corner, front end with its bias | ≥ 1.5, ≤ 4 | 1.864 | 2.492 | 3.709 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
+| Opening-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | ≥ -0.35, ≤ 0.35 | -0.1784 | -0.08588 | 0.07366 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
+| Closing-edge decision against the gate pin's edge in each of 10 fixed-seed mismatch samples | ≥ -0.35, ≤ 0.35 | -0.178 | -0.07621 | 0.128 | ns | ff_hot, ss_cold, tt, 10 samples each | schematic |
+| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | ≥ -0.35, ≤ 0.35 | 0.1227 |  | 0.1789 | ns | ss_cold, 10 samples each, vdd 3.6, vddl 1.08 | schematic |
+| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.6 V with 1.08 V on a slow die at 0 C | ≥ -0.35, ≤ 0.35 | 0.178 |  | 0.225 | ns | ss_cold, 10 samples each, vdd 3.6, vddl 1.08 | schematic |
+| Opening-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | ≥ -0.35, ≤ 0.35 | -0.2249 |  | -0.2245 | ns | ff_hot, 10 samples each, vdd 3.0, vddl 1.32 | schematic |
+| Closing-edge decision in each of 10 fixed-seed mismatch samples at 3.0 V with 1.32 V on a fast die at 70 C | ≥ -0.35, ≤ 0.35 | -0.2262 |  | -0.1779 | ns | ff_hot, 10 samples each, vdd 3.0, vddl 1.32 | schematic |
+| Power at 10 Mcps in 3.9 ns gates at 10 MHz, read select low, within the 34 uW that leaves room for the drawn front end and the gate generator | ≤ 34 | 33.64 | 33.64 | 33.64 | uW | tt | extracted core, other blocks schematic |
 | Step after trim in each of 10 fixed-seed mismatch samples on a slow die at 0 C with 3.6 V and 1.32 V, each die trimmed at 27 C and nominal supply | ≥ 13.5, ≤ 16.5 | 14.76 |  | 15.39 | mV | ss_cold, 10 samples each | extracted core, other blocks schematic |
 | Step after trim in each of 10 fixed-seed mismatch samples on a fast die at 70 C with 3.0 V and 1.08 V, each die trimmed at 27 C and nominal supply | ≥ 13.5, ≤ 16.5 | 14.44 |  | 15.1 | mV | ff_hot, 10 samples each | extracted core, other blocks schematic |
 <!-- rows end -->
@@ -138,7 +138,7 @@ The table below is written by scripts/datasheet_table.py from the values that th
 
 ![80 photons through the whole circuit at tt](burst_tt.png)
 
-The staircase of 80 photons 25 ns apart through the whole circuit at tt, with the extracted core and the other blocks as schematics, from the burst bench of the CI run named under Results (scripts/plot_staircase.py).
+The staircase of 80 photons 25 ns apart through the whole circuit at tt, with the counter core, the quench and both shifters extracted and the other blocks as schematics, from the burst bench of the CI run named under Results (scripts/plot_staircase.py).
 
 ![Step against trim code at each corner](trim.png)
 
@@ -146,7 +146,7 @@ The step of every trim code at 27 C and nominal supply at each corner's process,
 
 ![Counting across the gate's edges](gate_profile.png)
 
-Photons swept in 50 ps steps from 0.4 ns before to 0.4 ns after the gate pin's opening and closing edges, the front end as schematic at tt, from the gate_profile bench of the CI run named under Results (scripts/plot_gate_profile.py). Both edges decide about 75 ps before the pin's edge.
+Photons swept in 50 ps steps from 0.4 ns before to 0.4 ns after the gate pin's opening and closing edges, the quench and both shifters extracted and the one-shot a schematic, at tt, from the gate_profile bench of the CI run named under Results (scripts/plot_gate_profile.py). Both edges decide about 80 ps before the pin's edge.
 
 ![Counted rate against the photon rate](count_rate.png)
 
@@ -193,17 +193,19 @@ The same run trimmed ten fixed-seed mismatch samples at each corner. It chose co
 
 ## Power
 
-The power row runs the whole circuit at tt with 10 Mcps in 3.9 ns gates at 10 MHz and read select low, the prescaler as its gate-level netlist on the kit's cells and the counter core extracted. The power bench meters each branch's supplies in the same transient, so you see where a change's power goes. The figures come from the CI run named under Results, 25.64 µW from vdd and 6.87 µW from vddl. The photon and gate paths share one budget of 10 µW, because the meter books the one-shot's gate stage with the photon path.
+The power row runs the whole circuit at tt with 10 Mcps in 3.9 ns gates at 10 MHz and read select low, the prescaler as its gate-level netlist on the kit's cells and the counter core extracted. The power bench meters each branch's supplies in the same transient, so you see where a change's power goes. The figures come from the CI run named under Results, 26.45 µW from vdd and 7.19 µW from vddl, with the quench and both shifters drawn and the one-shot a schematic. The photon and gate paths share one budget of 10 µW, because the meter books the one-shot's gate stage with the photon path.
 
 | Branch | Power (µW) | Budget (µW) |
 |---|---|---|
 | Bias on vdd, with the iref pin's current | 5.33 | 7 |
-| Photon path at 10 Mcps, one-shot with its gate stage and ls_down | 10.50 | 10 with the gate path |
-| Gate path at 10 MHz, the gate's shifter | 3.97 |  |
-| Pump with its shifter, latch, driver and park feed | 6.15 | 5 |
-| Prescaler and clock on vddl | 6.58 | 13 |
+| Photon path at 10 Mcps, one-shot with its gate stage and ls_down | 10.59 | 10 with the gate path |
+| Gate path at 10 MHz, the gate's shifter | 4.59 |  |
+| Pump with its shifter, latch, driver and park feed | 6.23 | 5 |
+| Prescaler and clock on vddl | 6.91 | 13 |
 | Static shifters and the deselected buffer | -0.01 |  |
-| Total | 32.51 | 34 |
+| Total | 33.64 | 34 |
+
+Against the schematic front end (32.51 µW in the CI run of commit f49d383), the drawn up shifters add 0.62 µW to the gate path and 0.08 µW to the pump, and the smooth clock of the benches adds 0.27 µW to the prescaler. The better of two layouts of the one-shot took the total to 37.6 µW (design notes, Layout), so the one-shot stays a schematic in the macro for now.
 
 ## Reset
 
