@@ -61,6 +61,8 @@ $(LAYOUT)/%.gds: layout/%.py
 	mkdir -p $(LAYOUT)
 	$(KLAYOUT) -r $< -rd output=$@
 
+$(LAYOUT)/havlic_quench.gds $(LAYOUT)/havlic_ls_down.gds: layout/cell_builder.py
+
 # Magic's extraction of the drawn cells, the core's with its parallel units merged for the benches
 # The macro's configuration names these files, so its benches start without waiting for an extraction.
 EXTRACTED = build/extracted

@@ -218,11 +218,11 @@ The second plot is the step of every trim code at 27 C and nominal supply on the
 | circuits | one block a file, and the top level `havlic.sp` |
 | rtl | the prescaler, its cosimulation wrapper and the real-number model of the macro |
 | benches | ngspice decks, one for each deck bench in `signoff/havlic.toml`, and `lib/` with the SPAD model, the three rigs and the prescaler's cosimulation view |
-| layout | one klayout.db script for each drawn cell (counter core, quench, up and down level shifters), and the script that draws a cell's picture |
+| layout | one klayout.db script for each drawn cell (counter core, quench, up and down level shifters), the drawing helpers that the quench's and the down shifter's scripts share (`cell_builder.py`), and the script that draws a cell's picture |
 | flow | the prescaler's design configuration, constraints and Tcl for the stock OpenROAD flow |
 | crossings | the configuration of the crossed corners, run outside CI |
 | sweeps | the configurations of the trim sweep on the extracted core, of the one-shot with wire loads and of the SPAD integration runs with the sampler leakage deck, run outside CI |
-| scripts | measurement code (`measure.py`, `noise_estimate.py`), the trim, model, logic and flow benches, the extraction merge, the gate-level netlist writer, the power bench's supply meters, the wire loads of the one-shot's wiring run, the plots and the tables of the README, the datasheet and the SPAD sweep |
+| scripts | measurement code (`measure.py`, `noise_estimate.py`), the trim, model, logic and flow benches, the extraction merge, the gate-level netlist writer, the power bench's supply meters and the wire loads of the one-shot's wiring run with the subcircuit reader they share (`subckt_text.py`), the plots and the tables of the README, the datasheet and the SPAD sweep |
 | signoff | the locked limits, the project's configurations and the pending list |
 | doc | datasheet, design review table, design notes, crossed corners, plots |
 | tests | unit tests of the scripts with their cases, the logic bench and reset test in `logic/`, the model's SV benches in `model/`, and the planted faults in `faults/` |
