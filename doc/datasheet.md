@@ -32,10 +32,10 @@ Every figure in this datasheet names the run that made it and says whether it co
 
 | Block | Function |
 |---|---|
-| quench | NMOS quench and recharge of the anode, dead time near 10.6 ns |
+| quench | NMOS quench and recharge of the anode, dead time near 10.6 ns, drawn by a layout script |
 | one-shot | flip-flop clocked by the anode's edge samples the gate, and a one-shot of about 2.6 ns, timed by a ramp on a 25 fF MIM capacitor, clocks the prescaler |
 | prescaler | 3-bit counter, two-stage synchroniser into clk whose clock is gated while it has nothing to move, pump for one clk period on the top bit's falling edge |
-| ls_up, ls_down | level shifters between 1.2 V and 3.3 V |
+| ls_up, ls_down | level shifters between 1.2 V and 3.3 V, each drawn by a layout script |
 | pump latch | sets on the fall of the pump shifter's complement output and clears on the fall of its true output, so the pump pulse lasts one clk period at every supply and temperature |
 | bias | quench, sense and cascode currents from iref, and the 0.2 V reset level while rst is high |
 | core | 15 unit PMOS devices plus binary trim groups of 2, 4, 8 and 16 units, switched at their sources, a cascode gated off between pulses, a 2 pF integrator and its reset switch, drawn by a layout script |
