@@ -145,7 +145,7 @@ Every planted fault was caught: three in the macro's configuration and one each 
 
 You need the tools that the project runs on: ngspice 45 with OSDI and d_cosim, Verilator, Icarus Verilog, Yosys with read_slang, KLayout with its Python module, Magic and Netgen, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
-To build everything from source (the prescaler's views, the drawn core and its merged extraction in `build/`):
+To build everything from source (the prescaler's views, the drawn cells and their extractions in `build/`):
 
     make all
 
