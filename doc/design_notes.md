@@ -124,7 +124,7 @@ Three clean-clone CI runs on this machine, with an empty HOME, took 197, 218 and
 4. The reset bench filled int with 225 pump pulses and spent two thirds of its points on their edges. One long pump pulse now fills it, on for 1.05 µs to reach full scale and for 1.3 µs to go past it, and the run takes 48 CPU-seconds in place of about 280. The reset row moved from 0.0066 to 0.0070 step at ss_cold.
 5. The trim and model benches' block runs carried the zero-height late pump pulses of the checks, whose corners still cut the step. The late pulses now lie 1 ms on while they are off, and a block run at tt takes 1,100 time points in place of 1,204.
 
-A clean-clone CI run of commit 16f2f2f with an empty HOME, every deck at 0.1 ns and the quench and both shifters drawn, took 197 CPU-minutes in 40 minutes on 8 cores and ended SIGNOFF PASS in all five configurations, against 229 CPU-minutes and 42 minutes before this attempt. Its full-scale run took 25.3 minutes and the trim bench's 33 runs 59.7 core-minutes. A run of commit 2b8980e with the 0.15 ns caps and another job's simulations beside it took 195 CPU-minutes in 44 minutes. Since signoff starts a bench's runs in the order of the rows, and the locked rows of trim, staircase, step_raw and burst come before the full-scale row, the full-scale run starts about 9 minutes into the sign-off and sets the wall time.
+A clean-clone CI run of commit 16f2f2f with an empty HOME, every deck at 0.1 ns and the quench and both shifters drawn, took 197 CPU-minutes in 40 minutes on 8 cores and ended SIGNOFF PASS in all five configurations, against 229 CPU-minutes and 42 minutes before this attempt. A second clean-clone run of commit dc0c1db, which differs only in the late pulses and in shared layout helpers, took 236 CPU-minutes in 44 minutes, so CPU-minutes on this machine swing by a fifth from run to run. Its full-scale run took 25.3 minutes and the trim bench's 33 runs 59.7 core-minutes. A run of commit 2b8980e with the 0.15 ns caps and another job's simulations beside it took 195 CPU-minutes in 44 minutes. Since signoff starts a bench's runs in the order of the rows, and the locked rows of trim, staircase, step_raw and burst come before the full-scale row, the full-scale run starts about 9 minutes into the sign-off and sets the wall time.
 
 **Direct Newton stopped on a false operating point.** With the clock above, one mismatch sample of the gate profile at tt counted no photon of its opening sweep, because the SPAD never quenched: the transient started with the quench gate iq at 4.18 V, above vdd, and the anode stopped at 2.5 V. At the decks' relative tolerance of 1e-2, direct Newton had taken a point where successive iterates moved by under 1 % as converged, though it solves nothing. At 1e-3, or reached by gmin stepping, the same deck starts with iq at 1.24 V and counts all 34 photons. The decks at 1e-2 now reach their operating point by gmin stepping (`.option noopiter`).
 
