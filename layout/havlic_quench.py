@@ -75,8 +75,8 @@ def main():
     quench_source, quench_drain, quench_gate, quench_active = mos(
         builder, f"{QUENCH_WIDTH}u", f"{QUENCH_LENGTH}u", quench_left, 0.0)    # xquench, 45 uA
 
-    # Place one substrate tie along the left edge, beside both sources.
-    print("layout: placing the substrate tie")
+    # Place the first substrate tie along the left edge, beside both sources.
+    print("layout: placing the first substrate tie")
     tie_bottom = -1.5
     tie_length = diode_active.top - tie_bottom
     builder.place("ptap1", {"w": "1u", "l": f"{tie_length:.2f}u"}, 0.0, tie_bottom)
@@ -134,6 +134,16 @@ def main():
     builder.box("m5", vss_x - 0.4, vss_y - 0.5, plate_left + 1.0, vss_y + 0.5)
     builder.stack(vss_x, vss_y, 4)
     builder.square("via4", vss_x, vss_y, VIA)
+
+    # Place a second substrate tie under the diode's far end, which lies more
+    # than 20 um from the first tie (LU.b), and drop it on the bottom plate
+    # through a stack in the plate's margin.
+    print("layout: placing the far substrate tie")
+    far_tie_x = plate_right - CAP_PLATE_MARGIN / 2
+    builder.place("ptap1", {"w": "1u", "l": f"{QUENCH_WIDTH}u"}, far_tie_x - 0.5, 0.0)
+    builder.box("m1", far_tie_x - 0.42, 0.08, far_tie_x + 0.42, QUENCH_WIDTH - 0.08)
+    builder.stack(far_tie_x, QUENCH_WIDTH / 2, 4)
+    builder.square("via4", far_tie_x, QUENCH_WIDTH / 2, VIA)
 
     # Bring the top plate out on TopMetal1 to a Metal5 island over the iq stack.
     if iq_x - 0.6 < plate_right + 0.8:

@@ -168,6 +168,8 @@ The one-shot holds the gate's set-reset stage too, so its share of the gate path
 
 **The cascode and its neighbours sat 25 µm from a well tie.** LU.a allows 20 µm. The switch row's well has a tie at each end.
 
+**The quench's reference diode is too long for one substrate tie.** Its 20 µm gate puts the far end of its active area 21.3 µm from the tie beside the sources, and LU.b allows 20 µm. A second tie lies under that end and reaches vss through a via stack in the margin of the capacitor's Metal5 plate, so every part of both devices lies within about 9 µm of a tie. The tie lies inside the cell's outline, and the extracted quench gives a dead time of 10.65 ns at tt (`signoff run signoff/havlic_quench.toml`).
+
 **Neighbouring tracks coupled the pump's switched nodes into its bias.** With every net on a 0.46 µm pitch, source coupled 45 fF into vbp, and adjacent trim groups 20 to 31 fF into each other, while an unselected group follows source over the full supply. A vdd shield now separates every line that swings the full supply from vbp, iref, park, vcas and int, and drain and the groups keep wide gaps. source and anti couple 11 fF and 14 fF into vbp, with opposite swings, and no two groups more than 6 fF.
 
 **The extracted pump delivered no charge.** The cascode's source node (drain) climbs from its park level to the running level at every pulse, so each femtofarad on it or on a selected group costs about 1.6 % of the step at tt (20 fF added to the schematic's drain take the step at code 8 from 15.0 to 10.1 mV). Full-width tracks to a trunk field beside the integrator, shielded on both sides, gave drain 115 fF and group3 86 fF, and a step of 0 mV. Spines over the array's centre, the switch row centred under them and wide unshielded gaps bring drain to 45 fF and group3 to 26 fF. The step at code 8 is then 10.2, 10.8 and 9.1 mV at tt, ss_cold and ff_hot, against 16.0, 13.7 and 18.3 mV on the schematic, which the trim range can't make up. It needed a pump whose drain node holds its level.
