@@ -132,8 +132,7 @@ def main():
     vss_x = 0.5
     vss_y = 1.0
     builder.box("m5", vss_x - 0.4, vss_y - 0.5, plate_left + 1.0, vss_y + 0.5)
-    builder.stack(vss_x, vss_y, 4)
-    builder.square("via4", vss_x, vss_y, VIA)
+    builder.stack(vss_x, vss_y, 5)
 
     # Place a second substrate tie under the diode's far end, which lies more
     # than 20 um from the first tie (LU.b), and drop it on the bottom plate
@@ -142,8 +141,7 @@ def main():
     far_tie_x = plate_right - CAP_PLATE_MARGIN / 2
     builder.place("ptap1", {"w": "1u", "l": f"{QUENCH_WIDTH}u"}, far_tie_x - 0.5, 0.0)
     builder.box("m1", far_tie_x - 0.42, 0.08, far_tie_x + 0.42, QUENCH_WIDTH - 0.08)
-    builder.stack(far_tie_x, QUENCH_WIDTH / 2, 4)
-    builder.square("via4", far_tie_x, QUENCH_WIDTH / 2, VIA)
+    builder.stack(far_tie_x, QUENCH_WIDTH / 2, 5)
 
     # Bring the top plate out on TopMetal1 to a Metal5 island over the iq stack.
     if iq_x - 0.6 < plate_right + 0.8:
