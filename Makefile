@@ -51,7 +51,10 @@ $(METERED): circuits/havlic.sp scripts/meter_supplies.py Makefile
 # drawn cells
 # Each drawn cell has its own klayout.db script in layout/ and its picture in doc/.
 LAYOUT = build/layout
-KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# Give each run a TMPDIR of its own. The kit's PCell library writes some modules there
+# under fixed names and deletes them, so runs that start together can lose a library.
+KLAYOUT = mkdir -p $(CURDIR)/$(LAYOUT)/tmp/$(@F) && TMPDIR=$(CURDIR)/$(LAYOUT)/tmp/$(@F) \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN = havlic_core havlic_quench havlic_ls_down havlic_ls_up
 .PHONY: layout layout_picture
 all: layout
